@@ -1,0 +1,30 @@
+SIGNOFF_CONFIG := signoff/modulator.toml
+VIN ?= 0.25
+DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
+
+.PHONY: test pytest signoff demo l3 clean
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run $(SIGNOFF_CONFIG)
+
+# the modulator at typical, one dc input, with its bitstream
+demo:
+	signoff sim $(SIGNOFF_CONFIG) dc --corner tt --at vin_dc=$(VIN) --samples 0
+	python3 scripts/show_bitstream.py $(DC_RUN)
+
+# start state: a dc run from power-up against one entered through a sleep with a large state
+l3:
+	signoff sim $(SIGNOFF_CONFIG) dc --corner tt --at vin_dc=$(VIN) --samples 0
+	signoff sim $(SIGNOFF_CONFIG) dc_after_sleep --corner tt --at vin_dc=$(VIN) --samples 0
+	python3 scripts/compare_counts.py $(DC_RUN) \
+		build/signoff/modulator.sim.dc_after_sleep/spec/dc_after_sleep/tt_vin_dc_$(VIN)
+
+clean:
+	rm -rf build
+
+include rtl/logic.mk

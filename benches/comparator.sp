@@ -1,0 +1,116 @@
+comparator resolution with 1 mV at both ends of the second integrator range
+
+.param tlatch=20n
+.param tperiod={1/fclk}
+.csparam supply={vdd}
+.csparam period={1/fclk}
+
+* supplies
+vss vss 0 0
+vdda vdd 0 {vdd}
+vpd pd 0 pwl(0 0 260n 0 261n {vdd})
+
+* latch edge through a kit buffer, high for 30 ns of each period like the time-out
+vlatch lsrc 0 pulse(0 {vdd} {tlatch} 1n 1n 30n {tperiod})
+
+* four cases: common mode 0.2 V and 0.9 V, differential +1 mV and -1 mV
+.subckt case lsrc vdd vss pd vcm=0.55 vdf=1m
+vdut vddut 0 {vdd}
+vp sp 0 {vcm+vdf/2}
+vn sn 0 {vcm-vdf/2}
+* second integrator outputs, about 1 kohm closed-loop output resistance
+rp sp inp 1k
+rn sn inn 1k
+xwp inp vss cparasitic c=50f
+xwn inn vss cparasitic c=50f
+xlb latch lsrc vdd vss sg13g2_buf_4
+xwl latch vss cparasitic c=30f
+* the bias block stops sinking in power-down
+ibc ibias vss pwl(0 10u 260n 10u 261n 0)
+xdut inp inn outp outn done latch ibias pd vddut vss comparator
+* wire loads and the real loads on the outputs
+xwop outp vss cparasitic c=20f
+xwon outn vss cparasitic c=20f
+xwd done vss cparasitic c=30f
+xff1 outp q qb vss vdd vdd vss feedback_ff
+xphase vss vss done p1 p1b p2 p2b plat pbias vdd vss phase_gen
+ibp pbias vss 10u
+.ends case
+
+xhp lsrc vdd vss pd case vcm=0.9 vdf=1m
+xhn lsrc vdd vss pd case vcm=0.9 vdf=-1m
+xlp lsrc vdd vss pd case vcm=0.2 vdf=1m
+xln lsrc vdd vss pd case vcm=0.2 vdf=-1m
+
+* input node current with the inputs at the ends of the range, 0.95 V and 0.15 V
+xext lsrc vdd vss pd case vcm=0.55 vdf=0.8
+
+.control
+set num_threads=1
+save v(lsrc) v(pd) v(xhp.latch) v(xhp.done) v(xhp.outp) v(xhp.outn) v(xhp.inp) v(xhp.inn) v(xhn.latch) v(xhn.done) v(xhn.outp) v(xhn.outn) v(xhn.inp) v(xhn.inn) v(xlp.latch) v(xlp.done) v(xlp.outp) v(xlp.outn) v(xlp.inp) v(xlp.inn) v(xln.latch) v(xln.done) v(xln.outp) v(xln.outn) v(xln.inp) v(xln.inn) i(v.xhp.vdut) i(v.xhn.vdut) i(v.xlp.vdut) i(v.xln.vdut) @n.xext.xdut.xpdp.nsg13_lv_pmos[ids] @n.xext.xdut.xpdn.nsg13_lv_pmos[ids]
+tran 0.1n 450n
+
+let half = supply/2
+let worst = 0
+let wrong = 0
+let tcheck = 20n + 19n
+
+* resolution of each case, and its sign
+foreach name xhp xlp xhn xln
+  let tl = -1
+  let td = -1
+  let vp = -10
+  let vn = -10
+  let vinp = 0
+  let vinn = 0
+  meas tran tl when v({$name}.latch)=$&half rise=1
+  meas tran td when v({$name}.done)=$&half rise=1
+  meas tran vp find v({$name}.outp) at=tcheck
+  meas tran vn find v({$name}.outn) at=tcheck
+  meas tran vinp find v({$name}.inp) at=tl
+  meas tran vinn find v({$name}.inn) at=tl
+  let resolve = (td - tl) * 1e9
+  echo "$name resolves in $&resolve ns, outp $&vp V, outn $&vn V"
+  if tl < 0 | td < 0 | vp < -5 | vn < -5
+    let wrong = wrong + 1
+  end
+  if resolve > worst
+    let worst = resolve
+  end
+  if (vp - vn) * (vinp - vinn) <= 0 | abs(vp - vn) < half
+    let wrong = wrong + 1
+  end
+end
+echo "wrong_decisions = $&wrong"
+if wrong = 0
+  echo "resolve_ns = $&worst"
+end
+
+* supply current over one period from reset through a decision, and in power-down
+let tend = 10n + period
+let idd_worst = 0
+let ipd_worst = 0
+foreach name xhp xhn xlp xln
+  let iavg = 1
+  let ipd = 1
+  meas tran iavg avg i(v.{$name}.vdut) from=10n to=$&tend
+  meas tran ipd avg i(v.{$name}.vdut) from=300n to=450n
+  if -iavg > idd_worst
+    let idd_worst = -iavg
+  end
+  if abs(ipd) > ipd_worst
+    let ipd_worst = abs(ipd)
+  end
+end
+let idd_ua = idd_worst * 1e6
+let pd_na = ipd_worst * 1e9
+echo "idd_ua = $&idd_ua"
+echo "pd_current_na = $&pd_na"
+
+* the current into each low-impedance input node must stay positive
+meas tran idiode min @n.xext.xdut.xpdp.nsg13_lv_pmos[ids] from=10n to=250n
+let diode_ua = idiode * 1e6
+echo "input_diode_min_ua = $&diode_ua"
+.endc
+
+.end

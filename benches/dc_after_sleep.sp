@@ -1,0 +1,49 @@
+whole modulator converting a dc input after a sleep entered with a large state
+* The first wake converts 0.8 of full scale for 40 cycles, EN then drops for 1 us,
+* and the second wake converts vin_dc. Its count must match a run from power-up.
+.param tck={1/fclk} vin_dc=0 ten=300n toff=21u ton=22u
+.csparam vinx={vin_dc}
+.csparam vddv={vdd}
+.csparam tckv={tck}
+.csparam tonv={ton}
+
+vdd vdd 0 {vdd}
+vrp vrps 0 {vrefp}
+vrn vrns 0 {vrefn}
+vcm vcms 0 {vcmi}
+rrp vrps vrefp 50
+rrn vrns vrefn 50
+rcm vcms vcm 50
+
+vip ips 0 pwl(0 {vcmi + 0.2} {toff} {vcmi + 0.2} {toff+1n} {vcmi + 0.25*vin_dc})
+vin ins 0 pwl(0 {vcmi - 0.2} {toff} {vcmi - 0.2} {toff+1n} {vcmi - 0.25*vin_dc})
+rip ips inp 1k
+rin ins inn 1k
+
+vclk clks 0 pulse(0 {vdd} {tck/2} 0.5n 0.5n {tck/2-0.5n} {tck})
+xbclk clk clks vdd 0 sg13g2_buf_4
+vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
+xbrst rst_n rsts vdd 0 sg13g2_buf_4
+ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0 {ton} 0 {ton+1n} {vdd})
+xben en ens vdd 0 sg13g2_buf_4
+
+xdut inp inn vrefp vrefn vcm clk en rst_n dout ready vdd 0 modulator
+xlout doutl dout vdd 0 sg13g2_buf_1
+xlrdy readyl ready vdd 0 sg13g2_buf_1
+
+.include circuits/modulator.spice
+.include circuits/integrator2.spice
+.include circuits/sequencer.spice
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(dout) v(ready) v(clk)
+let tstop = tonv + 66*tckv + 258*tckv
+tran 1n $&tstop 0 10n uic
+echo "vin_x = $&vinx"
+echo "vdd_v = $&vddv"
+wrdata dc_wave.txt v(dout) v(ready) v(clk)
+.endc
+.end

@@ -1,0 +1,69 @@
+whole macro waking, floating capacitors started empty or full, enable at two clock phases
+* Case 1: every floating capacitor at 0 V, EN raised at a clock fall.
+* Case 2: every floating capacitor at 1 V, EN raised half a period later, at a clock rise.
+* The post script finds when each bias current and reset level stays within 1 % of its value at
+* the end of wake.
+.param tck={1/fclk} ten=300n vf0=0
+.csparam vddv={vdd}
+
+vdd vdd 0 {vdd}
+vrp vrps 0 {vrefp}
+vrn vrns 0 {vrefn}
+vcm vcms 0 {vcmi}
+rrp vrps vrefp 50
+rrn vrns vrefn 50
+rcm vcms vcm 50
+vip ips 0 {vcmi}
+vin ins 0 {vcmi}
+rip ips inp 1k
+rin ins inn 1k
+
+vclk clks 0 pulse(0 {vdd} {tck/2} 0.5n 0.5n {tck/2-0.5n} {tck})
+xbclk clk clks vdd 0 sg13g2_buf_4
+vrst rsts 0 pwl(0 0 100n 0 101n {vdd})
+xbrst rst_n rsts vdd 0 sg13g2_buf_4
+ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+xben en ens vdd 0 sg13g2_buf_4
+
+xdut inp inn vrefp vrefn vcm clk en rst_n dout ready vdd 0 modulator
+xlout doutl dout vdd 0 sg13g2_buf_1
+xlrdy readyl ready vdd 0 sg13g2_buf_1
+
+.include circuits/modulator.spice
+.include circuits/integrator2.spice
+.include circuits/sequencer.spice
+
+* floating capacitors: top plates at vf0, bottom plates at 0
+.ic v(xdut.xi1.xrn.fatp)={vf0} v(xdut.xi1.xrn.fatn)={vf0} v(xdut.xi1.xrn.fbtp)={vf0} v(xdut.xi1.xrn.fbtn)={vf0}
++ v(xdut.xi2.xrn.fatp)={vf0} v(xdut.xi2.xrn.fatn)={vf0} v(xdut.xi2.xrn.fbtp)={vf0} v(xdut.xi2.xrn.fbtn)={vf0}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "vdd_v = $&vddv"
+foreach case 1 2
+  if $case = 2
+    alterparam vf0=1
+    alterparam ten=397.66n
+    reset
+  end
+  save v(en) v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+  save @n.xdut.xi1.xdb.nsg13_lv_pmos[ids] @n.xdut.xi2.xdb.nsg13_lv_pmos[ids]
+  save @n.xdut.xcmp.xpb.nsg13_lv_pmos[ids] @n.xdut.xph.xpb.nsg13_lv_pmos[ids]
+  tran 1n 12.6u 0 2n uic
+  let en = v(en)
+  let p1 = v(xdut.p1)
+  let p2 = v(xdut.p2)
+  let o1p = v(xdut.o1p)
+  let o1n = v(xdut.o1n)
+  let o2p = v(xdut.o2p)
+  let o2n = v(xdut.o2n)
+  let i_a1 = @n.xdut.xi1.xdb.nsg13_lv_pmos[ids]
+  let i_a2 = @n.xdut.xi2.xdb.nsg13_lv_pmos[ids]
+  let i_cmp = @n.xdut.xcmp.xpb.nsg13_lv_pmos[ids]
+  let i_ph = @n.xdut.xph.xpb.nsg13_lv_pmos[ids]
+  wrdata wake_case$case.txt en p1 p2 o1p o1n o2p o2n i_a1 i_a2 i_cmp i_ph
+end
+.endc
+.end

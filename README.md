@@ -1,0 +1,119 @@
+# rodeo-wake
+
+rodeo-wake is a second-order single-bit delta-sigma modulator hard macro for IHP SG13G2 at
+1.2 V. It samples a 1.0 Vpp differential input at 5.12 MHz, 128 times the 20 kHz band of the
+vibration and acoustic channel of a condition-monitoring chip, and returns a bitstream on
+DOUT. It sleeps with its bias off and its clocks stopped, and wakes on EN with READY raised
+64 clock cycles after EN is sampled high.
+
+Nothing in the loop switches a node that sits mid-rail, because an SG13G2 switch of either
+type will not conduct there at 1.08 V, ss and -40 C. The integrators are reset-opamp
+integrators. Each is a pseudodifferential pair of two-stage opamp halves whose reset loop
+holds a switched-capacitor floating source, so that the output is parked near VDD in reset.
+The input enters through Rin onto Cs1, which is shared with the first DAC, and every Ci
+switch sits on a summing node held 0.1 V above VSS. Common-mode feedback is capacitive and
+external to the opamps. The loop coefficients are a1 = b1 = 0.25 and a2 = b2 = 0.5.
+
+## Block diagram
+
+```
+ one side shown; the other side mirrors it
+
+        Rin       Cs1                Ci1           Cs2                Ci2
+ INP ──/\/\──┬─────||──┬──(s1)──sw───||──┐  ┌──────||──┬──(s2)──sw───||──┐
+             │         │                 │  │          │                 │
+   VREFP ──sw┤ DAC1    └──[A1 half]──────┴──┤  DAC2 ─||┤──[A2 half]──────┴── Rc ─► comparator
+   VREFN ──sw┘          reset network 1        (Cdac2)   reset network 2            │ done
+                         Cf a/b, CM caps                 Cf a/b, CM caps, dc shift   ▼
+ CLK ───────────────────────────────────────────────────────────────────────► phase generator
+                                                                                p1 p2 latch
+  comparator ─► FF1 (end of p1) ─► DOUT, DAC2 latch (open in p2) ─► DAC2
+                 └─► FF2 (start of p1) ─► DAC1
+ EN, RST_N ─► sequencer ─► bias_en, hold, clk_en, READY ─► bias, phase generator, integrators
+```
+
+## Results
+
+Figures from the schematic (no block is drawn yet), each from the run named in its column.
+The complete list of unmet rows and unbuilt parts, with their reasons, is `signoff/pending`.
+
+RESULTS_TABLE
+
+## Running it
+
+The modulator at typical, converting a DC input of 0.25 of full scale, with its bitstream and
+ones-density (about 6 CPU-minutes):
+
+    make demo VIN=0.25
+
+The tests, which run the project's pytest suite and then `signoff run signoff/modulator.toml`
+whole:
+
+    make test
+
+`signoff` is the project's sign-off tool and must be installed on the machine. Its verdict is
+its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in `signoff/pending`. `.ci/run` installs the packages the project uses and
+calls `make test`.
+
+Other targets: `make synth` synthesises the sequencer onto the kit's standard cells and
+regenerates `circuits/sequencer.spice`, `make logic-bench` runs the sequencer's self-checking
+testbench on the RTL and on the synthesised netlist, and `make l3` compares a dc run from
+power-up with one that starts after a sleep entered with a large state.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | input | differential input, 0.55 V common mode, 0.25 V peak per side at full scale |
+| VREFP, VREFN | input | references, 0.80 V and 0.30 V, decoupled inside the macro |
+| VCM | input | input common-mode reference, 0.55 V, decoupled inside the macro |
+| CLK | input | 5.12 MHz, 50 % duty |
+| EN | input | high to wake, low to sleep |
+| RST_N | input | asynchronous reset of the sequencer, active low |
+| DOUT | output | bitstream, valid from READY, changes at the end of each p1 |
+| READY | output | high 64 cycles after EN is sampled high, never high while EN is low |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Blocks
+
+Each block is one file in `circuits/`, a hand-written SPICE subcircuit on sg13_lv devices,
+cap_cmim and rppd.
+
+| Block | Subcircuit ports | Function |
+|---|---|---|
+| `opamp_half` | in out ibias pd vdd vss | One half of the pseudodifferential two-stage opamp. PMOS input pair whose second gate is held at an I x R reference near 0.1 V, NMOS mirror load, Miller-compensated NMOS second stage. |
+| `reset_network` | sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vcm vdd vss | Two floating capacitors per side, one in the reset loop and one refreshed, also under hold, and the capacitive common-mode feedback of one integrator. |
+| `dac_branch` | plate bit bitb en enb vrefp vrefn vdd vss | Puts a plate on VREFP (PMOS pair) or VREFN (NMOS pair) while en is high, and releases it otherwise. |
+| `integrator1` | inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss | Rin, Cs1, Ci1 with their switches, DAC1, two opamp halves, reset network and bias line. |
+| `integrator2` | inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss | Cs2, Ci2, Cdac2 driven by two DAC branches, dc-shift capacitors, two opamp halves, reset network. |
+| `comparator` | inp inn outp outn done latch ibias pd vdd vss | Current-mode comparator with 100 kohm rppd inputs, 4:1 mirrors, reset latch and `done`. |
+| `feedback_ff` | d q qb clk clkb vdd vss | Transmission-gate flip-flop, FF1 and FF2. |
+| `feedback_latch` | d q qb en enb vdd vss | Transmission-gate latch that holds the DAC2 bit during p1. |
+| `phase_gen` | clk clk_en done p1 p1b p2 p2b latch ibias vdd vss | Non-overlapping phases, p1 ended by `done` or a bias-referenced time-out, idle when clk_en is low. |
+| `bias` | en ibias_a1 ibias_a2 ibias_cmp ibias_ph vdd vss | Beta multiplier on rppd with start-up and power-down, four 10 uA outputs. |
+| `sequencer` | clk en rst_n bias_en hold clk_en ready vdd vss | `rtl/sequencer.sv`, synthesised to kit cells in `circuits/sequencer.spice` (generated). |
+| `modulator` | INP INN VREFP VREFN VCM CLK EN RST_N DOUT READY VDD VSS | The macro. |
+
+The ports are those of the plan. Two differ in use from it. `vcm` reaches the reset networks
+but is not used there, because the common-mode target is set by the refresh references, and
+the Ci clear under hold is the Ci switch's hold-gated twin, which keeps Ci across the reset
+loop at the floating-source charge. A clear to a low reference would start the first
+integration at the reset level plus the summing-node level, outside the output range.
+
+## Sequencer
+
+| State | bias_en | clk_en | hold | READY | Leaves on |
+|---|---|---|---|---|---|
+| SLEEP | 0 | 0 | 1 | 0 | EN high after the two synchroniser flops |
+| WAKE | 1 | 1 | 1 | 0 | the 64th gated clock edge after EN was synchronised, or EN low |
+| RUN | 1 | 1 | 0 | 1 | EN low |
+
+READY rises on the 66th CLK rise after the EN edge. RST_N low or EN low clears the state and
+the synchroniser at once, with a synchronised release. The state register's clock passes
+through the kit's clock gate (sg13g2_lgcp_1), enabled by a state other than SLEEP or by the
+synchronised EN.
+
+## CPU
+
+CPU_TABLE
