@@ -63,7 +63,7 @@ foreach case 1 2
   let i_a2 = @n.xdut.xi2.xdb.nsg13_lv_pmos[ids]
   let i_cmp = @n.xdut.xcmp.xpb.nsg13_lv_pmos[ids]
   let i_ph = @n.xdut.xph.xpb.nsg13_lv_pmos[ids]
-  wrdata wake_case$case.txt en p1 p2 o1p o1n o2p o2n i_a1 i_a2 i_cmp i_ph
+  wrdata wake_case{$case}.txt en p1 p2 o1p o1n o2p o2n i_a1 i_a2 i_cmp i_ph
 end
 .endc
 .end

@@ -59,15 +59,34 @@ the whole modulator then took 2.2 times as many timepoints. Over the first 3 us 
 co-simulated modulator took 65 CPU-seconds and the one with the transistor sequencer 46. The
 dc decks therefore keep the transistor netlist, as the wake and sleep decks do.
 
-Timestep too small in the logic blocks
---------------------------------------
-With the comparator, phase generator and flip-flops in place, the whole modulator stopped with
-'timestep too small' at 1 to 10 us, at any reltol above 1e-4 and with either integration
-method, the node named being VREFP or INP. The regenerative nodes of those blocks had only
-device capacitance and rang from step to step in the trapezoidal integration. Each internal
-node of the four logic blocks now carries 2 fF of estimated wire load, which the blocks
-would have in any case, and the run goes through with trapezoidal integration at
-reltol = 1e-3. A 10 Gohm rshunt in the simulator options, tried first, did not cure it
-alone. It stays, because it gives the floating plates of the switched capacitors a DC path
-and draws 0.1 nA per node at 1 V, which moves no figure measured here. Gear integration at reltol = 1e-4 also went through, at 47 CPU-seconds per
-microsecond, which no dc run can afford.
+Timestep too small in the whole modulator
+-----------------------------------------
+This failure is not fixed. Every whole-modulator transient (the dc, wake and dc_after_sleep
+decks) stops with 'timestep too small' at some point between 0.9 and 19 us, at every corner,
+most often with VREFP named as the node in trouble and sometimes INP, VREFN or an internal
+node of a kit buffer. The first integrator, the second integrator, the comparator and the
+flip-flops together, with ideal phases, bias currents and references in a scratch deck,
+convert for 12 us at tt without a failure, at 3.9 CPU-seconds per microsecond. An earlier
+version of the integrators (before the bias-line and reference changes above), with a
+behavioural comparator and flip-flops, converted 256 cycles at 0.25 of full scale at tt
+(error 0.39 % of full scale) and ss (0.0 %), and at -0.25 at ss (0.39 %) and ff (1.17 %). These
+scratch runs are not part of the project's benches.
+
+These were tried on the whole modulator, each without a cure: trapezoidal and Gear
+integration (orders 1 and 2), reltol from 1e-3 down to 1e-4, tighter abstol, vntol and chgtol,
+itl4 = 50, rshunt = 1e10, cshunt of 1 fF and 10 fF, xmu of 0.1 and 0.3, a maximum step of
+2 ns (1 ns fails at once on a kit buffer), 2 fF of wire load on every internal
+node of the logic blocks, an unequal wire load on the comparator's latch, and replacing the
+bias block, the phase generator, the reference network, the sequencer or all kit cells with
+ideal sources, one or several at a time. Gear integration at reltol = 1e-4 runs at 59
+CPU-seconds per microsecond and still stopped at 4.2 us. The KLU solver with trapezoidal
+integration at reltol = 1e-3 took the tt deck at 0.25 of full scale through 20 us, where it
+had stopped at 6.4 us, but still stopped the ss deck at 3.5 us. It is kept in the simulator
+options. The cause is still open: the next step is to add the blocks one by one to the
+scratch deck that converges.
+
+The 2 fF wire loads stay on the internal nodes of the comparator, phase generator, flip-flop
+and latch, because they are estimated wire loads that the blocks have in any case, and they
+removed the step-to-step ringing of those nodes in the trapezoidal integration. The 10 Gohm
+rshunt stays in the simulator options. It gives the floating plates of the switched
+capacitors a DC path and draws 0.1 nA per node at 1 V, which moves no figure measured here.

@@ -34,15 +34,36 @@ external to the opamps. The loop coefficients are a1 = b1 = 0.25 and a2 = b2 = 0
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), each from the run named in its column.
 The complete list of unmet rows and unbuilt parts, with their reasons, is `signoff/pending`.
 
-RESULTS_TABLE
+All figures below are from the schematic, in the sign-off run `signoff run
+signoff/modulator.toml` made on the commit that added this table, unless the row says
+otherwise. No block is drawn yet.
+
+| Specification row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| dc_density, dc_transfer_tt, dc_density_mismatch, active_power | 2 % FS, 1.7 mW | no figure | no figure | no figure | open: the whole-modulator transient stops with 'timestep too small' |
+| int1_settling (settle bench) | 80 ns | 75.4 ns | 85.6 ns | 65.6 ns | missed at ss; the extraction is not drawn yet |
+| comparator_resolve (comparator bench) | 20 ns | 8.8 ns | 10.1 ns | 8.4 ns | met |
+| sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.25 uA | met |
+| wake_time (wake bench) | 10 us | no figure | no figure | 12.3 us | open |
+| stability (stability bench, 8 loops) | 45 deg | see note | see note | 65.9 deg | met, least 65.9 deg over the corners |
+| bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
+| logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
+| comparator_offset (stretch, 30 samples at tt) | none | -29.8 mV 3 sigma | | | reported |
+| sndr_model, model_agreement, flow rows | | | | | not built |
+
+The stability bench gave 70.7, 76.2 and 66.0 degrees at tt, ss and ff in single `signoff sim`
+runs, with the least over the three corners 65.9 degrees in the sign-off run. The phase
+generator, which gates no row, gave a latest end of p1 of 24.0, 26.1 and 22.6 ns after CLK
+fall in its time-out cycles and a shortest p2 of 71.8, 69.3 and 73.2 ns at tt, ss and ff
+(phases bench, `signoff sim`).
 
 ## Running it
 
 The modulator at typical, converting a DC input of 0.25 of full scale, with its bitstream and
-ones-density (about 6 CPU-minutes):
+ones-density (about 16 CPU-minutes). As the results above say, this run currently stops with
+'timestep too small' before the converted cycles, and the target then fails:
 
     make demo VIN=0.25
 
@@ -116,4 +137,17 @@ synchronised EN.
 
 ## CPU
 
-CPU_TABLE
+Measured on the 8-core machine that runs CI, one ngspice thread per run.
+
+| Run | CPU |
+|---|---|
+| whole sign-off run, `signoff run signoff/modulator.toml -j 8` | 122 CPU-minutes, 19.6 minutes of wall time, with every dc run stopping early |
+| whole modulator, transistor sequencer, tt | about 15 CPU-seconds per simulated microsecond, so about 16 CPU-minutes for the 64 us of a dc run |
+| whole modulator, sequencer RTL in co-simulation, tt | about 22 CPU-seconds per microsecond (XSPICE forces trtol = 1) |
+| the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
+| settle bench, one corner | under 1 CPU-minute |
+| wake bench, one corner | about 8 CPU-minutes when both cases complete |
+
+The plan's budget of 4 CPU-minutes for each dc run is not met, and the co-simulated sequencer
+that it allows for this case was slower, not faster. Both are in `signoff/pending`. On a
+2-core machine the sign-off run would take about an hour of wall time as it stands.
