@@ -82,8 +82,12 @@ ideal sources, one or several at a time. Gear integration at reltol = 1e-4 runs 
 CPU-seconds per microsecond and still stopped at 4.2 us. The KLU solver with trapezoidal
 integration at reltol = 1e-3 took the tt deck at 0.25 of full scale through 20 us, where it
 had stopped at 6.4 us, but still stopped the ss deck at 3.5 us. It is kept in the simulator
-options. The cause is still open: the next step is to add the blocks one by one to the
-scratch deck that converges.
+options. The cause is still open. Adding blocks one by one to the scratch deck that converges
+narrowed it: the real phase generator with ideal references ran 12 us cleanly, and so did the
+50 ohm reference feed with its 40 pF cap_cmim decoupling with ideal phases, but the two
+together stopped at 5.3 us with VREFP named. The next step is the VREFP path: the
+phase generator's 0.2 ns edges on the large DAC and refresh switches that return current
+into the decoupling capacitor, whose kit model carries 55 mohm of series resistance.
 
 The 2 fF wire loads stay on the internal nodes of the comparator, phase generator, flip-flop
 and latch, because they are estimated wire loads that the blocks have in any case, and they
