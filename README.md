@@ -37,8 +37,8 @@ external to the opamps. The loop coefficients are a1 = b1 = 0.25 and a2 = b2 = 0
 The complete list of unmet rows and unbuilt parts, with their reasons, is `signoff/pending`.
 
 All figures below are from the schematic, in the sign-off run `signoff run
-signoff/modulator.toml` made on the commit that added this table, unless the row says
-otherwise. No block is drawn yet.
+signoff/modulator.toml -j 8` of these sources, which `make test` repeated with the same
+figures, unless the text says otherwise. No block is drawn yet.
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
