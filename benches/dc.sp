@@ -1,6 +1,6 @@
 whole modulator from reset through wake, then 256 converted cycles at a dc input
-.param tck={1/fclk} vin_dc=0 ten=300n
-.csparam vinx={vin_dc}
+.param tck={1/fclk} ten=300n
+.csparam vfs={vrefp - vrefn}
 .csparam vddv={vdd}
 .csparam tckv={tck}
 .csparam tenv={ten}
@@ -42,10 +42,9 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(ready) v(clk) i(vdd) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
+save v(dout) v(ready) v(clk) i(vdd) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
 let tstop = tenv + 66*tckv + 258*tckv
 tran 1n $&tstop 0 10n uic
-echo "vin_x = $&vinx"
 echo "vdd_v = $&vddv"
 wrdata dc_wave.txt v(dout) v(ready) v(clk)
 
@@ -56,6 +55,11 @@ let tend = tready + 256*tckv
 meas tran iavg avg i(vdd) from=tready to=tend
 let power_mw = -iavg*vddv*1e3
 echo "power_mw = $&power_mw"
+
+* input applied at the macro pins over the converted cycles, in volts and as x
+meas tran vin_diff_v avg v(inp,inn) from=tready to=tend
+let vin_x = vin_diff_v/vfs
+echo "vin_x = $&vin_x"
 
 * reset level of each side at the end of the last reset phase of each integrator
 meas tran tp1 when v(xdut.p1)=$&half fall=last

@@ -1,8 +1,8 @@
 whole modulator converting a dc input after a sleep entered with a large state
 * The first wake converts 0.8 of full scale for 40 cycles, EN then drops for 1 us,
 * and the second wake converts vin_dc. Its count must match a run from power-up.
-.param tck={1/fclk} vin_dc=0 ten=300n toff=21u ton=22u
-.csparam vinx={vin_dc}
+.param tck={1/fclk} ten=300n toff=21u ton=22u
+.csparam vfs={vrefp - vrefn}
 .csparam vddv={vdd}
 .csparam tckv={tck}
 .csparam tonv={ton}
@@ -39,11 +39,18 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(ready) v(clk)
+save v(dout) v(ready) v(clk) v(inp) v(inn)
 let tstop = tonv + 66*tckv + 258*tckv
 tran 1n $&tstop 0 10n uic
-echo "vin_x = $&vinx"
 echo "vdd_v = $&vddv"
 wrdata dc_wave.txt v(dout) v(ready) v(clk)
+
+* input applied at the macro pins over the second wake's converted cycles
+let half = vddv/2
+meas tran tready when v(ready)=$&half rise=2
+let tend = tready + 256*tckv
+meas tran vin_diff_v avg v(inp,inn) from=tready to=tend
+let vin_x = vin_diff_v/vfs
+echo "vin_x = $&vin_x"
 .endc
 .end
