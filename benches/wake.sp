@@ -1,8 +1,10 @@
 whole macro waking, floating capacitors started empty or full, enable at two clock phases
 * Case 1: every floating capacitor at 0 V, EN raised at a clock fall.
 * Case 2: every floating capacitor at 1 V, EN raised half a period later, at a clock rise.
-* The post script finds when each bias current and reset level stays within 1 % of its value at
-* the end of wake.
+* The post script finds when each bias current and reset level stays within 1 % of its final value.
+* A bias current's final value is its mean over the last 2 us of the 22.5 us window. A reset level is
+* judged under hold, up to READY, against the mean of its last eight samples before READY, since in
+* conversion it moves with the input charge by design.
 .param tck={1/fclk} ten=300n vf0=0
 .csparam vddv={vdd}
 
@@ -48,22 +50,26 @@ foreach case 1 2
     alterparam ten=397.66n
     reset
   end
-  save v(en) v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
-  save @n.xdut.xi1.xdb.nsg13_lv_pmos[ids] @n.xdut.xi2.xdb.nsg13_lv_pmos[ids]
-  save @n.xdut.xcmp.xpb.nsg13_lv_pmos[ids] @n.xdut.xph.xpb.nsg13_lv_pmos[ids]
-  tran 1n 12.6u 0 2n uic
+  save v(en) v(ready) v(xdut.p1) v(xdut.p2) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
+  save @n.xdut.xbias.xca1a.nsg13_lv_nmos[ids] @n.xdut.xbias.xca1b.nsg13_lv_nmos[ids]
+  save @n.xdut.xbias.xca2a.nsg13_lv_nmos[ids] @n.xdut.xbias.xca2b.nsg13_lv_nmos[ids]
+  save @n.xdut.xbias.xccmpa.nsg13_lv_nmos[ids] @n.xdut.xbias.xccmpb.nsg13_lv_nmos[ids]
+  save @n.xdut.xbias.xcpha.nsg13_lv_nmos[ids] @n.xdut.xbias.xcphb.nsg13_lv_nmos[ids]
+  tran 1n 22.5u 0 2n uic
   let en = v(en)
+  let ready = v(ready)
   let p1 = v(xdut.p1)
   let p2 = v(xdut.p2)
   let o1p = v(xdut.o1p)
   let o1n = v(xdut.o1n)
   let o2p = v(xdut.o2p)
   let o2n = v(xdut.o2n)
-  let i_a1 = @n.xdut.xi1.xdb.nsg13_lv_pmos[ids]
-  let i_a2 = @n.xdut.xi2.xdb.nsg13_lv_pmos[ids]
-  let i_cmp = @n.xdut.xcmp.xpb.nsg13_lv_pmos[ids]
-  let i_ph = @n.xdut.xph.xpb.nsg13_lv_pmos[ids]
-  wrdata wake_case{$case}.txt en p1 p2 o1p o1n o2p o2n i_a1 i_a2 i_cmp i_ph
+  * bias currents at the bias block's outputs, which stay schematic when the first integrator is extracted
+  let i_a1 = @n.xdut.xbias.xca1a.nsg13_lv_nmos[ids] + @n.xdut.xbias.xca1b.nsg13_lv_nmos[ids]
+  let i_a2 = @n.xdut.xbias.xca2a.nsg13_lv_nmos[ids] + @n.xdut.xbias.xca2b.nsg13_lv_nmos[ids]
+  let i_cmp = @n.xdut.xbias.xccmpa.nsg13_lv_nmos[ids] + @n.xdut.xbias.xccmpb.nsg13_lv_nmos[ids]
+  let i_ph = @n.xdut.xbias.xcpha.nsg13_lv_nmos[ids] + @n.xdut.xbias.xcphb.nsg13_lv_nmos[ids]
+  wrdata wake_case{$case}.txt en ready p1 p2 o1p o1n o2p o2n i_a1 i_a2 i_cmp i_ph
 end
 .endc
 .end
