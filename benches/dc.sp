@@ -10,10 +10,8 @@ vdd vdd 0 {vdd}
 * references through 50 ohm onto the macro's own decoupling
 vrp vrps 0 {vrefp}
 vrn vrns 0 {vrefn}
-vcm vcms 0 {vcmi}
 rrp vrps vrefp 50
 rrn vrns vrefn 50
-rcm vcms vcm 50
 
 * input, x of the full-scale peak, through 1 kohm per side
 vip ips 0 {vcmi + 0.25*vin_dc}
@@ -29,7 +27,7 @@ xbrst rst_n rsts vdd 0 sg13g2_buf_4
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 xben en ens vdd 0 sg13g2_buf_4
 
-xdut inp inn vrefp vrefn vcm clk en rst_n dout ready vdd 0 modulator
+xdut inp inn vrefp vrefn clk en rst_n dout ready vdd 0 modulator
 * next stage: a kit buffer on each output
 xlout doutl dout vdd 0 sg13g2_buf_1
 xlrdy readyl ready vdd 0 sg13g2_buf_1

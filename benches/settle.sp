@@ -6,7 +6,6 @@ first integrator settling under the second integrator as load
 vdd vdd 0 {vdd}
 vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
-vcm vcm 0 {vcmi}
 
 * input: on the references under hold, dv away from them for nwalk cycles, then back
 vip ip 0 pwl(0 {vrefp} {nhold*tck} {vrefp} {nhold*tck+1n} {vrefp-dv} {(nhold+nwalk)*tck} {vrefp-dv} {(nhold+nwalk)*tck+1n} {vrefp})
@@ -33,8 +32,8 @@ vd2b d2b 0 pulse({vdd} 0 90n 1n 1n {tck-2n} {2*tck})
 ib1 ib1 0 10u
 ib2 ib2 0 10u
 
-xi1 inp inn o1p o1n vrefp vrefn vcm p1 p1b p2 p2b d1 d1b hold holdb ib1 pd vdd 0 integrator1
-xi2 o1p o1n o2p o2n vrefp vrefn vcm p1 p1b p2 p2b d2 d2b hold holdb ib2 pd vdd 0 integrator2
+xi1 inp inn o1p o1n vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ib1 pd vdd 0 integrator1
+xi2 o1p o1n o2p o2n vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ib2 pd vdd 0 integrator2
 .include circuits/integrator2.spice
 
 .control

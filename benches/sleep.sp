@@ -6,10 +6,8 @@ whole macro asleep, with the clock running and with it held low
 vdd vdd 0 {vdd}
 vrp vrps 0 {vrefp}
 vrn vrns 0 {vrefn}
-vcm vcms 0 {vcmi}
 rrp vrps vrefp 50
 rrn vrns vrefn 50
-rcm vcms vcm 50
 vip ips 0 {vcmi}
 vin ins 0 {vcmi}
 rip ips inp 1k
@@ -23,7 +21,7 @@ xbrst rst_n rsts vdd 0 sg13g2_buf_4
 ven ens 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 xben en ens vdd 0 sg13g2_buf_4
 
-xdut inp inn vrefp vrefn vcm clk en rst_n dout ready vdd 0 modulator
+xdut inp inn vrefp vrefn clk en rst_n dout ready vdd 0 modulator
 xlout doutl dout vdd 0 sg13g2_buf_1
 xlrdy readyl ready vdd 0 sg13g2_buf_1
 

@@ -1,4 +1,4 @@
-.subckt integrator1 inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss
+.subckt integrator1 inp inn outp outn vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss
 * bias line, 10 uA in, 40 uA in the line diode
 * the 4x line current keeps the line within a few mV when the outputs step, at a 2.5 ns recovery
 xdb ibias ibias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -39,5 +39,5 @@ xclp cip hold sp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xcln cin hold sn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset network: 8 pF floating capacitors, 2 pF of common-mode capacitance on each summing node
-xrn sp sn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vcm vdd vss reset_network wf=73u wc=25.8u
+xrn sp sn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vdd vss reset_network wf=73u wc=25.8u
 .ends integrator1

@@ -1,4 +1,4 @@
-.subckt integrator2 inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss
+.subckt integrator2 inp inn outp outn vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss
 * bias line, 10 uA in, 40 uA in the line diode
 * the 4x line current keeps the line within a few mV when the outputs step, at a 2.5 ns recovery
 xdb ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -37,7 +37,7 @@ xclp cip hold sp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 xcln cin hold sn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reset network in p2: 5 pF floating capacitors, 1 pF of common-mode capacitance
-xrn sp sn outp outn p2 p2b p1 p1b hold holdb vrefp vrefn vcm vdd vss reset_network wf=57.7u wc=18.3u
+xrn sp sn outp outn p2 p2b p1 p1b hold holdb vrefp vrefn vdd vss reset_network wf=57.7u wc=18.3u
 
 * dc shift: 0.4 pF stepped from vrefp to vrefn in p1 returns the common-mode charge
 * that Cs2 takes when the first integrator steps from its output to its reset level

@@ -1,4 +1,4 @@
-.subckt modulator INP INN VREFP VREFN VCM CLK EN RST_N DOUT READY VDD VSS
+.subckt modulator INP INN VREFP VREFN CLK EN RST_N DOUT READY VDD VSS
 xseq CLK EN RST_N bias_en hold clk_en ready_int VDD VSS sequencer
 
 * control levels
@@ -14,8 +14,8 @@ xwp2 p2 VSS cparasitic c=60f
 xwp2b p2b VSS cparasitic c=60f
 
 * loop filter
-xi1 INP INN o1p o1n VREFP VREFN VCM p1 p1b p2 p2b d1 d1b hold holdb ia1 pd VDD VSS integrator1
-xi2 o1p o1n o2p o2n VREFP VREFN VCM p1 p1b p2 p2b d2 d2b hold holdb ia2 pd VDD VSS integrator2
+xi1 INP INN o1p o1n VREFP VREFN p1 p1b p2 p2b d1 d1b hold holdb ia1 pd VDD VSS integrator1
+xi2 o1p o1n o2p o2n VREFP VREFN p1 p1b p2 p2b d2 d2b hold holdb ia2 pd VDD VSS integrator2
 
 * quantiser and feedback
 xcmp o2p o2n cp cn done latch icmp pd VDD VSS comparator
@@ -30,5 +30,4 @@ xbrdy READY ready_int VDD VSS sg13g2_buf_2
 * reference decoupling, 40 pF each: a full dac1 step moves vrefp by about 10 mV
 xdrp VREFP VSS cap_cmim w=163u l=163u
 xdrn VREFN VSS cap_cmim w=163u l=163u
-xdcm VCM VSS cap_cmim w=82u l=82u
 .ends modulator

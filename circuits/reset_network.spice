@@ -1,4 +1,4 @@
-.subckt reset_network sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vcm vdd vss
+.subckt reset_network sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vdd vss
 + wf=73u wc=25.8u
 * p1 is the reset phase of the integrator served, p2 its integrating phase.
 * wf sets each floating capacitor, wc each common-mode capacitor.

@@ -88,7 +88,6 @@ power-up with one that starts after a sleep entered with a large state.
 |---|---|---|
 | INP, INN | input | differential input, 0.55 V common mode, 0.25 V peak per side at full scale |
 | VREFP, VREFN | input | references, 0.80 V and 0.30 V, decoupled inside the macro |
-| VCM | input | input common-mode reference, 0.55 V, decoupled inside the macro |
 | CLK | input | 5.12 MHz, 50 % duty |
 | EN | input | high to wake, low to sleep |
 | RST_N | input | asynchronous reset of the sequencer, active low |
@@ -104,21 +103,23 @@ cap_cmim and rppd.
 | Block | Subcircuit ports | Function |
 |---|---|---|
 | `opamp_half` | in out ibias pd vdd vss | One half of the pseudodifferential two-stage opamp. PMOS input pair whose second gate is held at an I x R reference near 0.1 V, NMOS mirror load, Miller-compensated NMOS second stage. |
-| `reset_network` | sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vcm vdd vss | Two floating capacitors per side, one in the reset loop and one refreshed, also under hold, and the capacitive common-mode feedback of one integrator. |
+| `reset_network` | sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vdd vss | Two floating capacitors per side, one in the reset loop and one refreshed, also under hold, and the capacitive common-mode feedback of one integrator. |
 | `dac_branch` | plate bit bitb en enb vrefp vrefn vdd vss | Puts a plate on VREFP (PMOS pair) or VREFN (NMOS pair) while en is high, and releases it otherwise. |
-| `integrator1` | inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss | Rin, Cs1, Ci1 with their switches, DAC1, two opamp halves, reset network and bias line. |
-| `integrator2` | inp inn outp outn vrefp vrefn vcm p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss | Cs2, Ci2, Cdac2 driven by two DAC branches, dc-shift capacitors, two opamp halves, reset network. |
+| `integrator1` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss | Rin, Cs1, Ci1 with their switches, DAC1, two opamp halves, reset network and bias line. |
+| `integrator2` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss | Cs2, Ci2, Cdac2 driven by two DAC branches, dc-shift capacitors, two opamp halves, reset network. |
 | `comparator` | inp inn outp outn done latch ibias pd vdd vss | Current-mode comparator with 100 kohm rppd inputs, 4:1 mirrors, reset latch and `done`. |
 | `feedback_ff` | d q qb clk clkb vdd vss | Transmission-gate flip-flop, FF1 and FF2. |
 | `feedback_latch` | d q qb en enb vdd vss | Transmission-gate latch that holds the DAC2 bit during p1. |
 | `phase_gen` | clk clk_en done p1 p1b p2 p2b latch ibias vdd vss | Non-overlapping phases, p1 ended by `done` or a bias-referenced time-out, idle when clk_en is low. |
 | `bias` | en ibias_a1 ibias_a2 ibias_cmp ibias_ph vdd vss | Beta multiplier on rppd with start-up and power-down, four 10 uA outputs. |
 | `sequencer` | clk en rst_n bias_en hold clk_en ready vdd vss | `rtl/sequencer.sv`, synthesised to kit cells in `circuits/sequencer.spice` (generated). |
-| `modulator` | INP INN VREFP VREFN VCM CLK EN RST_N DOUT READY VDD VSS | The macro. |
+| `modulator` | INP INN VREFP VREFN CLK EN RST_N DOUT READY VDD VSS | The macro. |
 
-The ports are those of the plan. Two differ in use from it. `vcm` reaches the reset networks
-but is not used there, because the common-mode target is set by the refresh references, and
-the Ci clear under hold is the Ci switch's hold-gated twin, which keeps Ci across the reset
+The ports are those of the plan but for two changes. The plan's VCM pin and the `vcm` port of
+the integrators and reset networks are removed. Nothing in the loop may switch or refresh a node
+to a mid-rail reference, since no switch conducts there at ss, 1.08 V and -40 C, and the
+common-mode target of each integrator is set by the refresh references instead. The input common
+mode is the source's own. The Ci clear under hold is the Ci switch's hold-gated twin, which keeps Ci across the reset
 loop at the floating-source charge. A clear to a low reference would start the first
 integration at the reset level plus the summing-node level, outside the output range.
 
