@@ -10,17 +10,12 @@ module sequencer (
     output logic ready
 );
 
-    typedef enum logic [1:0] {
-        SLEEP = 2'b00,
-        WAKE  = 2'b01,
-        RUN   = 2'b11
-    } state_t;
-
-    state_t     state;
-    logic [5:0] count;
     logic       clear_n;
     logic       en_meta;
     logic       en_sync;
+    logic       awake;
+    logic       run;
+    logic [5:0] count;
     logic       gate;
     logic       gated_clk;
 
@@ -33,13 +28,14 @@ module sequencer (
             en_meta <= 1'b0;
             en_sync <= 1'b0;
         end else begin
-            en_meta <= 1'b1;
+            en_meta <= en;
             en_sync <= en_meta;
         end
     end
 
-    // the synchronised en opens the gate while the state is still SLEEP
-    assign gate = (state != SLEEP) | en_sync;
+    // the gated clock runs from en_sync until RUN, and nowhere else.
+    // RUN then holds without a clock, because only clear_n can leave it
+    assign gate = en_sync & ~run;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gated_clk),
@@ -47,27 +43,46 @@ module sequencer (
         .GATE (gate)
     );
 
-    // state and wake counter
-    // the gated clock runs in SLEEP only once en_sync is high, so its first
-    // edge leaves SLEEP. count is all ones after the 63rd gated edge, and RUN
-    // is entered on the 64th clk rise after en_sync rose
+    // wake flag, set by the first gated edge
+    // en_meta, awake and run take a D input that is high whenever they are
+    // clocked out of reset, so no tie cell is needed
     always_ff @(posedge gated_clk or negedge clear_n) begin
-        if (!clear_n) begin
-            state <= SLEEP;
-            count <= '0;
-        end else if (state != RUN) begin
-            if (&count)
-                state <= RUN;
+        if (!clear_n)
+            awake <= 1'b0;
+        else
+            awake <= en_sync;
+    end
+
+    // ripple counter of gated edges
+    always_ff @(posedge gated_clk or negedge clear_n) begin
+        if (!clear_n)
+            count[0] <= 1'b0;
+        else
+            count[0] <= ~count[0];
+    end
+
+    for (genvar i = 1; i < 6; i++) begin : stage
+        always_ff @(negedge count[i-1] or negedge clear_n) begin
+            if (!clear_n)
+                count[i] <= 1'b0;
             else
-                state <= WAKE;
-            count <= count + 6'd1;
+                count[i] <= ~count[i];
         end
     end
 
+    // the counter wraps to zero on the 64th gated edge, which is the 66th clk
+    // rise after the en edge. run settles a few flop delays after that rise
+    always_ff @(negedge count[5] or negedge clear_n) begin
+        if (!clear_n)
+            run <= 1'b0;
+        else
+            run <= awake;
+    end
+
     // outputs
-    assign bias_en = state[0];
-    assign clk_en  = state[0];
-    assign hold    = ~state[1];
-    assign ready   = state[1] & en;
+    assign bias_en = awake;
+    assign clk_en  = awake;
+    assign hold    = ~run;
+    assign ready   = run & en;
 
 endmodule

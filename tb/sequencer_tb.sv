@@ -10,6 +10,7 @@ module sequencer_tb;
     // synchroniser rises plus the 64 that the sequencer counts
     localparam int READY_RISE = 66;
     localparam int WAKE_FIRST_RISE = 3;
+    localparam int GATED_RISES = READY_RISE - WAKE_FIRST_RISE + 1;
 
     typedef enum int {SLEEP, WAKE, RUN} expect_t;
 
@@ -26,6 +27,8 @@ module sequencer_tb;
     int ready_rises = 0;
     int last_ready_rise = -1;
     real last_ready_time = 0.0;
+    int gated_rises = 0;
+    logic ready_at_fall = 1'b0;
 
     sequencer dut (
         .clk     (clk),
@@ -41,6 +44,14 @@ module sequencer_tb;
     always #(HALF) if (clk_running) clk = ~clk;
 
     always @(posedge clk) rises++;
+
+    // the gated clock must stay low in RUN
+    always @(negedge clk) ready_at_fall = ready;
+
+    always @(posedge dut.gated_clk) begin
+        gated_rises++;
+        if (ready_at_fall === 1'b1) fail("gated clock rose in RUN");
+    end
 
     always @(posedge ready) begin
         #(0.001);
@@ -105,6 +116,7 @@ module sequencer_tb;
     task automatic wake(input real offset, input string label);
         int start;
         int count_before;
+        int gated_before;
         real edge_time;
         real delay;
 
@@ -113,6 +125,7 @@ module sequencer_tb;
         start = rises;
         edge_time = $realtime;
         count_before = ready_rises;
+        gated_before = gated_rises;
 
         for (int n = 1; n <= READY_RISE + 4; n++) begin
             rise_then(PERIOD / 4.0);
@@ -123,6 +136,10 @@ module sequencer_tb;
             else
                 check_state(RUN, $sformatf("%s rise %0d", label, n));
         end
+
+        if (gated_rises - gated_before != GATED_RISES)
+            fail($sformatf("%s: gated clock rose %0d times, expected %0d",
+                           label, gated_rises - gated_before, GATED_RISES));
 
         delay = (last_ready_time - 0.001 - edge_time) / PERIOD;
         if (ready_rises != count_before + 1)
