@@ -94,3 +94,31 @@ and latch, because they are estimated wire loads that the blocks have in any cas
 removed the step-to-step ringing of those nodes in the trapezoidal integration. The 10 Gohm
 rshunt stays in the simulator options. It gives the floating plates of the switched
 capacitors a DC path and draws 0.1 nA per node at 1 V, which moves no figure measured here.
+
+Sequencer clock gate and size
+-----------------------------
+The sequencer's clock gate was enabled by any state other than SLEEP, so its ten flops were
+clocked in every RUN cycle, where nothing counts. The gate is now enabled by the synchronised
+EN only until RUN, and the state holds without a clock, as only EN low or RST_N low can leave
+RUN. The synchronous 6-bit counter and its incrementer were replaced by a ripple counter of
+toggle stages, and RUN is set by the counter's wrap on the 64th gated edge. Yosys maps each
+falling-edge stage onto a rising-edge flop with its own clock inverter, which at first
+duplicated the inverter that forms the stage's toggle input; an opt_merge pass after
+dfflibmap shares the two. The netlist fell from 472 to 376 transistors. READY still rises on
+the 66th CLK rise after EN, about 1.1 ns later within that cycle at tt because of the ripple.
+
+A ripple down-counter with RUN decoded from its bits would save another 12 transistors. It
+was not kept, because the asynchronous clear can pass the counter through the RUN code for
+a moment, which would pulse READY when RST_N falls with EN high, and because the RTL
+simulation never cleared its stages: the testbench holds EN and RST_N low from time zero, so
+clear_n has no falling edge after the flops start waiting, and a stage clocked by a rising
+bit never sees an event when its neighbour is cleared to 0.
+
+A scratch run of the sequencer alone (CLK through a kit buffer, EN raised, 20 us, tt) with a
+10 ns maximum step stopped with 'timestep too small' at a CLK edge in the input buffer, with
+either netlist depending on the step history (at 15.3 us for the old one and 16.1 or 18.3 us
+for the new one). With a 5 ns maximum step both ran to the end, in 84 CPU-seconds for the old
+netlist and 68 for the new one, with 7912 and 7682 timepoints. The time follows the device
+count, since the CLK edges set the timepoints in RUN as before. The sleep bench at ff gives
+3.16 uA with CLK running and 2.54 uA with it stopped (schematic, `signoff sim
+signoff/modulator.toml sleep --corner ff`).
