@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/modulator.toml
 VIN ?= 0.25
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff demo l3 clean
+.PHONY: test pytest signoff demo l3 crossings clean
 
 test: pytest signoff
 
@@ -23,6 +23,16 @@ l3:
 	signoff sim $(SIGNOFF_CONFIG) dc_after_sleep --corner tt --at vin_dc=$(VIN) --samples 0
 	python3 scripts/compare_counts.py $(DC_RUN) \
 		build/signoff/modulator.sim.dc_after_sleep/spec/dc_after_sleep/tt_vin_dc_$(VIN)
+
+# each block's shortest bench at the crossings of the specification's ranges, once, outside CI
+CROSSING_BENCHES = settle stability comparator startup phases
+crossings:
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+		signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
+		echo "exit status $$?" >> build/crossings/$$bench.log; \
+	done
+	python3 scripts/crossings.py build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build
