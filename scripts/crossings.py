@@ -34,13 +34,10 @@ def read_log(text, bench):
         corner, body = match.groups()
         figures = {}
         for item in body.split(", "):
-            name, equals, value = item.partition("=")
-            if not equals:
-                figures = None
-                break
+            pair = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", item)
             try:
-                figures[name.strip()] = float(value)
-            except ValueError:
+                figures[pair.group(1)] = float(pair.group(2))
+            except (AttributeError, ValueError):
                 figures = None
                 break
         entry = results.setdefault(corner, {"figures": {}, "messages": []})
