@@ -6,13 +6,17 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 xpup ibias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference for the second input, I x R about 0.1 V
+* The reference source takes its gate through a filter of about 200 ns, because the bias line dips by
+* several mV when both outputs step and an unfiltered reference follows it well into p2.
+xrf ibias pdb bq vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcf vdd bq vdd vdd sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpuf bq pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 4u/0.5u: twice the bias diode's current, for a stiff reference
-xmr vlow ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr vlow bq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 5 kohm at the first integrator's bias; rl doubles where the bias is halved
 xrr vlow vss vss rppd w=1u l={rl} b=0
-* 4 pF holds the reference within 2 mV while the pair's tail jumps at a phase edge,
-* and the 20 ns time constant lets it recover well inside p2
-xcr vlow vss cap_cmim w=51.6u l=51.6u
+* 1 pF: the pair's tail kicks the reference at each phase edge, and 5 ns lets it recover early in p2
+xcr vlow vss cap_cmim w=25.8u l=25.8u
 
 * input pair, pmos so the summing node can sit 0.1 V above vss
 * 16u/0.5u tail: 8 x the 2u/0.5u bias diode, 80 uA
@@ -30,8 +34,8 @@ xm5 out x vss vss sg13_lv_nmos w=40u l=1u ng=8 as=6.8p ad=6.8p ps=45.4u pd=45.4u
 xm6 out ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=13.6p ad=13.6p ps=86.8u pd=86.8u
 
 * miller compensation with nulling resistor
-* 1 kohm: about 1/gm of the second stage
-xrz x xz vss rppd w=1u l=3.85u b=0
-* 1.6 pF: unity gain near 50 MHz with the pair's gm
-xcc xz out cap_cmim w=32.6u l=32.6u
+* 2 kohm places the zero near the output pole, for 60 degrees at ff
+xrz x xz vss rppd w=1u l=7.7u b=0
+* 1 pF: unity loop gain at 33 to 37 MHz in the first integrator
+xcc xz out cap_cmim w=25.8u l=25.8u
 .ends opamp_half
