@@ -1,16 +1,33 @@
 SIGNOFF_CONFIG := signoff/modulator.toml
 VIN ?= 0.25
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+INTEGRATOR1_GDS := build/gds/integrator1.gds
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff demo l3 clean
+.PHONY: test pytest signoff layout layout-png demo l3 clean
 
 test: pytest signoff
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
+	signoff run signoff/integrator1.toml
 	signoff run $(SIGNOFF_CONFIG)
+
+# the drawn first integrator
+layout: $(INTEGRATOR1_GDS)
+
+$(INTEGRATOR1_GDS): layout/integrator1.py
+	@mkdir -p $(dir $@)
+	@rm -f $@
+	INTEGRATOR1_GDS=$@ $(KLAYOUT) layout/integrator1.py
+	@test -s $@
+
+# picture of the first integrator for the README
+layout-png: $(INTEGRATOR1_GDS)
+	INTEGRATOR1_GDS=$< $(KLAYOUT) scripts/layout_png.py
 
 # the modulator at typical, one dc input, with its bitstream
 demo:

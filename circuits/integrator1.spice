@@ -17,16 +17,10 @@ xcsp ap sp cap_cmim w=25.8u l=25.8u
 xcsn an sn cap_cmim w=25.8u l=25.8u
 xdacp ap d1 d1b p2 p2b vrefp vrefn vdd vss dac_branch
 xdacn an d1b d1 p2 p2b vrefp vrefn vdd vss dac_branch
-xwap ap vss cparasitic c=60f
-xwan an vss cparasitic c=60f
 
 * opamp halves
 xap sp outp bline pd vdd vss opamp_half
 xan sn outn bline pd vdd vss opamp_half
-xwsp sp vss cparasitic c=40f
-xwsn sn vss cparasitic c=40f
-xwop outp vss cparasitic c=80f
-xwon outn vss cparasitic c=80f
 
 * Ci1 4 pF, Cs1/Ci1 = a1 = 0.25; the output plate stays on the output
 xcip outp cip cap_cmim w=51.6u l=51.6u

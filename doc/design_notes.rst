@@ -94,3 +94,45 @@ and latch, because they are estimated wire loads that the blocks have in any cas
 removed the step-to-step ringing of those nodes in the trapezoidal integration. The 10 Gohm
 rshunt stays in the simulator options. It gives the floating plates of the switched
 capacitors a DC path and draws 0.1 nA per node at 1 V, which moves no figure measured here.
+
+First integrator settling at ss
+-------------------------------
+The settle bench gave 85.6 ns at ss against 80 ns, and several slow parts made the tail. The
+opamp's 0.1 V reference is I x R from a source on the bias line, and the bias line dips by
+about 8 mV when both outputs step, so the reference rose by about 3 mV and came back over
+40 ns through its 20 ns filter. The tail of the input pair also kicked the reference at each
+phase edge. The integrating loop crossed unity at 25 MHz (6.5 ns), with 76 degrees of margin
+to spare. With an ideal reference and an ideal second integrator the same circuit settled in
+43 ns.
+
+The reference source now takes its gate from the bias line through a 0.5u/10u nmos and a
+10u/10u pmos capacitor (about 200 ns, opened and pulled to vdd in power-down), the reference
+capacitor is 1 pF (5 ns instead of 20 ns), and the Miller capacitor is 1 pF with a 2 kohm
+nulling resistor. The first integrator's loop now crosses unity at 33 to 37 MHz with at least
+60.7 degrees, and the settle bench gives 51.0, 55.8 and 56.4 ns at tt, ss and ff on the
+schematic. No current was added.
+
+What remains of the tail in the bench's large step is the second integrator. There its output
+has integrated down to 13 mV by the end of p1, and its reset in p2 slews up at about 25 V/us
+while its summing node sits up to 0.25 V below vss. The summing node comes back between 30 and
+45 ns into p2 and moves the first integrator's output through Cs2 by about 2 mV. A faster
+reset of the second integrator would need more output current in its opamp.
+
+First integrator layout
+-----------------------
+The kit's PCells draw some shapes twice (a pmos of six fingers has nine metal1 shapes for
+seven strips, and several active shapes), so the script merges a layer before it reads strips
+and takes the active's bounding box for a device's size. Reading the shapes as drawn had put a
+source and a drain drop on one strip, which shorted the tracks of each channel, and had taken a
+sliver of active for a device's height, which placed the channels across the pmos rows.
+
+The first extraction loaded each summing node with 114 fF of wiring, 30 fF of it to its Ci
+plate and 10 fF each to the bias line and the reference, and the two sides saw different
+couplings because the tracks that cross the array had different neighbours on the two sides. The array's track lists now read the same backwards with the sides swapped,
+grounded tracks separate the floating capacitors' plates of the two sides, and the summing
+node runs between grounded tracks in the channels and between grounded vertical lines beside
+the array. Each summing node now has 116 fF, 72 fF of it to ground and 20 fF to its own Cs1
+plate, and both sides match to 0.1 fF.
+
+KLayout ends with status 0 when a script calls sys.exit, so the script raises an error when
+the kit's PCell library is missing and make removes the GDS before it runs the script.

@@ -30,7 +30,7 @@ the plan and the specification.
      - serious
      - Ci switches on the mid-rail output would not conduct at ss, 1.08 V, -40 C. Every Ci switch sits on the summing node.
      - settle bench at tt, ss and ff, outputs stepped from the reset level to about 0.21, 0.47 and 0.73 V
-     - 75.4, 85.6 and 65.6 ns at tt, ss and ff against 80 ns. The Ci switches conduct at every corner; ss misses the settling limit (signoff/pending).
+     - Extracted first integrator: 60.9, 57.1 and 59.7 ns at tt, ss and ff against 80 ns (``signoff run signoff/integrator1.toml``). The Ci switches conduct at every corner.
    * - R4
      - moderate
      - The current through Rc reverses with the A2 output and can starve a comparator input node. Bias currents keep the net current into each node positive.
@@ -70,7 +70,7 @@ the plan and the specification.
      - serious
      - A1 settling was budgeted as linear only, with a 0.7 V step. The A1 pair takes about 600 uA.
      - settle bench at ss
-     - 85.6 ns at ss against 80 ns, with a 110 ns integrating phase in the bench. Listed in signoff/pending.
+     - 57.1 ns at ss on the extraction against 80 ns, with a 110 ns integrating phase in the bench (see V5).
    * - B2
      - moderate
      - The CPU budget did not count the runs. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
@@ -91,3 +91,8 @@ the plan and the specification.
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
      - integrator1 configuration of kind analog, once the first integrator is drawn
      - Not built yet: listed in signoff/pending.
+   * - V5
+     - moderate
+     - The first integrator settled in 85.6 ns at ss. The opamp's 0.1 V reference followed the bias line, which dips by several mV when both outputs step, through a 20 ns filter, and the integrating loop crossed unity near 25 MHz. The reference source now takes its gate through a filter of about 200 ns, the reference capacitor is 1 pF (5 ns), and the Miller capacitor is 1 pF with a 2 kohm nulling resistor.
+     - settle bench at tt, ss and ff; stability bench at tt, ss and ff
+     - Schematic with estimated wire loads 51.0, 55.8 and 56.4 ns, extraction 60.9, 57.1 and 59.7 ns (tt, ss, ff). Least phase margin 67.4, 74.7 and 60.7 deg.

@@ -37,27 +37,66 @@ external to the opamps. The loop coefficients are a1 = b1 = 0.25 and a2 = b2 = 0
 The complete list of unmet rows and unbuilt parts, with their reasons, is `signoff/pending`.
 
 All figures below are from the schematic, in the sign-off run `signoff run
-signoff/modulator.toml -j 8` of these sources, which `make test` repeated with the same
-figures, unless the text says otherwise. No block is drawn yet.
+signoff/modulator.toml -j 8` of an earlier version of these sources, unless the text says
+otherwise. The first integrator is drawn, and its rows are taken from its extraction in
+`signoff run signoff/integrator1.toml -j 2`. The opamp half has changed since the whole
+sign-off run, so the stability figures are from single `signoff sim` runs of these sources.
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | dc_density, dc_transfer_tt, dc_density_mismatch, active_power | 2 % FS, 1.7 mW | no figure | no figure | no figure | open: the whole-modulator transient stops with 'timestep too small' |
-| int1_settling (settle bench) | 80 ns | 75.4 ns | 85.6 ns | 65.6 ns | missed at ss; the extraction is not drawn yet |
+| int1_settling (settle bench, extracted) | 80 ns | 60.9 ns | 57.1 ns | 59.7 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 8.8 ns | 10.1 ns | 8.4 ns | met |
 | sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.25 uA | met |
 | wake_time (wake bench) | 10 us | no figure | no figure | 12.3 us | open |
-| stability (stability bench, 8 loops) | 45 deg | see note | see note | 65.9 deg | met, least 65.9 deg over the corners |
+| stability (stability bench, 8 loops) | 45 deg | 67.4 deg | 74.7 deg | 60.7 deg | met |
 | bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
 | comparator_offset (stretch, 30 samples at tt) | none | -29.8 mV 3 sigma | | | reported |
+| int1_area (stretch, drawn first integrator) | none | 121,000 um2 | | | reported |
 | sndr_model, model_agreement, flow rows | | | | | not built |
 
-The stability bench gave 70.7, 76.2 and 66.0 degrees at tt, ss and ff in single `signoff sim`
-runs, with the least over the three corners 65.9 degrees in the sign-off run. The phase
+Before it was drawn, the first integrator's schematic with its estimated wire loads settled in
+51.0, 55.8 and 56.4 ns at tt, ss and ff (`signoff sim signoff/modulator.toml settle`). The
+extraction adds up to 10 ns. It puts 234 fF of wiring on each opamp output and 116 fF on each
+summing node, where the estimates were 80 fF and 40 fF. The least phase margin is that of the first
+integrator's integrating loop at every corner. The phase
 generator, which gates no row, gave a latest end of p1 of 24.0, 26.1 and 22.6 ns after CLK
 fall in its time-out cycles and a shortest p2 of 71.8, 69.3 and 73.2 ns at tt, ss and ff
 (phases bench, `signoff sim`).
+
+## Layout
+
+![first integrator](doc/integrator1.png)
+
+The first integrator is drawn by `layout/integrator1.py`, a KLayout script on the kit's
+PCells, and `make layout` writes `build/gds/integrator1.gds`. The picture above is made from
+that GDS by `scripts/layout_png.py` (`make layout-png`). The block is 435 um by 278 um.
+
+The capacitor array in the middle holds every capacitor of the two sides that scales a charge:
+Cs1, Ci1, the four floating capacitors and the four common-mode capacitors, as 46 units of
+1 pF in six rows of eight, inside a ring of narrow dummies. Ci1 and the floating capacitors
+have their centroids at the array's centre. Cs1 and the common-mode capacitors are single units
+and sit at mirrored places, since the mirror image at the axis swaps the two sides. The units'
+plates are wired down to horizontal tracks between the rows, which leave the array towards
+their own side. The track order reads the same from either side, so that both sides see the
+same couplings.
+
+Side p is drawn to the left of the array and side n is its mirror image. Each side stacks rows
+of the opamp half (nmos, pmos, resistors, capacitors), the switches of the summing node, the
+reset network and the DAC branch, and the input resistor. The switch rows sit level with the
+summing node's exit from the array. Metal2 drops from each device reach metal3 tracks between
+the rows, and vertical metal4 lines beside the array join a net's tracks, the array's exits
+and the bus of shared signals along the bottom. Outside the array the summing node runs between
+grounded tracks and grounded vertical lines. The bias line sits on the axis below the array.
+
+| Figure | Value | Run |
+|---|---|---|
+| DRC (kit KLayout deck) | no error | `signoff run signoff/integrator1.toml` |
+| LVS | match | same |
+| Area (int1_area) | 121,000 um2 | same |
+| Wiring on each summing node | 116 fF, 72 fF of it to ground | `signoff extract signoff/integrator1.toml integrator1` |
+| Wiring on each opamp output | 234 fF | same |
 
 ## Running it
 
@@ -76,6 +115,9 @@ whole:
 its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`. `.ci/run` installs the packages the project uses and
 calls `make test`.
+
+`make test` builds the first integrator's GDS and runs `signoff run
+signoff/integrator1.toml` before the modulator's sign-off run.
 
 Other targets: `make synth` synthesises the sequencer onto the kit's standard cells and
 regenerates `circuits/sequencer.spice`, `make logic-bench` runs the sequencer's self-checking
@@ -147,6 +189,7 @@ Measured on the 8-core machine that runs CI, one ngspice thread per run.
 | whole modulator, sequencer RTL in co-simulation, tt | about 22 CPU-seconds per microsecond (XSPICE forces trtol = 1) |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
 | settle bench, one corner | under 1 CPU-minute |
+| first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
 | wake bench, one corner | about 8 CPU-minutes when both cases complete |
 
 The plan's budget of 4 CPU-minutes for each dc run is not met, and the co-simulated sequencer
