@@ -2,219 +2,138 @@
 
 * bias for the current-starved delays
 xpb ibias ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* diode on the port, 10 uA
 
 * clock qualified by clk_en
 xpen cenb clk_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xnen cenb clk_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xplo1 lom clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nor2 series pull-up, double width
 xplo2 low cenb lom vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nor2 series pull-up, double width
 xnlo1 low clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xnlo2 low cenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xplb lowb low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xnlb lowb low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 
 * time-out, rises about 22 ns after clk falls
-xpts tsrc ibias vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 1 uA, a tenth of the port diode
+xpts tsrc ibias vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xptw tnode lowb tsrc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch in series with the starved source
-xntw tnode lowb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * clears the ramp within a nanosecond at clk rise
-xct tnode vss cap_cmim w=5u l=5u
+xntw tnode lowb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 37 fF, sets the ramp with the 1 uA source
+xct tnode vss cap_cmim w=5u l=5u
 xptb toutb tnode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xntb toutb tnode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xpto tout toutb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xnto tout toutb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 
 * done delayed on its rising edge
 xpdi doneb done vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter, light load on done
 xndi doneb done vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
-xpds dsrc ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4 uA, two fifths of the port diode
+xpds dsrc ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdw dnode doneb dsrc vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch in series with the starved source
 xndw dnode doneb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* fast release when done falls
-xcd dnode vss cap_cmim w=3u l=3u
 * 14 fF, p1 then ends about 3 ns after done
+xcd dnode vss cap_cmim w=3u l=3u
 xpdd1 ddb dnode vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xndd1 ddb dnode vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xpdd2 doned ddb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xndd2 doned ddb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 
 * decision flag, set by done and cleared while clk is high
 xpq1 qm lowb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xpq2 flag flagb qm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xnq1 flag lowb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xnq2 flag flagb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xpqb1 qbm doned vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xpqb2 flagb flag qbm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xnqb1 flagb doned vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xnqb2 flagb flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 
 * end of p1 requested by the flag or the time-out, only while clk is low
 xpx1 xm flag vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xpx2 x tout xm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xnx1 x flag vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xnx2 x tout vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xpe1 em x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xpe2 ende lowb em vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xne1 ende x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xne2 ende lowb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xpeb endeb ende vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xneb endeb ende vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 
 * p1 = not((ende or p2 delayed) and clk_en), an oai21
 xpo1 om ende vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* series pull-up, double width
 xpo2 u1 p2d om vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* series pull-up, double width
-xpo3 u1 clk_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * forces p1 high when clk_en is low
+xpo3 u1 clk_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xno1 u1 ende on vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* series pull-down, double width
 xno2 u1 p2d on vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* series pull-down, double width
 xno3 on clk_en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* series pull-down, double width
 
 * p2 = ende and not p1 delayed and clk_en, a nor3
 xpr1 rm1 endeb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* triple-stack pull-up, triple width
 xpr2 rm2 p1d rm1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* triple-stack pull-up, triple width
 xpr3 u2 cenb rm2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* triple-stack pull-up, triple width
 xnr1 u2 endeb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor3 pull-down
 xnr2 u2 p1d vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor3 pull-down
-xnr3 u2 cenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * forces p2 low when clk_en is low
+xnr3 u2 cenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * p1 and p1b drivers
 xpa1 a1 u1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-* taper of about four into the last stage
 xna1 a1 u1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-* taper of about four into the last stage
+* 200 fF of switch gates with sub-nanosecond edges at ss
 xpa2 p1 a1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-* 200 fF of switch gates with sub-nanosecond edges at ss
 xna2 p1 a1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
-* 200 fF of switch gates with sub-nanosecond edges at ss
 xpb1 b1 u1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter, one stage ahead of the p1 path
 xnb1 b1 u1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xpb2 b2 b1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* taper of about three
 xnb2 b2 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* taper of about three
 xpb3 p1b b2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-* same last stage as p1
 xnb3 p1b b2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
-* same last stage as p1
 
 * p2 and p2b drivers
 xpc1 c1 u2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-* taper of about four into the last stage
 xnc1 c1 u2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
-* taper of about four into the last stage
+* 200 fF of switch gates with sub-nanosecond edges at ss
 xpc2 p2 c1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-* 200 fF of switch gates with sub-nanosecond edges at ss
 xnc2 p2 c1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
-* 200 fF of switch gates with sub-nanosecond edges at ss
 xpd1 d1 u2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter, one stage ahead of the p2 path
 xnd1 d1 u2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xpd2 d2 d1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* taper of about three
 xnd2 d2 d1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* taper of about three
 xpd3 p2b d2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-* same last stage as p2
 xnd3 p2b d2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
-* same last stage as p2
 
 * non-overlap delays, taken from the driven outputs so the gap holds at the switches
+* 4 uA, two fifths of the port diode
 xp1s g1src ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 4 uA, two fifths of the port diode
 xp1w g1 p1 g1src vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch in series with the starved source
 xn1w g1 p1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* fast release when p1 rises
+* 9 fF, with the drivers about 2.6 ns of non-overlap at tt
 xc1 g1 vss cap_cmim w=2.5u l=2.5u
-* 9 fF, with the drivers about 2.6 ns of non-overlap at tt
 xp1d p1d g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xn1d p1d g1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
-xp2s g2src ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 4 uA, two fifths of the port diode
+xp2s g2src ibias vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp2w g2 p2 g2src vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch in series with the starved source
 xn2w g2 p2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* fast release when p2 rises
-xc2 g2 vss cap_cmim w=2.5u l=2.5u
 * 9 fF, with the drivers about 2.6 ns of non-overlap at tt
-xp2k g2 clk_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc2 g2 vss cap_cmim w=2.5u l=2.5u
 * holds the idle level without bias, p2 then sits low
+xp2k g2 clk_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xp2d p2d g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* minimum inverter
 xn2d p2d g2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 
 * latch from clk fall until p1 has ended
 xplt1 ltb low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nand2 pull-up
 xplt2 ltb p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nand2 pull-up
 xnlt1 ltb low ltm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nand2 series pull-down, double width
 xnlt2 ltm p1d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nand2 series pull-down, double width
+* 60 fF of comparator gates and wire
 xplt latch ltb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-* 60 fF of comparator gates and wire
 xnlt latch ltb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 60 fF of comparator gates and wire
 
 * wire loads on the internal nodes, 2 fF each
 * they also keep the fast regenerative nodes from ringing in the trapezoidal integration
