@@ -164,3 +164,28 @@ plate, and both sides match to 0.1 fF.
 
 KLayout ends with status 0 when a script calls sys.exit, so the script raises an error when
 the kit's PCell library is missing and make removes the GDS before it runs the script.
+
+Sequencer stand-in for the dc runs
+----------------------------------
+The dc runs may replace the sequencer's transistor netlist with a d_cosim of its RTL
+(benches/sequencer_cosim.spice, image from make cosim). d_cosim sets every output to 0 when it
+is created and hands over the co-simulator's time-zero values only after the first accepted
+timestep, so hold, which is high in sleep, would have come up late through a rising edge. The
+co-simulated top therefore gives hold out inverted, every output is 0 in sleep, and a kit
+inverter restores hold. The adc_bridge's default 1 ns delay put the outputs 1.6 ns after the
+CLK edge, against 0.3 ns for bias_en in the netlist, and it is now 50 ps.
+
+A missing image is not an ngspice error. ngspice prints "Unable to open input file", d_cosim
+warns of mismatched port counts, and the outputs stay in sleep, so READY never rises and the
+dc deck's tready measure fails.
+
+In a scratch deck of the sequencer alone at tt (20 us, CLK, EN and RST_N through kit buffers,
+xtrtol=7, one thread) READY rises and hold falls on the 66th CLK rise after EN, and bias_en
+and clk_en on the third, in both views. The stand-in's outputs follow the CLK edge by 0.7 ns
+and EN's fall by 0.8 ns. The netlist's follow CLK by 0.3 ns (bias_en, clk_en) and 1.6 ns
+(READY), and EN's fall by 0 to 0.5 ns. The run took 2.8 to 5.1 CPU-s and 4894 timepoints
+with the stand-in, 48 to 59 CPU-s and 5593 with the netlist, and 1.6 CPU-s without any
+sequencer. A scratch copy of the whole-modulator dc deck at tt took 15.7 CPU-s with the
+stand-in and 30.6 CPU-s with the netlist to reach 2.2 us. Run to its end, that deck stopped
+with "timestep too small" at node vrefp in both views (2.25 us with the stand-in, 4.20 us with
+the netlist), each time within a few nanoseconds of a CLK rise.

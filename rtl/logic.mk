@@ -6,7 +6,7 @@ SEQ_LIBERTY := $(SEQ_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 SEQ_CELL_MODELS := $(SEQ_STDCELL)/verilog/sg13g2_udp.v $(SEQ_STDCELL)/verilog/sg13g2_stdcell.v
 SEQ_PORTS := clk en rst_n bias_en hold clk_en ready vdd vss
 
-.PHONY: synth logic-bench
+.PHONY: synth logic-bench cosim
 
 synth: circuits/sequencer.spice
 
@@ -84,3 +84,23 @@ logic-bench: $(SEQ_BUILD)/sequencer_syn.v
 	done; \
 	echo "failures = $$failures"; \
 	echo "unknown_outputs = $$unknown"
+
+# co-simulation image of the RTL for the dc runs' sequencer stand-in
+# the root is pinned with -s because d_cosim takes the first top-level module
+# as the one whose ports it connects, and the kit's cell models add roots
+cosim: $(SEQ_BUILD)/sequencer_cosim.vvp
+
+$(SEQ_BUILD)/sequencer_cosim.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv rtl/logic.mk
+	@mkdir -p $(SEQ_BUILD)
+	@command -v iverilog >/dev/null || { echo "cosim: iverilog not found" >&2; exit 1; }
+	@for model in $(SEQ_CELL_MODELS); do \
+		test -f $$model || { echo "cosim: $$model not found" >&2; exit 1; }; \
+	done
+	@iverilog -g2012 -s sequencer_cosim -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv \
+		$(SEQ_CELL_MODELS) > $(SEQ_BUILD)/cosim_compile.log 2>&1 \
+		|| { rm -f $@; echo "cosim: compile failed, see $(SEQ_BUILD)/cosim_compile.log" >&2; exit 1; }
+	@if grep -q 'will not be driven' $(SEQ_BUILD)/cosim_compile.log; then \
+		rm -f $@; \
+		echo "cosim: this iverilog leaves the delayed signals of the kit's cell models undriven, Icarus 13 or later is needed" >&2; \
+		exit 1; \
+	fi
