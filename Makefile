@@ -12,7 +12,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
+signoff: layout cosim
 	signoff run signoff/integrator1.toml
 	signoff run $(SIGNOFF_CONFIG)
 
@@ -30,12 +30,12 @@ layout-png: $(INTEGRATOR1_GDS)
 	INTEGRATOR1_GDS=$< $(KLAYOUT) scripts/layout_png.py
 
 # the modulator at typical, one dc input, with its bitstream
-demo: layout
+demo: layout cosim
 	signoff sim $(SIGNOFF_CONFIG) dc --corner tt --at vin_dc=$(VIN) --samples 0
 	python3 scripts/show_bitstream.py $(DC_RUN)
 
 # start state: a dc run from power-up against one entered through a sleep with a large state
-l3: layout
+l3: layout cosim
 	signoff sim $(SIGNOFF_CONFIG) dc --corner tt --at vin_dc=$(VIN) --samples 0
 	signoff sim $(SIGNOFF_CONFIG) dc_after_sleep --corner tt --at vin_dc=$(VIN) --samples 0
 	python3 scripts/compare_counts.py $(DC_RUN) \

@@ -34,7 +34,8 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 
 .include circuits/modulator.spice
 .include circuits/integrator2.spice
-.include circuits/sequencer.spice
+.include benches/sequencer_cosim.spice
+.include benches/step_guide.spice
 
 .control
 set num_threads=1

@@ -32,6 +32,7 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include circuits/modulator.spice
 .include circuits/integrator2.spice
 .include circuits/sequencer.spice
+.include benches/step_guide.spice
 
 * floating capacitors: top plates at vf0, bottom plates at 0
 .ic v(xdut.xi1.xrn.fatp)={vf0} v(xdut.xi1.xrn.fatn)={vf0} v(xdut.xi1.xrn.fbtp)={vf0} v(xdut.xi1.xrn.fbtn)={vf0}
@@ -53,7 +54,7 @@ foreach case 1 2
   save @n.xdut.xbias.xca2a.nsg13_lv_nmos[ids] @n.xdut.xbias.xca2b.nsg13_lv_nmos[ids]
   save @n.xdut.xbias.xccmpa.nsg13_lv_nmos[ids] @n.xdut.xbias.xccmpb.nsg13_lv_nmos[ids]
   save @n.xdut.xbias.xcpha.nsg13_lv_nmos[ids] @n.xdut.xbias.xcphb.nsg13_lv_nmos[ids]
-  tran 1n 22.5u 0 2n uic
+  tran 1n 22.5u 0 10n uic
   let en = v(en)
   let ready = v(ready)
   let p1 = v(xdut.p1)
