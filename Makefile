@@ -5,7 +5,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 INTEGRATOR1_GDS := build/gds/integrator1.gds
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff layout layout-png demo l3 crossings clean
+.PHONY: test pytest signoff layout layout-png demo l3 crossings timestep-case clean
 
 test: pytest signoff
 
@@ -40,6 +40,11 @@ l3: layout cosim
 	signoff sim $(SIGNOFF_CONFIG) dc_after_sleep --corner tt --at vin_dc=$(VIN) --samples 0
 	python3 scripts/compare_counts.py $(DC_RUN) \
 		build/signoff/modulator.sim.dc_after_sleep/spec/dc_after_sleep/tt_vin_dc_$(VIN)
+
+# the dc run at ss and 0.25 of full scale, which once stopped at 2.18 us, through its first 3 us
+timestep-case: layout cosim
+	signoff sim $(SIGNOFF_CONFIG) timestep_case --corner ss --at vin_dc=0.25 --samples 0 | tee build/timestep_case.log
+	grep -Eq '^timestep_case ss.*reached_us=3(\.0+)?([,[:space:]]|$$)' build/timestep_case.log
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSSING_BENCHES = settle stability comparator startup phases
