@@ -35,7 +35,8 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include benches/step_guide.spice
 
 * floating capacitors: top plates at vf0, bottom plates at 0
-.ic v(xdut.xi1.xrn.fatp)={vf0} v(xdut.xi1.xrn.fatn)={vf0} v(xdut.xi1.xrn.fbtp)={vf0} v(xdut.xi1.xrn.fbtn)={vf0}
+* the first integrator is the flat extraction, where xrn/fatp becomes xrn_fatp
+.ic v(xdut.xi1.xrn_fatp)={vf0} v(xdut.xi1.xrn_fatn)={vf0} v(xdut.xi1.xrn_fbtp)={vf0} v(xdut.xi1.xrn_fbtn)={vf0}
 + v(xdut.xi2.xrn.fatp)={vf0} v(xdut.xi2.xrn.fatn)={vf0} v(xdut.xi2.xrn.fbtp)={vf0} v(xdut.xi2.xrn.fbtn)={vf0}
 
 .control
