@@ -48,7 +48,7 @@ timestep-case: layout cosim
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSSING_BENCHES = settle stability comparator startup phases
-crossings:
+crossings: layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 		signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
