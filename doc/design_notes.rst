@@ -57,41 +57,59 @@ kit buffers on its pins, as the architecture allows for runs over 4 CPU-minutes.
 co-simulation was slower, not faster: any XSPICE device makes ngspice reduce trtol to 1, and
 the whole modulator then took 2.2 times as many timepoints. Over the first 3 us the
 co-simulated modulator took 65 CPU-seconds and the one with the transistor sequencer 46. The
-dc decks therefore keep the transistor netlist, as the wake and sleep decks do.
+option xtrtol = 7 keeps trtol at 7 with XSPICE devices present, and the dc decks now use the
+co-simulation (the entry on the sequencer stand-in below). The wake and sleep decks keep the
+transistor netlist, because their rows include the sequencer's own current and start-up.
 
 Timestep too small in the whole modulator
 -----------------------------------------
-This failure is not fixed. Every whole-modulator transient (the dc, wake and dc_after_sleep
-decks) stops with 'timestep too small' at some point between 0.9 and 19 us, at every corner,
-most often with VREFP named as the node in trouble and sometimes INP, VREFN or an internal
-node of a kit buffer. The first integrator, the second integrator, the comparator and the
-flip-flops together, with ideal phases, bias currents and references in a scratch deck,
-convert for 12 us at tt without a failure, at 3.9 CPU-seconds per microsecond. An earlier
-version of the integrators (before the bias-line and reference changes above), with a
-behavioural comparator and flip-flops, converted 256 cycles at 0.25 of full scale at tt
-(error 0.39 % of full scale) and ss (0.0 %), and at -0.25 at ss (0.39 %) and ff (1.17 %). These
-scratch runs are not part of the project's benches.
+Every whole-modulator transient stopped with 'timestep too small' somewhere between 0.9 and
+25 us, at every corner. The shortest case was the dc run at ss and 0.25 of full scale, which
+stopped at 2.18 us. ``make timestep-case`` keeps that run's first 3 us as a bench of its own.
 
-These were tried on the whole modulator, each without a cure: trapezoidal and Gear
-integration (orders 1 and 2), reltol from 1e-3 down to 1e-4, tighter abstol, vntol and chgtol,
-itl4 = 50, rshunt = 1e10, cshunt of 1 fF and 10 fF, xmu of 0.1 and 0.3, a maximum step of
-2 ns (1 ns fails at once on a kit buffer), 2 fF of wire load on every internal
-node of the logic blocks, an unequal wire load on the comparator's latch, and replacing the
-bias block, the phase generator, the reference network, the sequencer or all kit cells with
-ideal sources, one or several at a time. Gear integration at reltol = 1e-4 runs at 59
-CPU-seconds per microsecond and still stopped at 4.2 us. The KLU solver with trapezoidal
-integration at reltol = 1e-3 took the tt deck at 0.25 of full scale through 20 us, where it
-had stopped at 6.4 us, but still stopped the ss deck at 3.5 us. It is kept in the simulator
-options. The cause is still open. Adding blocks one by one to the scratch deck that converges
-narrowed it: the real phase generator with ideal references ran 12 us cleanly, and so did the
-50 ohm reference feed with its 40 pF cap_cmim decoupling with ideal phases, but the two
-together stopped at 5.3 us with VREFP named. The next step is the VREFP path: the
-phase generator's 0.2 ns edges on the large DAC and refresh switches that return current
-into the decoupling capacitor, whose kit model carries 55 mohm of series resistance.
+The node that the message names is only the first node that the convergence test reads. Run
+with ``set ngdebug``, ngspice reports that every node voltage is NaN. The NaN comes from the
+kit's PSP model, in the SRH term of its JUNCAP2 junctions, which takes the square root of
+1 - 2 psi*/(Vbi - Vj). Rounding makes that argument negative once a junction is forward biased
+by something of the order of 1e5 V, which happens only inside a Newton iteration that has run
+away. The model is compiled without voltage limiting, so nothing holds such an iteration back.
+When the iteration fails, ngspice cuts the step and starts again from the last iterate rather
+than from the last accepted point, and it hands that iterate to the compiled devices unchanged.
+Once an iterate holds NaN, every retry fails the same way, down to a step of 1e-20 s.
+
+Iterations run away in steps that cross a logic edge. A step of 1 to 10 ns that begins before
+the edge and ends after it must move a chain of gates, a latch or a flip-flop in one Newton
+solve, and the linearised chain amplifies the first error from stage to stage. Scratch runs
+that counted the Newton iterations of every step found about ten failed steps per microsecond
+in the wake period at ss. They sat at the comparator's decision, at the end of p1 (the done
+delay, the decision flag and the p1 and p2 drivers), at the feedback flip-flops' clock edges
+and at CLK edges in the sequencer's flip-flops and clock gate. Most failed steps recover after
+the cut, and one in ten to forty does not. A 1 ns or 2 ns maximum step, Gear integration,
+slower CLK edges, weaker or no keepers in the feedback flip-flops, single switches in place of
+the DAC's series pairs, larger wire loads in the phase generator and turning off the induced
+gate noise network each left the rate of failed steps within a factor of two.
+
+Two changes bring it down. The whole-modulator benches include ``benches/step_guide.spice``,
+which ``scripts/step_guide.py`` writes. It holds two sources that drive only their own loads.
+One has a corner every nanosecond from 1.5 to 34 ns after each CLK fall and from 0.5 to 7 ns
+after each CLK rise, and the other has one every nanosecond through the first 2 us, while the
+bias starts and the phase timing drifts. ngspice lands on each corner and restarts there with a
+short first-order step, so no step in those windows is longer than about 0.4 ns. The dc runs
+also take the sequencer as a co-simulation of its RTL behind kit cells (the entry on the
+sequencer stand-in below), which removes the sequencer's clock edges from the Newton solves and
+half of the devices that every iteration evaluates. In scratch runs on the extracted first
+integrator, the guide alone brought the failed steps to none in 14 us at ss and 21 in 13 us at
+tt with the transistor sequencer, and to 3 in 12 us at ff with the sequencer's outputs driven
+from sources. The guide costs about twice the timepoints of a free run, and the co-simulated
+sequencer pays that back.
+
+These were also tried on the first transistor circuit without a cure: reltol down to 1e-4,
+tighter abstol, vntol and chgtol, itl4 (ngspice never allows fewer than 100 iterations a
+step), rshunt, cshunt, xmu, KLU against the default solver, and ideal sources in place of the
+bias block, the phase generator, the references, the sequencer or the kit cells.
 
 The 2 fF wire loads stay on the internal nodes of the comparator, phase generator, flip-flop
-and latch, because they are estimated wire loads that the blocks have in any case, and they
-removed the step-to-step ringing of those nodes in the trapezoidal integration. The 10 Gohm
+and latch, because they are estimated wire loads that the blocks have in any case. The 10 Gohm
 rshunt stays in the simulator options. It gives the floating plates of the switched
 capacitors a DC path and draws 0.1 nA per node at 1 V, which moves no figure measured here.
 
