@@ -2,117 +2,83 @@
 
 * bias
 xpb ibias ibias vdd vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* diode on the port, 10 uA at 0.2 V overdrive
 xpms bsw pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* power-down switch, a few mV drop at 4 uA
-xpm vbn ibias bsw vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 2/5 of the port current, 4 uA into the nmos diode
-xnd vbn vbn vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 8 um gate, low gm/id so the sinks match
+xpm vbn ibias bsw vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2/5 of the port current
+xnd vbn vbn vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low gm/id, so the sinks match
 xnpd vbn pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* holds the sinks off in power-down
 
 * input resistors
-xrp inp ap vss rppd w=0.5u l=192u b=0
-* 100 kohm, 0.95 V in at ss still leaves 3 uA in the input diode
+xrp inp ap vss rppd w=0.5u l=192u b=0 $ 100 kohm, keeps the diode current positive at 0.95 V in
 xrn inn an vss rppd w=0.5u l=192u b=0
-* 100 kohm, same as the other side
 
 * low-impedance input nodes
-xnbp ap vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-* 8 uA sink, two diode units; its mismatch goes straight into the input current
+xnbp ap vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 8 uA, long because its error adds to the input current
 xnbn an vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-* same as the other side
 xpsp sp pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* power-down switch in the diode source, cuts the path through Rc
 xpsn sn pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* power-down switch, other side
-xpdp ap ap sp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* input diode, 2 um gate for matching keeps the node above 0.35 V at ss
+xpdp ap ap sp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um for matching, node above 0.35 V at ss
 xpdn an an sn vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* input diode, other side
 
-* latch enable
+* reset, asserted while latch is low or in power-down
 xpdi pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xndi pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* minimum inverter
 xprl rst latch vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nand drives about 50 fF of switch gates
 xprp rst pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nand pull-up, power-down input
-xnrl rst latch rstm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nand series pull-down
-xnrp rstm pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* nand series pull-down
+xnrl rst latch rstm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnrp rstm pdb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* latch reset, released 0.5 to 0.7 ns after the mirrors are connected
+* The mirrors' drain charge then flows to VSS through the resets, and both latch
+* nodes start from one held level with their currents already flowing.
+xpdl rstd rst vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ slow rise sets the release delay
+xndl rstd rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdr rstl rstd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndr rstl rstd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * 4:1 mirrors into the latch
-* The mirror outputs are switched off in reset, so the latch draws current only
-* while it decides.
-xpwp wp rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* mirror current only while latching, 4x the diode switch
-xpwn wn rst vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-* mirror switch, other side
-xpmp xp ap wp vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-* four diode units
-xpmn xn an wn vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-* four diode units
+* The mirrors are cut at the drain, so their channels stay formed in reset. A cut in
+* the source would let the channel collapse and draw its charge from the latch nodes
+* at release, below VSS.
+xpmp mp ap vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xpmn mn an vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xpcp kp rst mp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcn kn rst mn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * reset latch
-xnxp xp xn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cross-coupled pair, 4 um2 gate trades offset against decision time
+* The losing side's mirror current is cut once the outputs have switched.
+xpop xp outp kp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpon xn outn kn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnxp xp xn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4 um2 trades offset against decision time
 xnxn xn xp vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* cross-coupled pair, other side
-xnrsp xp rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* holds the output low in reset against 60 uA
-xnrsn xn rst vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* reset, other side
+xnrsp xp rstl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnrsn xn rstl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xneq xp rstl xn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long, so its lower threshold lets go after the resets
 
 * output inverters
 * The first stage has a high threshold, so the common-mode rise of both latch
-* nodes before regeneration does not reach the outputs.
+* nodes before regeneration neither reaches the outputs nor cuts the mirrors.
 xpi1p yp xn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* strong pull-up raises the threshold
 xni1p yp xn vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* weak pull-down
 xpi1n yn xp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* strong pull-up raises the threshold
 xni1n yn xp vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* weak pull-down
 xpi2p outp yp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* drives the flip-flop input and wire
 xni2p outp yp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* drives the flip-flop input and wire
 xpi2n outn yn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* same as outp for equal latch loading
 xni2n outn yn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* same as outp for equal latch loading
 
-* done when the outputs differ
-* done = not(outp outn + nor(outp, outn)), an aoi21 after a nor2
+* done when the outputs differ, an aoi21 after a nor2
 xpnr1 nrm outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xpnr2 nr outn nrm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* nor2 series pull-up
 xnnr1 nr outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xnnr2 nr outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* nor2 pull-down
 xpa1 am outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* aoi21 pull-up, and input
 xpa2 am outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* aoi21 pull-up, and input
 xpa3 done nr am vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* aoi21 pull-up, or input
 xna1 done outp anm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* aoi21 series pull-down
 xna2 anm outn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* aoi21 series pull-down
 xna3 done nr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* aoi21 pull-down, or input
 
-* wire loads on the internal nodes, 2 fF each
-* they also keep the fast regenerative nodes from ringing in the trapezoidal integration
+* estimated wire loads, which also keep the latch nodes from ringing in trap integration
 xwi_bsw bsw vss cparasitic c=2f
 xwi_vbn vbn vss cparasitic c=2f
 xwi_ap ap vss cparasitic c=2f
@@ -122,8 +88,12 @@ xwi_sn sn vss cparasitic c=2f
 xwi_pdb pdb vss cparasitic c=2f
 xwi_rst rst vss cparasitic c=2f
 xwi_rstm rstm vss cparasitic c=2f
-xwi_wp wp vss cparasitic c=2f
-xwi_wn wn vss cparasitic c=2f
+xwi_rstd rstd vss cparasitic c=2f
+xwi_rstl rstl vss cparasitic c=2f
+xwi_mp mp vss cparasitic c=2f
+xwi_mn mn vss cparasitic c=2f
+xwi_kp kp vss cparasitic c=2f
+xwi_kn kn vss cparasitic c=2f
 xwi_xp xp vss cparasitic c=2f
 xwi_xn xn vss cparasitic c=2f
 xwi_yp yp vss cparasitic c=2f

@@ -94,3 +94,118 @@ and latch, because they are estimated wire loads that the blocks have in any cas
 removed the step-to-step ringing of those nodes in the trapezoidal integration. The 10 Gohm
 rshunt stays in the simulator options. It gives the floating plates of the switched
 capacitors a DC path and draws 0.1 nA per node at 1 V, which moves no figure measured here.
+
+Comparator latch reset
+----------------------
+The first comparator cut its 4:1 mirrors in their sources while the latch was in reset. The
+source node of each mirror device then sank towards the latch node, which the reset switch
+held at VSS, and the channel of the 16/2 um device emptied. When the latch signal rose, the
+source switch closed and the channel formed again, drawing its holes through the drain from
+the latch nodes. The comparator bench found both latch nodes 0.26 to 0.39 V below VSS at the
+start of a decision, and the whole-modulator runs 130 to 280 mV below it. The state that
+regeneration started from depended on that charge as well as on the input.
+
+The mirrors now run from VDD and are cut in their drains, so their channels stay formed in
+reset. A drain cut alone was tried first and moved the problem the other way. The drain
+node sits at VDD in reset with the mirror device in its linear region, and at release its
+charge lifted both latch nodes to about 0.49 V at once, close to the cross-coupled pair's
+balance point, with no time to integrate the input. The latch reset is therefore released
+0.5 to 0.7 ns after the mirrors are connected. The drain charge flows to VSS through the
+reset switches, and both latch nodes start from the same held level, 10 to 50 mV above VSS
+depending on the mirror current, with their currents already flowing.
+
+Releasing nodes that already slew at about 1 V/ns turned the threshold mismatch of the two
+small reset switches into offset, 0.55 mV at the input for each mV of mismatch. A switch
+between the two latch nodes, on the same reset signal, removes it when it lets go after the
+resets. It is 2/0.5 um, whose lower threshold makes it the last to open, and the
+sensitivity fell to 0.12 mV per mV. A 4/0.5 um switch took it to 0.04 mV per mV but pumped
+its own channel charge into the latch nodes, which then fell 30 to 42 mV below VSS.
+
+While the latch holds its decision, the losing side's mirror current used to flow into
+the cross-coupled pair until the next reset. A pmos switch in each mirror path, driven by
+the output on its own side, now cuts it once the outputs have switched. The first stage of
+the output inverters keeps its high threshold, so the common-mode rise before regeneration
+does not open these switches.
+
+An intermediate version gated a source switch in the mirror with pd. In power-down the
+node between it and the drain cut floated between two off switches and was pushed to
+1.33 V by the input nodes settling, so that switch was removed. The bench's power-down
+current was measured 40 to 190 ns after power-down, while the input nodes still settle
+through Rc and move charge through the mirror gates. It is now taken from a copy of the
+case held in power-down from the start, over one whole latch period.
+
+Comparator bench (``signoff sim signoff/modulator.toml comparator --corner C``) and
+offset bench (``signoff sim signoff/modulator.toml comparator_offset --corner tt
+--samples 30``), schematic, with the first and the present comparator on the present
+benches:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First, tt
+     - First, ss
+     - First, ff
+     - Present, tt
+     - Present, ss
+     - Present, ff
+   * - resolve_ns
+     - 8.78
+     - 10.10
+     - 8.40
+     - 3.65
+     - 4.11
+     - 3.61
+   * - latch_min_v (mV)
+     - -385
+     - -262
+     - -380
+     - -0.09
+     - -0.17
+     - 0.006
+   * - idd_latch_ua
+     - 78.3
+     - 66.3
+     - 93.1
+     - 51.9
+     - 43.7
+     - 62.2
+   * - idd_ua
+     - 43.2
+     - 37.7
+     - 49.8
+     - 38.1
+     - 33.3
+     - 43.7
+   * - pd_current_na
+     - 4.2
+     - 2.6
+     - 81.0
+     - 5.3
+     - 3.0
+     - 76.7
+   * - input_diode_min_ua
+     - 1.13
+     - 0.55
+     - 1.53
+     - 4.10
+     - 2.74
+     - 5.60
+   * - offset_mv, 3 sigma of 30 samples
+     - -29.8 to 37.2
+     -
+     -
+     - -36.8 to 41.9
+     -
+     -
+
+The offset is set by the 8 uA sinks, the input diodes, the mirrors and the cross-coupled
+pair, each 2 to 5.7 mV at the input per mV of threshold mismatch, in both versions. Over 100
+samples at tt the standard deviation is 10.9 mV for the first comparator and 12.2 mV for the
+present one. Threshold mismatch, taken device by device with a 10 mV gate step, accounts
+for about 10 mV of the present figure, and the rest has not been traced to a device. A
+likely part is the mirror's drain charge, which pulls both input nodes about 90 mV down at
+release at tt, so the currents through Rc and their mismatch are larger while the latch
+decides. The phases bench at tt (``signoff sim
+signoff/modulator.toml phases --corner tt``) ends p1 3.63 ns after done, against 3.64 ns with
+the first comparator, and p1 now ends 6.3 to 7.1 ns after CLK fall in the cycles that decide.
