@@ -56,7 +56,10 @@ let power_mw = -iavg*vddv*1e3
 echo "power_mw = $&power_mw"
 
 * input applied at the macro pins over the converted cycles, in volts and as x
-meas tran vin_diff_v avg v(inp,inn) from=tready to=tend
+meas tran vin_p avg v(inp) from=tready to=tend
+meas tran vin_n avg v(inn) from=tready to=tend
+let vin_diff_v = vin_p - vin_n
+echo "vin_diff_v = $&vin_diff_v"
 let vin_x = vin_diff_v/vfs
 echo "vin_x = $&vin_x"
 

@@ -51,7 +51,10 @@ wrdata dc_wave.txt v(dout) v(ready) v(clk)
 let half = vddv/2
 meas tran tready when v(ready)=$&half rise=2
 let tend = tready + 256*tckv
-meas tran vin_diff_v avg v(inp,inn) from=tready to=tend
+meas tran vin_p avg v(inp) from=tready to=tend
+meas tran vin_n avg v(inn) from=tready to=tend
+let vin_diff_v = vin_p - vin_n
+echo "vin_diff_v = $&vin_diff_v"
 let vin_x = vin_diff_v/vfs
 echo "vin_x = $&vin_x"
 .endc

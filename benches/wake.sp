@@ -31,7 +31,10 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 
 .include circuits/modulator.spice
 .include circuits/integrator2.spice
-.include circuits/sequencer.spice
+* The sequencer is the co-simulation of its RTL behind kit cells, as in the dc runs. Its
+* transistor netlist ends the run at ff within 4 us, at a CLK edge where the ripple counter's
+* flip-flops all switch inside one Newton step; the sleep deck keeps the netlist.
+.include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
 
 * floating capacitors: top plates at vf0, bottom plates at 0

@@ -4,21 +4,23 @@ import sys
 
 FCLK = 5.12e6
 # windows after CLK fall and after CLK rise, in ns, where the self-timed logic switches
-AFTER_FALL = (1.5, 34.0)
-AFTER_RISE = (0.5, 7.0)
+# the comparator decides and p1 ends in the first 14 ns after the fall, where the spacing halves
+DECISION = (1.5, 14.0, 0.5)
+AFTER_FALL = (15.0, 34.0, 1.0)
+AFTER_RISE = (0.5, 7.0, 1.0)
 SPACING = 1.0
 # every nanosecond through the first 2 us, while the bias starts and the phases drift
 WAKE_SPAN = 2000.0
 
 
-def corners(start, stop, spacing=SPACING):
+def corners(start, stop, spacing):
     count = int(round((stop - start) / spacing))
     return [start + k * spacing for k in range(count + 1)]
 
 
 def guide_text():
     period = 1e9 / FCLK
-    times = corners(*AFTER_FALL) + [period / 2 + t for t in corners(*AFTER_RISE)]
+    times = corners(*DECISION) + corners(*AFTER_FALL) + [period / 2 + t for t in corners(*AFTER_RISE)]
     points = ["0 0"] + [f"{t:.4f}n {'1m' if k % 2 == 0 else '0'}" for k, t in enumerate(times)]
     points.append(f"{period:.4f}n 0")
     pulses = int(WAKE_SPAN / (4 * SPACING))
