@@ -34,7 +34,7 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
 * the second wake gets its own dense breakpoints
-vguide_wake2 guide_wake2 0 pulse(0 1m {ton} 1n 1n 1n 4n 500)
+vguide_wake2 guide_wake2 0 pulse(0 1m {ton} 0.5n 0.5n 0.5n 2n 1000)
 rguide_wake2 guide_wake2 0 1meg
 
 .control
