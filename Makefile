@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 SIGNOFF_CONFIG := signoff/modulator.toml
 VIN ?= 0.25
 PDK_ROOT ?= /opt/pdk
@@ -12,9 +13,16 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# both configurations at once, the first integrator's beside the modulator's long runs; the
+# modulator's verdict is printed last
 signoff: layout cosim
-	signoff run signoff/integrator1.toml
-	signoff run $(SIGNOFF_CONFIG)
+	@mkdir -p build
+	signoff run signoff/integrator1.toml > build/signoff_integrator1.log 2>&1 & integrator=$$!; \
+	signoff run $(SIGNOFF_CONFIG) | tee build/signoff_modulator.log; modulator=$${PIPESTATUS[0]}; \
+	wait $$integrator; integrator_status=$$?; \
+	echo; echo "signoff/integrator1.toml:"; cat build/signoff_integrator1.log; \
+	echo; echo "signoff/modulator.toml:"; tail -n 1 build/signoff_modulator.log; \
+	test $$modulator -eq 0 && test $$integrator_status -eq 0
 
 # the drawn first integrator
 layout: $(INTEGRATOR1_GDS)
@@ -54,7 +62,7 @@ crossings: layout
 		signoff sim crossings/crossings.toml $$bench > build/crossings/$$bench.log 2>&1; \
 		echo "exit status $$?" >> build/crossings/$$bench.log; \
 	done
-	python3 scripts/crossings.py build/crossings doc/crossings.rst
+	python3 scripts/crossings.py build/signoff doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -10,6 +10,15 @@ CORNERS = {
     "ff_wcs": "fast MOS, 85 C, 1.32 V, wcs passives",
 }
 
+# the figures shown for each bench
+FIGURES = {
+    "settle": ("settle_ns",),
+    "stability": ("phase_margin_deg",),
+    "comparator": ("resolve_ns", "wrong_decisions", "latch_min_v"),
+    "startup": ("start_us", "ibias_ua"),
+    "phases": ("p1_end_ns", "p2_width_ns", "gap_ns", "missing_edges", "bit_errors"),
+}
+
 # the figure of each bench that a specification row bounds, with its limit
 LIMITS = {
     "settle": ("settle_ns", "max", 80.0),
@@ -18,34 +27,29 @@ LIMITS = {
     "startup": ("start_us", "max", 5.0),
 }
 
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", re.M)
+_FAILURE = re.compile(r"^.*(Timestep too small|simulation\(s\) aborted|^\s*Error\b).*$", re.M)
+
 
 class ReportError(ValueError):
     pass
 
 
-def read_log(text, bench):
-    """Figures of one `signoff sim` log, keyed by corner; a corner with no figures keeps its message."""
-    results = {}
-    pattern = re.compile(rf"^{re.escape(bench)} (\w+)(?: [^:]*)?: (.*)$")
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if not match or match.group(1) not in CORNERS:
+def read_figures(text):
+    """Every `name = number` line of an ngspice log, as the lowest and highest value printed."""
+    figures = {}
+    for name, value in _FIGURE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
             continue
-        corner, body = match.groups()
-        figures = {}
-        for item in body.split(", "):
-            pair = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", item)
-            try:
-                figures[pair.group(1)] = float(pair.group(2))
-            except (AttributeError, ValueError):
-                figures = None
-                break
-        entry = results.setdefault(corner, {"figures": {}, "messages": []})
-        if figures is None:
-            entry["messages"].append(body.strip())
-        else:
-            entry["figures"].update(figures)
-    return results
+        low, high = figures.get(name, (number, number))
+        figures[name] = (min(low, number), max(high, number))
+    return figures
+
+
+def show(values):
+    return f"{values[0]:g}" if values[0] == values[1] else f"{values[0]:g} to {values[1]:g}"
 
 
 def verdict(bench, figures):
@@ -54,47 +58,56 @@ def verdict(bench, figures):
     name, sense, limit = LIMITS[bench]
     if name not in figures:
         return f"no {name}"
-    value = figures[name]
+    low, high = figures[name]
+    value = high if sense == "max" else low
     met = value <= limit if sense == "max" else value >= limit
     return ("met" if met else "missed") + f", {name} {value:g} against {limit:g}"
 
 
+def result(bench, log):
+    """(figures, row) of one bench at one corner from its run log, or its failure."""
+    if log is None:
+        return "no run log", "not run"
+    failure = _FAILURE.search(log)
+    if failure:
+        return failure.group(0).strip()[:120], "failed to run"
+    figures = read_figures(log)
+    shown = [f"{name} = {show(figures[name])}" for name in FIGURES[bench] if name in figures]
+    return (", ".join(shown) or "no figure"), verdict(bench, figures)
+
+
 def report(logs):
+    """logs maps (bench, corner) to a run log's text, or None where there is none."""
     lines = ["Crossings", "=========", "",
-             "Each block's shortest bench was run once by ``make crossings`` on the schematic at",
-             "corners that combine the ends of the specification's ranges in ways the sign-off",
-             "corners do not. The table is generated from those runs by scripts/crossings.py.", ""]
+             "Each block's shortest bench was run once by ``make crossings`` at corners that combine",
+             "the ends of the specification's ranges in ways the sign-off corners do not, on the",
+             "schematic but for the first integrator, which is its extraction. The table is generated",
+             "from those runs' logs by scripts/crossings.py.", ""]
     for corner, text in CORNERS.items():
         lines.append(f"* ``{corner}``: {text}")
     lines += ["", ".. list-table::", "   :header-rows: 1", "",
               "   * - Bench", "     - Corner", "     - Figures", "     - Row"]
-    for bench, text in logs.items():
-        results = read_log(text, bench)
+    for bench in FIGURES:
         for corner in CORNERS:
-            entry = results.get(corner)
-            if entry is None or (not entry["figures"] and not entry["messages"]):
-                figures, row = "no result", "not run"
-            elif not entry["figures"]:
-                figures, row = "; ".join(entry["messages"]), "failed to run"
-            else:
-                figures = ", ".join(f"{k} = {v:g}" for k, v in entry["figures"].items())
-                row = verdict(bench, entry["figures"])
+            figures, row = result(bench, logs.get((bench, corner)))
             lines += [f"   * - {bench}", f"     - {corner}", f"     - {figures}", f"     - {row}"]
     return "\n".join(lines) + "\n"
 
 
-def main(log_dir, output):
+def main(run_root, output):
     logs = {}
-    for path in sorted(Path(log_dir).glob("*.log")):
-        logs[path.stem] = path.read_text()
-    if not logs:
-        raise ReportError(f"no logs in {log_dir}")
+    for bench in FIGURES:
+        for corner in CORNERS:
+            path = Path(run_root) / f"crossings.sim.{bench}" / "spec" / bench / corner / "run.log"
+            logs[(bench, corner)] = path.read_text(errors="replace") if path.is_file() else None
+    if all(text is None for text in logs.values()):
+        raise ReportError(f"no run logs under {run_root}")
     Path(output).write_text(report(logs))
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: crossings.py LOG_DIR OUTPUT")
+        sys.exit("usage: crossings.py SIGNOFF_BUILD_DIR OUTPUT")
     try:
         main(sys.argv[1], sys.argv[2])
     except (OSError, ReportError) as error:

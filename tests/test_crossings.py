@@ -7,42 +7,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 import crossings  # noqa: E402
 
-LOG = (
-    "settle ss_cold_high: settle_case_ns=61.5, settle_ns=72.25\n"
-    "settle ff_hot_low: settle_ns=85\n"
-    "settle ss_bcs: ngspice: Timestep too small; time = 1e-06\n"
-    "Not a sign-off. Schematic of integrator1\n"
-)
+LOG = "settle_case_ns = 61.5\nsettle_case_ns = 72.25\nsettle_ns = 72.25\ntstart = 2.2e-06 from= 0\n"
 
 
-def test_reads_figures_and_failures():
-    results = crossings.read_log(LOG, "settle")
-    assert results["ss_cold_high"]["figures"] == {"settle_case_ns": 61.5, "settle_ns": 72.25}
-    assert results["ss_bcs"]["figures"] == {}
-    assert "Timestep too small" in results["ss_bcs"]["messages"][0]
-    assert "ff_wcs" not in results
+def test_reads_every_value_as_a_range():
+    figures = crossings.read_figures(LOG)
+    assert figures["settle_case_ns"] == (61.5, 72.25)
+    assert figures["settle_ns"] == (72.25, 72.25)
+    assert "tstart" not in figures
 
 
 def test_verdict_max_and_min_limits_both_ways():
-    assert crossings.verdict("settle", {"settle_ns": 79.9}).startswith("met")
-    assert crossings.verdict("settle", {"settle_ns": 80.1}).startswith("missed")
-    assert crossings.verdict("stability", {"phase_margin_deg": 44.0}).startswith("missed")
-    assert crossings.verdict("stability", {"phase_margin_deg": 46.0}).startswith("met")
-    assert crossings.verdict("settle", {"other": 1.0}) == "no settle_ns"
+    assert crossings.verdict("settle", {"settle_ns": (79.9, 79.9)}).startswith("met")
+    assert crossings.verdict("settle", {"settle_ns": (40.0, 80.1)}).startswith("missed")
+    assert crossings.verdict("stability", {"phase_margin_deg": (44.0, 60.0)}).startswith("missed")
+    assert crossings.verdict("stability", {"phase_margin_deg": (46.0, 46.0)}).startswith("met")
+    assert crossings.verdict("settle", {"other": (1.0, 1.0)}) == "no settle_ns"
 
 
-def test_report_lists_every_corner_with_failures():
-    text = crossings.report({"settle": LOG})
+def test_failed_and_missing_runs_are_reported():
+    assert crossings.result("settle", "doAnalyses: TRAN:  Timestep too small; time = 1e-06\n")[1] == "failed to run"
+    assert crossings.result("settle", None) == ("no run log", "not run")
+    assert crossings.result("settle", "settle_ns = fast\n") == ("no figure", "no settle_ns")
+
+
+def test_report_lists_every_bench_and_corner():
+    text = crossings.report({("settle", "ff_wcs"): "settle_ns = 85\n"})
     assert text.count("   * - settle") == 4
     assert "missed, settle_ns 85 against 80" in text
-    assert "failed to run" in text
-    assert "not run" in text
-
-
-def test_garbled_figure_is_a_message_not_a_value():
-    results = crossings.read_log("settle ff_wcs: settle_ns=fast\n", "settle")
-    assert results["ff_wcs"]["figures"] == {}
-    assert crossings.report({"settle": "settle ff_wcs: settle_ns=fast\n"}).count("failed to run") == 1
+    assert text.count("not run") == 4 * len(crossings.FIGURES) - 1
 
 
 def test_no_logs_fail(tmp_path):
