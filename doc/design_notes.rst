@@ -322,3 +322,31 @@ release at tt, so the currents through Rc and their mismatch are larger while th
 decides. The phases bench at tt (``signoff sim
 signoff/modulator.toml phases --corner tt``) ends p1 3.63 ns after done, against 3.64 ns with
 the first comparator, and p1 now ends 6.3 to 7.1 ns after CLK fall in the cycles that decide.
+
+Reset levels toggling under hold
+--------------------------------
+The first wake runs that completed (ff, with the floating capacitors started at 0 V and at
+1 V) found the first integrator's reset level alternating between 0.918 and 0.942 V from one
+cycle to the next, all through hold, so it never came within 1 % of any final value. Under hold
+the comparator still decided every cycle, on two equal inputs, and its bits alternated. DAC1
+then put Cs1 on VREFP in one cycle and on VREFN in the next, and each reset moved the charge
+Cs1 (Vin - Vref) onto the floating capacitor in the loop (finding R1 of the plan's review). The
+second integrator's level moved by 3 mV in the same way.
+
+The comparator's latch input now passes through a kit and gate with holdb, so the latch stays
+in reset under hold, the fed-back bit stays 0, and p1 ends by its time-out as it does while the
+bias starts. A first version powered the comparator down under hold instead. Its bias current,
+which the wake bench takes at the bias block's output, then stepped by more than 1 % when hold
+ended, at 12.9 us. With the latch gated, the reset levels settle within 1 % in about 2 us at
+ff, and every conversion starts from the same fed-back bit.
+
+Wake bench in two runs
+----------------------
+The wake deck ran its two starting charges one after the other in one ngspice run, with
+alterparam and reset. The co-simulated sequencer cannot be restarted in the same process
+(Icarus reports that the simulation has already run), so the second case lost its sequencer.
+The wake bench is now a command, benches/wake_cases.py, that writes one deck per case from
+signoff's header and netlist and benches/wake.sp, runs the two in parallel, one ngspice thread
+each, and fails when either run reports an error or leaves no waveform. Two copies of the macro
+in one deck would not do either, because two d_cosim instances of one image cannot run in one
+process.
