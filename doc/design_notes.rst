@@ -91,10 +91,13 @@ gate noise network each left the rate of failed steps within a factor of two.
 
 Two changes bring it down. The whole-modulator benches include ``benches/step_guide.spice``,
 which ``scripts/step_guide.py`` writes. It holds two sources that drive only their own loads.
-One has a corner every nanosecond from 1.5 to 34 ns after each CLK fall and from 0.5 to 7 ns
-after each CLK rise, and the other has one every nanosecond through the first 2 us, while the
-bias starts and the phase timing drifts. ngspice lands on each corner and restarts there with a
-short first-order step, so no step in those windows is longer than about 0.4 ns. The dc runs
+One has corners after each CLK fall, every 0.25 ns up to 9 ns, where the comparator decides
+and p1 ends, every 0.5 ns up to 14 ns and every nanosecond up to 45 ns, where p1 ends by its
+time-out and p2 starts under hold at ss, and every nanosecond from 0.5 to 7 ns after each CLK
+rise. The other has a corner every half nanosecond through the first 2 us, while the bias
+starts and the phase timing drifts. ngspice lands on each corner and restarts there with a
+short first-order step, so no step in those windows is longer than about 0.4 ns, or 0.1 ns
+where the comparator decides. The dc runs
 also take the sequencer as a co-simulation of its RTL behind kit cells (the entry on the
 sequencer stand-in below), which removes the sequencer's clock edges from the Newton solves and
 half of the devices that every iteration evaluates. In scratch runs on the extracted first

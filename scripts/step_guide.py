@@ -4,9 +4,11 @@ import sys
 
 FCLK = 5.12e6
 # windows after CLK fall and after CLK rise, in ns, where the self-timed logic switches
-# the comparator decides and p1 ends in the first 14 ns after the fall, where the spacing halves
-DECISION = (1.5, 14.0, 0.5)
-AFTER_FALL = (15.0, 34.0, 1.0)
+# the comparator decides and p1 ends in the first 14 ns after the fall, where the spacing is finer,
+# and under hold p1 ends by its time-out and p2 starts until about 40 ns at ss
+DECISION = (1.5, 9.0, 0.25)
+DECISION_TAIL = (9.5, 14.0, 0.5)
+AFTER_FALL = (15.0, 45.0, 1.0)
 AFTER_RISE = (0.5, 7.0, 1.0)
 # every half nanosecond through the first 2 us, while the bias starts and the phases drift
 WAKE_SPACING = 0.5
@@ -20,7 +22,8 @@ def corners(start, stop, spacing):
 
 def guide_text():
     period = 1e9 / FCLK
-    times = corners(*DECISION) + corners(*AFTER_FALL) + [period / 2 + t for t in corners(*AFTER_RISE)]
+    times = (corners(*DECISION) + corners(*DECISION_TAIL) + corners(*AFTER_FALL)
+             + [period / 2 + t for t in corners(*AFTER_RISE)])
     points = ["0 0"] + [f"{t:.4f}n {'1m' if k % 2 == 0 else '0'}" for k, t in enumerate(times)]
     points.append(f"{period:.4f}n 0")
     pulses = int(WAKE_SPAN / (4 * WAKE_SPACING))

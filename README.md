@@ -101,28 +101,39 @@ grounded tracks and grounded vertical lines. The bias line sits on the axis belo
 ## Running it
 
 The modulator at typical, converting a DC input of 0.25 of full scale, with its bitstream and
-ones-density (about 16 CPU-minutes). As the results above say, this run currently stops with
-'timestep too small' before the converted cycles, and the target then fails:
+ones-density (about 25 CPU-minutes):
 
     make demo VIN=0.25
 
-The tests, which run the project's pytest suite and then `signoff run signoff/modulator.toml`
-whole:
+The tests, which run the project's pytest suite, then `signoff run signoff/integrator1.toml` and
+`signoff run signoff/modulator.toml` side by side, and print the modulator's verdict last:
 
     make test
 
 `signoff` is the project's sign-off tool and must be installed on the machine. Its verdict is
 its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed is listed in `signoff/pending`. `.ci/run` installs the packages the project uses and
-calls `make test`.
+calls `make test`, which first builds the first integrator's GDS (`make layout`) and the
+co-simulation image of the sequencer (`make cosim`).
 
-`make test` builds the first integrator's GDS and runs `signoff run
-signoff/integrator1.toml` before the modulator's sign-off run.
+Other targets:
 
-Other targets: `make synth` synthesises the sequencer onto the kit's standard cells and
-regenerates `circuits/sequencer.spice`, `make logic-bench` runs the sequencer's self-checking
-testbench on the RTL and on the synthesised netlist, and `make l3` compares a dc run from
-power-up with one that starts after a sleep entered with a large state.
+| Target | What it does |
+|---|---|
+| `make synth` | synthesises the sequencer onto the kit's standard cells and regenerates `circuits/sequencer.spice` |
+| `make logic-bench` | the sequencer's self-checking testbench on the RTL and on the synthesised netlist |
+| `make l3` | a dc run from power-up against one that starts after a sleep entered with a large state |
+| `make timestep-case` | the first 3 us of the dc run at ss and 0.25 of full scale, the first case that stopped with 'timestep too small' |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
+| `make layout-png` | the layout picture in `doc/` |
+
+The whole-modulator benches (dc, wake, sleep) include `benches/step_guide.spice`, two sources
+that drive only their own loads and put breakpoints every nanosecond, or every half nanosecond,
+where the phase generator, comparator and flip-flops switch. The kit's MOS model has no voltage
+limiting, and a long timestep across a logic edge can end a run with 'timestep too small' (design
+notes, timestep too small in the whole modulator). The dc and wake benches take the sequencer as
+a co-simulation of its RTL behind kit cells (`benches/sequencer_cosim.spice`); the sleep bench
+keeps its transistor netlist, since its row includes the sequencer's own current.
 
 ## Pins
 
@@ -149,13 +160,13 @@ cap_cmim and rppd.
 | `dac_branch` | plate bit bitb en enb vrefp vrefn vdd vss | Puts a plate on VREFP (PMOS pair) or VREFN (NMOS pair) while en is high, and releases it otherwise. |
 | `integrator1` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss | Rin, Cs1, Ci1 with their switches, DAC1, two opamp halves, reset network and bias line. |
 | `integrator2` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss | Cs2, Ci2, Cdac2 driven by two DAC branches, dc-shift capacitors, two opamp halves, reset network. |
-| `comparator` | inp inn outp outn done latch ibias pd vdd vss | Current-mode comparator with 100 kohm rppd inputs, 4:1 mirrors, reset latch and `done`. |
+| `comparator` | inp inn outp outn done latch ibias pd vdd vss | Current-mode comparator with 100 kohm rppd inputs, 4:1 mirrors cut in their drains in reset, a latch whose reset lets go after the mirrors connect, and `done`. |
 | `feedback_ff` | d q qb clk clkb vdd vss | Transmission-gate flip-flop, FF1 and FF2. |
 | `feedback_latch` | d q qb en enb vdd vss | Transmission-gate latch that holds the DAC2 bit during p1. |
 | `phase_gen` | clk clk_en done p1 p1b p2 p2b latch ibias vdd vss | Non-overlapping phases, p1 ended by `done` or a bias-referenced time-out, idle when clk_en is low. |
 | `bias` | en ibias_a1 ibias_a2 ibias_cmp ibias_ph vdd vss | Beta multiplier on rppd with start-up and power-down, four 10 uA outputs. |
 | `sequencer` | clk en rst_n bias_en hold clk_en ready vdd vss | `rtl/sequencer.sv`, synthesised to kit cells in `circuits/sequencer.spice` (generated). |
-| `modulator` | INP INN VREFP VREFN CLK EN RST_N DOUT READY VDD VSS | The macro. |
+| `modulator` | INP INN VREFP VREFN CLK EN RST_N DOUT READY VDD VSS | The macro. Under hold the comparator's latch input is gated off, so the fed-back bit stays 0 while the reset levels settle. |
 
 The ports are those of the plan but for two changes. The plan's VCM pin and the `vcm` port of
 the integrators and reset networks are removed. Nothing in the loop may switch or refresh a node
@@ -174,9 +185,10 @@ integration at the reset level plus the summing-node level, outside the output r
 | RUN | 1 | 1 | 0 | 1 | EN low |
 
 READY rises on the 66th CLK rise after the EN edge. RST_N low or EN low clears the state and
-the synchroniser at once, with a synchronised release. The state register's clock passes
-through the kit's clock gate (sg13g2_lgcp_1), enabled by a state other than SLEEP or by the
-synchronised EN.
+the synchroniser at once, with a synchronised release. The wake flag, the 6-stage ripple counter
+and the run flag are clocked through the kit's clock gate (sg13g2_lgcp_1), which is enabled by
+the synchronised EN until RUN, so the gated clock stops in RUN. The netlist has 376
+transistors.
 
 ## CPU
 
