@@ -45,6 +45,7 @@ save v(dout) v(ready) v(clk) i(vdd) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut
 let tstop = tenv + 66*tckv + 258*tckv
 tran 1n $&tstop 0 10n uic
 echo "vdd_v = $&vddv"
+set numdgt=15
 wrdata dc_wave.txt v(dout) v(ready) v(clk)
 
 * power over the converted cycles, from ready to the end

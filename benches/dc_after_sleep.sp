@@ -45,6 +45,7 @@ save v(dout) v(ready) v(clk) v(inp) v(inn)
 let tstop = tonv + 66*tckv + 258*tckv
 tran 1n $&tstop 0 10n uic
 echo "vdd_v = $&vddv"
+set numdgt=15
 wrdata dc_wave.txt v(dout) v(ready) v(clk)
 
 * input applied at the macro pins over the second wake's converted cycles

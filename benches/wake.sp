@@ -72,6 +72,7 @@ let i_a1 = @n.xdut.xbias.xca1a.nsg13_lv_nmos[ids] + @n.xdut.xbias.xca1b.nsg13_lv
 let i_a2 = @n.xdut.xbias.xca2a.nsg13_lv_nmos[ids] + @n.xdut.xbias.xca2b.nsg13_lv_nmos[ids]
 let i_cmp = @n.xdut.xbias.xccmpa.nsg13_lv_nmos[ids] + @n.xdut.xbias.xccmpb.nsg13_lv_nmos[ids]
 let i_ph = @n.xdut.xbias.xcpha.nsg13_lv_nmos[ids] + @n.xdut.xbias.xcphb.nsg13_lv_nmos[ids]
+set numdgt=15
 wrdata wake.txt en ready p1 p2 o1p o1n o2p o2n i_a1 i_a2 i_cmp i_ph
 .endc
 .end

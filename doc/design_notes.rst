@@ -353,3 +353,12 @@ signoff's header and netlist and benches/wake.sp, runs the two in parallel, one 
 each, and fails when either run reports an error or leaves no waveform. Two copies of the macro
 in one deck would not do either, because two d_cosim instances of one image cannot run in one
 process.
+
+Waveform time printed too short
+-------------------------------
+The dc run at ff and -0.25 of full scale completed, but its post-processing stopped with
+"time does not increase". ngspice's wrdata printed the time to 11 significant digits, and the
+first steps after a breakpoint at 36.7255 us are femtoseconds apart, so three rows printed the
+same time. The reader keeps refusing a time column that does not increase, and the dc, dc after
+sleep and wake decks set numdgt to 15 before wrdata, which resolves 1e-19 s at 64 us. The
+waveform of that run, with the repeated rows dropped, gives 98 ones and 0.75 % of full scale.
