@@ -362,3 +362,28 @@ first steps after a breakpoint at 36.7255 us are femtoseconds apart, so three ro
 same time. The reader keeps refusing a time column that does not increase, and the dc, dc after
 sleep and wake decks set numdgt to 15 before wrdata, which resolves 1e-19 s at 64 us. The
 waveform of that run, with the repeated rows dropped, gives 98 ones and 0.75 % of full scale.
+
+CPU of the whole-modulator runs
+-------------------------------
+The plan allows 4 CPU-minutes for a dc run, 3.8 CPU-seconds per simulated microsecond over its
+63.6 us. The figures below are CPU per simulated microsecond of the whole modulator at tt, one
+ngspice thread.
+
+1. Transistor sequencer, no timestep guide, schematic first integrator: about 15. Every run
+   stopped with 'timestep too small', so this is not the cost of a complete run.
+2. The sequencer's RTL in co-simulation with xtrtol = 7 (the entries on the sequencer's
+   simulation time and its stand-in): the first 2.2 us took 15.7 CPU-seconds against 30.6
+   with the transistor netlist.
+3. The sequencer resynthesised with a ripple counter and one clock gate, 472 transistors down
+   to 376, for the benches that keep its netlist (entry on the clock gate and size).
+4. The timestep guide, which is what lets the runs complete, and the extracted first
+   integrator: 23 to 28, or 24 to 30 CPU-minutes for each dc run in the sign-off run. The
+   waveform of a dc run holds about 530 timepoints per clock cycle, of which the guide forces
+   79 corners and the short steps after each.
+
+The integrators, comparator and flip-flops alone, with ideal phases, bias and references and no
+guide, took 3.9 CPU-seconds per microsecond in a scratch run. That is the budget already,
+before the phase generator, bias, sequencer and references that a transistor row must keep,
+and before the short steps that the kit's MOS model needs across logic edges. The budget is
+therefore out of reach with the kit's models as they are and every locked run kept, and it
+stays in the pending list with the figure of attempt 4.

@@ -2,10 +2,15 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, by reviewers
-who worked concrete cases through it. The table keeps each fault they found, its fix, and
-the bench or test that answers it here, with its result. Figures are schematic runs through
-``signoff sim`` or ``signoff run`` at the corner named. Case S1 comes from a second reading of
-the plan and the specification.
+who worked concrete cases through it, and the first whole transistor circuit was reviewed
+again (cases V1 to V7). The table keeps each fault they found, its fix, and the bench or test
+that answers it here, with its result. Case S1 comes from a second reading of the plan and the
+specification.
+
+Figures are transistor runs at the corner named. "The sign-off run" is ``signoff run
+signoff/modulator.toml`` of these sources, as ``make test`` runs it. In that configuration
+the first integrator is its extraction from the drawn layout and every other block is
+schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +25,7 @@ the plan and the specification.
      - serious
      - The input charge taken by Cs1 in reset lands on the floating capacitor and moves the first reset level. Cf1 is 8 pF and Cf2 5 pF per side.
      - dc bench prints the reset level of each side at the end of its reset phase
-     - Not measured: the whole-modulator dc runs stop with a simulator failure (signoff/pending). In an earlier scratch run at ff the first reset level moved between 0.88 and 0.95 V with the input and the bit.
+     - Reset levels at the end of the last converted reset phase, from the dc runs of the sign-off run at inputs 0 and +-0.25 of full scale: first integrator 0.833 to 0.989 V, second 0.872 to 0.986 V over tt, ss and ff. The first integrator's two sides differ by 46 to 77 mV, with the input and the last bits, which is the charge of this finding. At ss the lowest level, 0.833 V, is 13 mV above the plan's highest integrating output (0.82 V), short of the 50 mV that the plan's Levels table asks; every ss conversion meets its row, and no run has printed an output at the top of its planned swing.
    * - R2
      - serious
      - A bias-referenced hold time spreads 2:1 over corners and shortens p2. p1 ends at the comparator's done plus 3 ns, with a 30 ns time-out.
@@ -35,7 +40,7 @@ the plan and the specification.
      - moderate
      - The current through Rc reverses with the A2 output and can starve a comparator input node. Bias currents keep the net current into each node positive.
      - comparator bench through Rc from both ends of the A2 range, either sign, tt, ss and ff
-     - Resolves 1 mV of either sign at both ends of the range in 8.8, 10.1 and 8.4 ns, no wrong decision. The lowest input-node current is 0.54 uA at ss, so it stays positive.
+     - Resolves 1 mV of either sign at both ends of the range in 3.65, 4.11 and 3.61 ns (tt, ss, ff) in the sign-off run, no wrong decision. The lowest input-node current is 2.74 uA at ss (``signoff sim``, design notes, comparator latch reset), so it stays positive.
    * - R5
      - moderate
      - FF1 changing DAC2 on the edge that ends A2's integration is a race. DAC2 is driven from a latch open only in p2.
@@ -45,17 +50,17 @@ the plan and the specification.
      - serious
      - With the sequencer's clock gated in SLEEP, the state register never sees the edge that leaves SLEEP. The clock gate is enabled by a state other than SLEEP or by the synchronised EN.
      - logic bench, EN raised at eight offsets, on the RTL and the synthesised netlist; wake deck
-     - READY on the 66th CLK rise after EN at every offset, no failure on RTL or netlist. The wake deck reached RUN at ff; at tt and ss it stopped with a simulator failure.
+     - READY on the 66th CLK rise after EN at every offset, no failure on RTL or netlist. The wake bench reaches RUN at tt, ss and ff in the sign-off run.
    * - L2
      - serious
      - A single floating capacitor is never refreshed under hold. Two per side, one refreshed while the other is in the loop, also under hold.
      - wake deck, floating capacitors from 0 V and from 1 V, EN at two clock phases, tt, ss and ff
-     - At ff both starting states gave 12.2 and 12.3 us against 10 us. At tt and ss the runs stopped with a simulator failure (signoff/pending).
+     - Sign-off run: 1.95, 2.14 and 2.14 us at tt, ss and ff against 10 us, the slower of the two starting states, on the extracted first integrator (V4 for the window).
    * - L3
      - serious
      - Without a cleared Ci the first counts depend on the state before sleep. Under hold Ci stays across the reset loop at the floating-source charge.
      - make l3: dc run from power-up against one after a sleep entered with a large state
-     - Not run yet: make l3 needs whole-modulator runs that complete (signoff/pending).
+     - 160 ones from power-up and 160 after the sleep, at tt and 0.25 of full scale, in the two runs that make l3 makes, on the sources before the latest refinement of the timestep guide. The counts agree.
    * - L4
      - moderate
      - EN falling in WAKE was ignored and a stopped clock left the macro in RUN. EN low clears the sequencer asynchronously with a synchronised release, and the phase generator goes idle at once when clk_en falls.
@@ -65,7 +70,7 @@ the plan and the specification.
      - moderate
      - A reset level of Vvg + 0.8 V leaves too little headroom at 1.08 V. Summing nodes held near 0.1 V, reset level about 0.92 V.
      - stability bench in the reset loops at ss; dc bench printing the reset levels
-     - Reset-loop phase margin at ss 85.8 deg (single run). The summing nodes sit at 0.10 to 0.12 V in the opamp runs; the dc runs that would print the reset levels stop early.
+     - Reset-loop phase margin at ss 85.8 deg (single run). Reset levels 0.833 to 0.989 V in the dc runs of the sign-off run, which leave 0.17 V or more below VDD at every corner (R1 for the margin above the outputs). The summing nodes sit at 0.10 to 0.12 V in the opamp runs; the dc benches do not print them.
    * - B1
      - serious
      - A1 settling was budgeted as linear only, with a 0.7 V step. The A1 pair takes about 600 uA.
@@ -75,12 +80,12 @@ the plan and the specification.
      - moderate
      - The CPU budget did not count the runs. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: about 16 CPU-minutes for a dc run at tt, 122 CPU-minutes for the whole sign-off run (README, CPU).
+     - Not met: 24 to 30 CPU-minutes for each dc run, and CPUMIN CPU-minutes for the whole sign-off run (README, CPU). Listed in signoff/pending.
    * - B3
      - moderate
      - The ideal loop misses by one count at +-0.25 and +-0.375 FS, and the error budget must hold 2 % with that. Per-input budget of 1.39 %.
      - dc bench at the four dc_transfer_tt inputs
-     - Not measured: the dc runs stop with a simulator failure (signoff/pending).
+     - Met in the sign-off run at tt: 0.36, 0.03, 0.72 and 0.33 % of full scale at -0.125, +0.125, -0.375 and +0.375, inside the per-input budget of 1.39 %.
    * - B4
      - moderate
      - One count of divergence is 0.39 %, so an ideal model cannot hold 1 %. The model takes its parameters from block runs.
@@ -89,10 +94,40 @@ the plan and the specification.
    * - S1
      - moderate
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
-     - integrator1 configuration of kind analog, once the first integrator is drawn
-     - Not built yet: listed in signoff/pending.
+     - signoff/modulator.toml gives the first integrator its layout, so its wake, dc and settle benches simulate the extraction at every corner
+     - The wake bench on the extraction: 1.95, 2.14 and 2.14 us (tt, ss, ff). The configuration of kind analog holds int1_settling alone, as its locked limits do.
    * - V5
      - moderate
      - The first integrator settled in 85.6 ns at ss. The opamp's 0.1 V reference followed the bias line, which dips by several mV when both outputs step, through a 20 ns filter, and the integrating loop crossed unity near 25 MHz. The reference source now takes its gate through a filter of about 200 ns, the reference capacitor is 1 pF (5 ns), and the Miller capacitor is 1 pF with a 2 kohm nulling resistor.
      - settle bench at tt, ss and ff; stability bench at tt, ss and ff
      - Schematic with estimated wire loads 51.0, 55.8 and 56.4 ns, extraction 60.9, 57.1 and 59.7 ns (tt, ss, ff). Least phase margin 67.4, 74.7 and 60.7 deg.
+   * - V1
+     - serious
+     - The dc benches redefined vin_dc = 0 after the header that signoff writes, so every dc run simulated x = 0. The benches give the swept input no default, print the input applied at the macro's pins, and the post-processing takes x from it.
+     - dc bench at -0.25 and +0.25 of full scale, tt
+     - Sign-off run at tt: -0.1247 and +0.1247 V differential printed (x = -0.2494 and +0.2494), 98 and 160 ones, densities 0.383 and 0.625.
+   * - V2
+     - serious
+     - Every whole-modulator transient stopped with 'timestep too small'. The node voltages become NaN in the kit's PSP junction model when a Newton iteration across a logic edge runs away, and ngspice retries from that iterate (design notes, timestep too small in the whole modulator). The benches include a timestep guide whose breakpoints keep steps short where the logic switches, and the dc and wake benches take the sequencer as a co-simulation of its RTL.
+     - ``make timestep-case`` (the first 3 us of the old ss case); every dc, wake and sleep run of the sign-off run
+     - make timestep-case reaches 3 us in 83 CPU-seconds. In the sign-off run all 21 dc runs, the six wake runs and the sleep run complete at tt, ss and ff.
+   * - V3
+     - serious
+     - The whole modulator cost about 15 CPU-seconds per simulated microsecond. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
+     - CPU table in the README
+     - Not met: 23 to 28 CPU-seconds per simulated microsecond with the guide, the co-simulated sequencer and the extracted first integrator, 24 to 30 CPU-minutes for a dc run. Listed in signoff/pending.
+   * - V4
+     - moderate
+     - The wake window ended at the figure. The wake deck now runs 22.5 us after EN. A bias current's final value is its mean over the last 2 us; a reset level is judged under hold against the mean of its last eight samples before READY.
+     - wake bench at tt, ss and ff
+     - 1.95, 2.14 and 2.14 us (sign-off run), in a window that runs 22.5 us past EN.
+   * - V6
+     - moderate
+     - The comparator latch nodes started regeneration 130 to 385 mV below VSS. The mirrors are cut in their drains, the latch reset lets go after them, and a switch between the latch nodes equalises them (design notes, comparator latch reset).
+     - comparator bench prints latch_min_v at tt, ss and ff
+     - -0.09, -0.17 and +0.006 mV (tt, ss, ff) in the sign-off run, against -385, -262 and -380 mV before.
+   * - V7
+     - minor
+     - Device comments repeated on every device, and the VCM pin did nothing. Reasons stand above a device only where its size needs one; the VCM pin and vcm ports are removed, with the pin table updated.
+     - reading
+     - Done in the circuit files and README.
