@@ -80,7 +80,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - The CPU budget did not count the runs. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 24 to 30 CPU-minutes for each dc run, and CPUMIN CPU-minutes for the whole sign-off run (README, CPU). Listed in signoff/pending.
+     - Not met: 24 to 30 CPU-minutes for each dc run, and about 640 CPU-minutes for the whole of make test, nearly all of it the sign-off run (README, CPU). Listed in signoff/pending.
    * - B3
      - moderate
      - The ideal loop misses by one count at +-0.25 and +-0.375 FS, and the error budget must hold 2 % with that. Per-input budget of 1.39 %.

@@ -46,16 +46,16 @@ the same settle figures and SIGNOFF PASS.
 |---|---|---|---|---|---|
 | dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.75 % | 0.75 % | met |
 | dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
-| dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | MISMATCH | | | MISMATCH_STATUS |
+| dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 0.72 % (worst of 8) | | | met |
 | active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
 | int1_settling (settle bench, extracted) | 80 ns | 60.9 ns | 57.1 ns | 59.7 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 4.11 ns | 3.61 ns | met |
 | sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.19 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
-| stability (stability bench, 8 loops) | 45 deg | STAB_TT | STAB_SS | STAB_FF | met |
-| bias_startup (startup bench) | 5 us | START_TT | START_SS | START_FF | met |
-| logic_bench, logic_reset (logic bench) | 0 | LOGIC | | | met |
-| comparator_offset (stretch, 30 samples at tt) | none | OFFSET 3 sigma | | | reported |
+| stability (stability bench, 8 loops) | 45 deg | 67.4 deg | 74.7 deg | 60.7 deg | met |
+| bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
+| logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
+| comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 121,000 um2 | | | reported |
 | sndr_model, model_agreement, flow rows | | | | | not built |
 
@@ -209,7 +209,7 @@ cycles of conversion.
 
 | Run | CPU |
 |---|---|
-| whole sign-off run, `signoff run signoff/modulator.toml -j 8`, with every run complete | TOTAL_CPU CPU-minutes, WALL minutes of wall time |
+| whole sign-off run, `signoff run signoff/modulator.toml -j 8`, with every run complete | 641 CPU-minutes, 92 minutes of wall time for `.ci/run` as a whole |
 | one dc run, whole modulator, sign-off run | 24 to 30 CPU-minutes, 23 to 28 CPU-seconds per simulated microsecond |
 | one wake run (one of two starting charges, 22.8 us) | about 13 CPU-minutes |
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
@@ -227,5 +227,5 @@ extraction splits each multi-finger device into separate ones, and its wiring ca
 
 The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run are not
 met: a dc run costs six to seven times its budget. The item is in `signoff/pending`. On a
-2-core machine the sign-off run would take about WALL2 hours of wall time, past CI's 120
+2-core machine the sign-off run would take about 5.3 hours of wall time, past CI's 120
 minutes.
