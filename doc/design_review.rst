@@ -30,7 +30,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - A bias-referenced hold time spreads 2:1 over corners and shortens p2. p1 ends at the comparator's done plus 3 ns, with a 30 ns time-out.
      - phases bench at tt, ss and ff
-     - Latest end of p1 after CLK fall 24.0, 26.1 and 22.6 ns in the time-out cycles, shortest p2 71.8, 69.3 and 73.2 ns (tt, ss, ff).
+     - Latest end of p1 after CLK fall 24.4, 27.1 and 22.9 ns in the time-out cycles, shortest p2 71.3, 68.1 and 72.8 ns (tt, ss, ff; ``signoff sim signoff/modulator.toml phases --corner C``, schematic, present comparator).
    * - R3
      - serious
      - Ci switches on the mid-rail output would not conduct at ss, 1.08 V, -40 C. Every Ci switch sits on the summing node.
@@ -45,7 +45,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - FF1 changing DAC2 on the edge that ends A2's integration is a race. DAC2 is driven from a latch open only in p2.
      - phases bench, DAC2 plate during p1
-     - Largest plate move during p1 0.10, 2.31 and 0.04 mV (tt, ss, ff). The plate steps about 65 mV at the end of p1 through the switches' own feedthrough, which is outside the window and listed in the design notes.
+     - Largest plate move during p1 0.09, 2.37 and 0.07 mV (tt, ss, ff; phases bench as for R2). The plate steps about 65 mV at the end of p1 through the switches' own feedthrough, which is outside the window and listed in the design notes.
    * - L1
      - serious
      - With the sequencer's clock gated in SLEEP, the state register never sees the edge that leaves SLEEP. The clock gate is enabled by a state other than SLEEP or by the synchronised EN.

@@ -71,9 +71,9 @@ Before it was drawn, the first integrator's schematic with its estimated wire lo
 in 51.0, 55.8 and 56.4 ns at tt, ss and ff (`signoff sim signoff/modulator.toml settle`).
 The extraction adds up to 10 ns. It puts 234 fF of wiring on each opamp output and 116 fF on
 each summing node, where the estimates were 80 fF and 40 fF. The phase generator, which
-gates no row, gave a latest end of p1 of 24.0, 26.1 and 22.6 ns after CLK fall in its
-time-out cycles and a shortest p2 of 71.8, 69.3 and 73.2 ns at tt, ss and ff (phases bench,
-`signoff sim`, with the first comparator). The crossings of the specification's ranges
+gates no row, gave a latest end of p1 of 24.4, 27.1 and 22.9 ns after CLK fall in its
+time-out cycles and a shortest p2 of 71.3, 68.1 and 72.8 ns at tt, ss and ff (phases bench,
+`signoff sim`, schematic). The crossings of the specification's ranges
 outside the sign-off corners are in `doc/crossings.rst`.
 
 ## Layout
