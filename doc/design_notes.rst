@@ -377,7 +377,7 @@ ngspice thread.
 3. The sequencer resynthesised with a ripple counter and one clock gate, 472 transistors down
    to 376, for the benches that keep its netlist (entry on the clock gate and size).
 4. The timestep guide, which is what lets the runs complete, and the extracted first
-   integrator: 23 to 28, or 24 to 30 CPU-minutes for each dc run in the sign-off run. The
+   integrator: 23 to 32, or 24 to 34 CPU-minutes for each dc run in the sign-off run. The
    waveform of a dc run holds about 530 timepoints per clock cycle, of which the guide forces
    79 corners and the short steps after each.
 

@@ -80,7 +80,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - The CPU budget did not count the runs. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 24 to 30 CPU-minutes for each dc run, and about 640 CPU-minutes for the whole of make test, nearly all of it the sign-off run (README, CPU). Listed in signoff/pending.
+     - Not met: 24 to 34 CPU-minutes for each dc run, and 641 and 718 CPU-minutes in two runs of the whole of make test, nearly all of it the sign-off run (README, CPU). Listed in signoff/pending.
    * - B3
      - moderate
      - The ideal loop misses by one count at +-0.25 and +-0.375 FS, and the error budget must hold 2 % with that. Per-input budget of 1.39 %.
@@ -115,7 +115,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The whole modulator cost about 15 CPU-seconds per simulated microsecond. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 23 to 28 CPU-seconds per simulated microsecond with the guide, the co-simulated sequencer and the extracted first integrator, 24 to 30 CPU-minutes for a dc run. Listed in signoff/pending.
+     - Not met: 23 to 32 CPU-seconds per simulated microsecond with the guide, the co-simulated sequencer and the extracted first integrator, 24 to 34 CPU-minutes for a dc run. Listed in signoff/pending.
    * - V4
      - moderate
      - The wake window ended at the figure. The wake deck now runs 22.5 us after EN. A bias current's final value is its mean over the last 2 us; a reset level is judged under hold against the mean of its last eight samples before READY.

@@ -209,8 +209,8 @@ cycles of conversion.
 
 | Run | CPU |
 |---|---|
-| whole sign-off run, `signoff run signoff/modulator.toml -j 8`, with every run complete | 641 CPU-minutes, 92 minutes of wall time for `.ci/run` as a whole |
-| one dc run, whole modulator, sign-off run | 24 to 30 CPU-minutes, 23 to 28 CPU-seconds per simulated microsecond |
+| `.ci/run` as a whole, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
+| one dc run, whole modulator, sign-off run | 24 to 34 CPU-minutes, 23 to 32 CPU-seconds per simulated microsecond |
 | one wake run (one of two starting charges, 22.8 us) | about 13 CPU-minutes |
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
@@ -226,6 +226,7 @@ truncation error test for it. The extracted first integrator adds devices, becau
 extraction splits each multi-finger device into separate ones, and its wiring capacitances.
 
 The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run are not
-met: a dc run costs six to seven times its budget. The item is in `signoff/pending`. On a
-2-core machine the sign-off run would take about 5.3 hours of wall time, past CI's 120
-minutes.
+met: a dc run costs six to eight times its budget. The item is in `signoff/pending`. On a
+2-core machine the sign-off run would take 5.3 to 6 hours of wall time, past CI's 120
+minutes. On the 8-core machine CI's limit leaves 19 to 28 minutes of margin, and the same
+simulations took 12 % longer in the second run than in the first.
