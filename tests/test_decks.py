@@ -23,8 +23,16 @@ def test_known_decks():
     assert wrdata_digits("set numdgt=15\nwrdata a.txt v(a)\nset numdgt=6\nwrdata b v(b)\n") == [15, 6]
 
 
-@pytest.mark.parametrize("deck", ["dc.sp", "dc_after_sleep.sp", "wake.sp"])
+# every deck that writes a waveform, so that a new one is held to the same resolution
+WAVEFORM_DECKS = sorted(p.name for p in BENCHES.glob("*.sp") if wrdata_digits(p.read_text()))
+
+
+def test_waveform_decks_are_found():
+    assert {"dc.sp", "dc_after_sleep.sp", "wake.sp"} <= set(WAVEFORM_DECKS)
+
+
+@pytest.mark.parametrize("deck", WAVEFORM_DECKS)
 def test_waveform_time_resolves_the_steps_after_a_breakpoint(deck):
     # 11 digits printed femtosecond steps at 36 us as the same time; 15 resolve 1e-19 s at 64 us
     digits = wrdata_digits((BENCHES / deck).read_text())
-    assert digits and all(d is not None and d >= 15 for d in digits)
+    assert all(d is not None and d >= 15 for d in digits)
