@@ -112,7 +112,7 @@ grounded tracks and grounded vertical lines. The bias line sits on the axis belo
 ## Running it
 
 The modulator at typical, converting a DC input of 0.25 of full scale, with its bitstream and
-ones-density (about 25 CPU-minutes):
+ones-density (24 to 34 CPU-minutes in the sign-off runs):
 
     make demo VIN=0.25
 
@@ -211,7 +211,7 @@ cycles of conversion.
 |---|---|
 | `.ci/run` as a whole, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
 | one dc run, whole modulator, sign-off run | 24 to 34 CPU-minutes, 23 to 32 CPU-seconds per simulated microsecond |
-| one wake run (one of two starting charges, 22.8 us) | about 13 CPU-minutes |
+| one wake run (one of two starting charges, about 22.8 us) | 13 to 15 CPU-minutes in the two runs |
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
 | `make timestep-case` (first 3 us at ss) | 83 CPU-seconds |
