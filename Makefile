@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 INTEGRATOR1_GDS := build/gds/integrator1.gds
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff layout layout-png demo l3 crossings timestep-case clean
+.PHONY: test pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case clean
 
 test: pytest signoff
 
@@ -36,6 +36,10 @@ $(INTEGRATOR1_GDS): layout/integrator1.py
 # picture of the first integrator for the README
 layout-png: $(INTEGRATOR1_GDS)
 	INTEGRATOR1_GDS=$< $(KLAYOUT) scripts/layout_png.py
+
+# plots of the datasheet, from the run folders that make test leaves in build/signoff
+datasheet-plots:
+	python3 scripts/datasheet_plots.py --runs build/signoff --out doc
 
 # the modulator at typical, one dc input, with its bitstream
 demo: layout cosim

@@ -45,6 +45,10 @@ foreach case 1 2
     reset
   end
   tran 0.1n 2.4u 0 2n uic
+  set wr_singlescale
+  set wr_vecnames
+  set numdgt=15
+  wrdata settle_wave_{$case}.txt v(o1p) v(o1n) v(p2)
   * last p2 of the run
   meas tran tstart when v(p2)=0.6 rise=12
   meas tran tend when v(p2)=0.6 fall=12
