@@ -1,0 +1,93 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from rodeo_wake import flow_report
+from rodeo_wake.flow_report import FlowReportError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def reports(tmp_path, slack="flow_slack_slow_worst.rpt", route="flow_route_two.rpt",
+            drc="flow_drc_three.lyrdb"):
+    for source, target in ((slack, flow_report.SLACK_REPORT), (route, flow_report.ROUTER_REPORT),
+                           (drc, flow_report.DRC_REPORT)):
+        if source is not None:
+            shutil.copy(CASES / source, tmp_path / target)
+    return tmp_path
+
+
+def test_slow_corner_worst_with_a_negative_hold():
+    slacks = flow_report.corner_slacks(case("flow_slack_slow_worst.rpt"))
+    assert slacks[("slow", "max")] == pytest.approx(12.50)
+    assert slacks[("fast", "max")] == pytest.approx(40.25)
+    assert slacks[("slow", "min")] == pytest.approx(-0.42)
+    assert slacks[("fast", "min")] == pytest.approx(0.12)
+    assert flow_report.worst_slacks(slacks) == pytest.approx((12.50, -0.42))
+
+
+def test_fast_corner_worst_with_a_negative_setup():
+    slacks = flow_report.corner_slacks(case("flow_slack_fast_worst.rpt"))
+    assert flow_report.worst_slacks(slacks) == pytest.approx((-3.75, 0.12))
+
+
+def test_missing_corner_section_fails():
+    with pytest.raises(FlowReportError, match="no min slack at the fast corner"):
+        flow_report.corner_slacks(case("flow_slack_no_fast_hold.rpt"))
+
+
+def test_section_without_paths_fails():
+    with pytest.raises(FlowReportError, match="unparsed line 'No paths found.'"):
+        flow_report.corner_slacks(case("flow_slack_no_paths.rpt"))
+
+
+def test_garbled_slack_fails():
+    with pytest.raises(FlowReportError, match=r":9: unparsed line"):
+        flow_report.corner_slacks(case("flow_slack_garbled.rpt"))
+
+
+def test_router_violations_counted():
+    assert flow_report.router_violations(case("flow_route_two.rpt")) == 2
+    assert flow_report.router_violations("") == 0
+
+
+def test_garbled_router_report_fails():
+    with pytest.raises(FlowReportError, match=":3: unparsed line"):
+        flow_report.router_violations(case("flow_route_garbled.rpt"))
+
+
+def test_drc_items_counted():
+    assert flow_report.drc_items(case("flow_drc_three.lyrdb")) == 3
+    assert flow_report.drc_items(case("flow_drc_clean.lyrdb")) == 0
+
+
+def test_drc_without_items_fails():
+    with pytest.raises(FlowReportError, match="no items section"):
+        flow_report.drc_items(case("flow_drc_no_items.lyrdb"))
+
+
+def test_truncated_drc_fails():
+    with pytest.raises(FlowReportError, match="not a report database"):
+        flow_report.drc_items(case("flow_drc_truncated.lyrdb"))
+
+
+def test_figures_known_answer(tmp_path, capsys):
+    assert flow_report.main([str(reports(tmp_path))]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "route_violations = 5",
+        "setup_slack_ns = 12.500",
+        "hold_slack_ns = -0.420",
+    ]
+
+
+@pytest.mark.parametrize("missing", ["slack", "route", "drc"])
+def test_missing_report_prints_no_figure(tmp_path, capsys, missing):
+    assert flow_report.main([str(reports(tmp_path, **{missing: None}))]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "No such file" in output.err
