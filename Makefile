@@ -68,3 +68,4 @@ clean:
 	rm -rf build
 
 include rtl/logic.mk
+include flow/flow.mk

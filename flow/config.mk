@@ -1,0 +1,32 @@
+FLOW_SOURCE_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+FLOW_REPO_DIR := $(abspath $(FLOW_SOURCE_DIR)/..)
+
+export DESIGN_NAME = sequencer
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(FLOW_REPO_DIR)/rtl/sequencer.sv
+export SDC_FILE = $(FLOW_SOURCE_DIR)/sequencer.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# both corners in every timing step
+export CORNERS = slow fast
+
+# floorplan
+export DIE_AREA = 0 0 95.04 98.28
+export CORE_AREA = 17.76 18.9 77.28 79.38
+export PLACE_DENSITY = 0.35
+
+# tracks on the cells' own grid
+export MAKE_TRACKS = $(FLOW_SOURCE_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_SOURCE_DIR)/fastroute.tcl
+
+# clock tree within the kit's fanout of 8
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export HOLD_SLACK_MARGIN = 0.1
+
+# decap cells break the kit's DRC
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE_DIR)/corner_slack.tcl
