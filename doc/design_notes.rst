@@ -387,3 +387,40 @@ before the phase generator, bias, sequencer and references that a transistor row
 and before the short steps that the kit's MOS model needs across logic edges. The budget is
 therefore out of reach with the kit's models as they are and every locked run kept, and it
 stays in the pending list with the figure of attempt 4.
+
+Sequencer floorplan too narrow for the grid
+-------------------------------------------
+The sequencer's first floorplan for the OpenROAD flow, a 44.6 um core in an 80 um die, stopped
+at the power grid (PDN-0185). The platform's grid places its TopMetal1 and TopMetal2 stripes
+13.6 um inside a ring and needs a core of 53.6 um or more. The core is now 59.52 um by 60.48 um
+(124 sites by 16 rows) in a die of 95.04 um by 98.28 um, and its lower edge lies on a row
+boundary (18.9 um), where the floorplan no longer moves it.
+
+Ripple clocks in the flow
+-------------------------
+The first constraints put a generated clock on each inverter that clocks a ripple stage, each
+divided from the stage before. Clock tree synthesis then crashed (signal 11 in the timer's
+fanout check) as soon as run's clock was divided from count[5]'s. Divided from the clock gate's
+output instead, the same clocks let the tree be built, but synthesis shares each of those
+inverters with the toggle input of the stage before it. The timer then took that toggle as data
+launched by the next stage's clock and found hold misses of 0.4 to 2.1 ns along the counter.
+The clocks are now created on the registers' clock pins, each divided by 2 to 64 from the gate's
+output, and each toggle is timed against its own register's clock. In `make flow` the counter's
+least hold slack is 0.23 ns, at the fast corner.
+
+Hold of run against the ripple
+------------------------------
+run takes awake on the 64th gated edge, whose clock reaches run through the six ripple stages.
+The timer checked that capture against the same gated edge at awake and found 4 ns of hold
+miss at both corners, which the flow would have filled with delay cells. awake changes only on
+the first gated edge after a clear, so it never changes on an edge that clocks run. The SDC
+declares that hold check a false path and gives this reason beside it.
+
+Density rules on the sequencer block
+------------------------------------
+The kit's KLayout deck, as the flow's drc target runs it, found 15 errors on the routed
+sequencer, all of them global density and fill coverage rules (AFil.g, AFil.g2, GFil.g, M1.j to
+M5.j, M1Fil.h to M5Fil.h, TM1.c and TM2.c). A block of 95 um by 98 um with 69 cells besides its
+fillers cannot reach 35 % Activ or 15 % GatPoly density by itself, and these rules apply to the
+finished chip after fill. The flow script runs the same deck with its own switch
+densityRules=false, which keeps every other rule, and the routed sequencer has no error there.

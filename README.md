@@ -57,9 +57,11 @@ the same settle figures and SIGNOFF PASS.
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
 | comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 121,000 um2 | | | reported |
-| sndr_model, model_agreement, flow rows | | | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.16 ns, 0.12 ns | | | met |
+| sndr_model, model_agreement | | | | | not built |
 
-Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
+The flow rows come from `signoff sim signoff/modulator.toml flow`, which runs `make flow` on the
+same sources, and not from the sign-off run. Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
 applied at the pins, -0.1247 V differential at x = -0.25, and count the ones in 256 cycles
 after READY: at tt 82, 98, 113, 129, 144, 160 and 175 ones for x = -0.375, -0.25, -0.125, 0,
 0.125, 0.25 and 0.375, where the ideal counts are 80, 96, 112, 128, 144, 160 and 176. At
@@ -133,6 +135,7 @@ Other targets:
 |---|---|
 | `make synth` | synthesises the sequencer onto the kit's standard cells and regenerates `circuits/sequencer.spice` |
 | `make logic-bench` | the sequencer's self-checking testbench on the RTL and on the synthesised netlist |
+| `make flow` | the sequencer through the kit's OpenROAD flow, in `build/flow`, printing the flow rows' figures |
 | `make l3` | a dc run from power-up against one that starts after a sleep entered with a large state |
 | `make timestep-case` | the first 3 us of the dc run at ss and 0.25 of full scale, the first case that stopped with 'timestep too small' |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
@@ -201,6 +204,26 @@ and the run flag are clocked through the kit's clock gate (sg13g2_lgcp_1), which
 the synchronised EN until RUN, so the gated clock stops in RUN. The netlist has 376
 transistors.
 
+`make flow` (`flow/run.sh`) takes `rtl/sequencer.sv` through the kit's stock OpenROAD flow
+scripts for ihp-sg13g2, with the flow's own synthesis, and routes it into a block of 95.04 um
+by 98.28 um whose core is 59.52 um by 60.48 um. The routed block holds 69 cells besides its
+fillers: 10 flip-flops, the clock gate, 10 other logic cells, 39 clock buffers and 9 port and
+repair buffers, two of them hold delay cells, 1023 um2 in all, or 28 % of the core. The flow times the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session, with derates of 5 %
+early and late on cells and wires and the parasitics extracted from the routed layout.
+
+| Figure | Value |
+|---|---|
+| Router and kit DRC violations | 0 |
+| Worst setup slack | 58.16 ns (bound of half a period on EN and RST_N to READY) |
+| Worst hold slack | 0.12 ns, fast corner |
+| Flow time | 92 s of wall time, 128 CPU-seconds, on 2 threads |
+
+The constraints are `flow/sequencer.sdc`: CLK at 195.3 ns, a clock on the gate's output, one
+on each ripple register, and EN and RST_N as asynchronous inputs. The kit's DRC deck runs
+without its global density rules, which belong to the finished chip (design notes, density
+rules on the sequencer block). The flow's own lvs target fails as installed and is not run.
+
 ## CPU
 
 Measured on the 8-core machine that runs CI, one ngspice thread per run. The whole
@@ -215,6 +238,7 @@ cycles of conversion.
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
 | `make timestep-case` (first 3 us at ss) | 83 CPU-seconds |
+| `make flow`, the sequencer through the OpenROAD flow on 2 threads | 128 CPU-seconds, 92 s of wall time |
 | first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
 
 What changed the cost: the timestep guide roughly doubles the timepoints of a free run, since
