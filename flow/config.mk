@@ -26,7 +26,7 @@ export CTS_BUF_DISTANCE = 100
 
 export HOLD_SLACK_MARGIN = 0.1
 
-# decap cells break the kit's DRC
+# fillers, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE_DIR)/corner_slack.tcl

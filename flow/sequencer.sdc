@@ -5,14 +5,14 @@ set period 195.3
 # clocks
 create_clock -name clk -period $period [get_ports clk]
 
-# the gate's output is the master of the ripple clocks, because a divided clock traced back
-# through the gate's enable register to clk comes out about 1 ns late
+# the gate's output carries a clock of its own, the master of the ripple clocks, because a
+# clock divided straight from clk would be traced through the gate's enable register
 create_generated_clock -name gated_clk -combinational -source [get_ports clk] \
     [get_pins clock_gate/GCLK]
 
 # ripple counter and run, one clock on each register's clock pin. The inverter that drives
-# that pin also feeds the stage before its toggle, so a clock there would be timed as that
-# stage's data against the next stage's edge
+# that pin is also the toggle input of the stage before, so a clock there would be timed as
+# that stage's data against the next stage's edge
 set divide 2
 foreach {name register} {
     count_1 {count\[1\]$_DFF_NN0_}
