@@ -72,3 +72,4 @@ clean:
 	rm -rf build
 
 include rtl/logic.mk
+include flow/flow.mk
