@@ -1,0 +1,74 @@
+opamp halves of both integrators, open-loop gain over the output range and unity-gain frequency
+* Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
+* 1 F, so that the loop is open at every frequency of the ac run.
+.param level=0.55
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+* the first integrator's line: 8u/0.5u diode at 40 uA; the second's: 16u/0.5u at 40 uA
+xl1 line1 line1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+il1 line1 0 40u
+xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+il2 line2 0 40u
+
+* first integrator half, 1.5 pF of Cs2, common-mode capacitors and wiring
+xa1 g1 o1 line1 pd vdd 0 opamp_half
+xlo1 o1 0 cap_cmim w=31.6u l=31.6u
+e1 f1 0 o1 lev 1000
+vlev lev 0 {level}
+vtrip1 f1 s1 -0.1
+r1 s1 b1 1g
+c1 b1 0 1
+vac1 g1 b1 dc 0 ac 1
+
+* second integrator half, 1 pF of Ci2 series Cs2 and the comparator
+xa2 g2 o2 line2 pd vdd 0 opamp_half rl=38.5u
+xlo2 o2 0 cap_cmim w=25.8u l=25.8u
+e2 f2 0 o2 lev 1000
+vtrip2 f2 s2 -0.1
+r2 s2 b2 1g
+c2 b2 0 1
+vac2 g2 b2 dc 0 ac 1
+
+* one 1 pF unit of cap_cmim, for the capacitor density at the corner
+vcap cu 0 dc 0 ac 1
+xcu cu 0 cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=15
+foreach lv 0.3 0.55 0.8
+  alterparam level=$lv
+  reset
+  op
+  echo "opamp_level_v = $lv"
+  echo "a1_out_v = $&v(o1)"
+  echo "a2_out_v = $&v(o2)"
+  ac dec 20 100 10g
+  let a1db = db(v(o1))
+  let a2db = db(v(o2))
+  meas ac gain1_db find a1db at=1k
+  meas ac gain2_db find a2db at=1k
+  meas ac fu1 when a1db=0
+  meas ac fu2 when a2db=0
+  echo "a1_gain_db = $&gain1_db"
+  echo "a2_gain_db = $&gain2_db"
+  echo "a1_unity_hz = $&fu1"
+  echo "a2_unity_hz = $&fu2"
+  if $lv = 0.55
+    let a1_real = real(v(o1))
+    let a1_imag = imag(v(o1))
+    let a2_real = real(v(o2))
+    let a2_imag = imag(v(o2))
+    wrdata gain.txt a1_real a1_imag a2_real a2_imag
+    let cap_magnitude = mag(i(vcap))
+    meas ac cap_current find cap_magnitude at=1meg
+    let unit_f = cap_current/(2*pi*1meg)
+    echo "cap_unit_f = $&unit_f"
+  end
+  destroy all
+end
+.endc
+.end
