@@ -46,7 +46,7 @@ let tstop = tenv + 66*tckv + 258*tckv
 tran 1n $&tstop 0 10n uic
 echo "vdd_v = $&vddv"
 set numdgt=15
-wrdata dc_wave.txt v(dout) v(ready) v(clk)
+wrdata dc_wave.txt v(dout) v(ready) v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
 
 * power over the converted cycles, from ready to the end
 let half = vddv/2

@@ -3,8 +3,11 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import agreement, loop  # noqa: E402
 from rodeo_wake import bitstream  # noqa: E402
 
 
@@ -33,6 +36,27 @@ def main():
     print(f"ones = {ones}")
     print(f"density = {density:.6f}")
     print(f"density_error_pct = {bitstream.density_error_pct(density, x):.4f}")
+
+    # the model from the same input and start state, with the loop fitted to this run's states
+    try:
+        full_scale = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
+    except KeyError as missing:
+        raise bitstream.WaveformError(f"{missing} is not set") from None
+    reset_level1 = (bitstream.read_figure(log_text, "reset_level_1p")
+                    - bitstream.read_figure(log_text, "reset_level_1n")) / full_scale
+    record = agreement.sample(wave, vdd, full_scale, bitstream.CYCLES)
+    if not np.array_equal(record.y > 0, bits):
+        raise bitstream.WaveformError("the sampled cycles do not give the bits of DOUT")
+    parameters, start = agreement.fit(record, x, reset_level1)
+    model_bits, _ = loop.run_dc(parameters, x, bitstream.CYCLES, start)
+    model_density = loop.ones_density(model_bits)
+
+    for name in ("a1", "a2", "b2", "cf_term", "offset1", "offset2", "comparator_offset"):
+        print(f"fit_{name} = {getattr(parameters, name):.6g}")
+    print(f"start_v1 = {start.v1:.6g}")
+    print(f"start_v2 = {start.v2:.6g}")
+    print(f"model_density = {model_density:.6f}")
+    print(f"model_diff_pct = {100 * abs(model_density - density):.4f}")
 
 
 if __name__ == "__main__":

@@ -161,7 +161,10 @@ def _on_grid(frequency, table_frequency, response):
 def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log, circuits,
                temperature_c, full_scale_v):
     """Loop parameters from the text of each block run's log and the noise spectra."""
-    caps = capacitors(circuits, figure(opamp_log, "cap_unit_f"))
+    unit_f = figure(opamp_log, "cap_unit_f")
+    if not 0.5e-12 < unit_f < 2e-12:
+        raise BlockRunError(f"cap_unit_f = {unit_f} is not near 1 pF")
+    caps = capacitors(circuits, unit_f)
     kt = loop.BOLTZMANN * (temperature_c + 273.15)
 
     # coefficients from the capacitor ratios

@@ -221,6 +221,7 @@ def test_bad_figure_lines_fail(log):
 
 def run_post(run_dir):
     environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    environment.update(SIGNOFF_VREFP="0.8", SIGNOFF_VREFN="0.3")
     if run_dir is not None:
         environment["SIGNOFF_DIR"] = str(run_dir)
     return subprocess.run(
@@ -238,7 +239,9 @@ def test_post_prints_density(tmp_path):
     write_wrdata(tmp_path / "dc_wave.txt", wave)
     (tmp_path / "run.log").write_text("vdd_v = 1.2\nvin_x = -0.25\n")
     result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
+    # the density comes first; the model agreement then needs the integrator states
+    assert result.returncode == 1
+    assert "no reset_level_1p" in result.stderr
     printed = figures(result.stdout)
     assert int(printed["ones"]) == 96
     assert float(printed["density"]) == 0.375
@@ -250,7 +253,7 @@ def test_post_takes_vdd_from_clock(tmp_path):
     write_wrdata(tmp_path / "dc_wave.txt", wave)
     (tmp_path / "run.log").write_text("vin_x = 0.25\n")
     result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
+    assert "no reset_level_1p" in result.stderr
     assert float(figures(result.stdout)["density_error_pct"]) == pytest.approx(25.0)
 
 

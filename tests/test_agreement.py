@@ -1,0 +1,133 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import agreement, loop
+from rodeo_wake import bitstream
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "dc_model"
+POST = ROOT / "benches" / "dc_post.py"
+
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import make_dc_model_case as case  # noqa: E402
+
+
+def post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VREFP="0.8", SIGNOFF_VREFN="0.3")
+    return subprocess.run([sys.executable, str(POST)], env=env, capture_output=True, text=True)
+
+
+def printed(output):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in output.splitlines() if "=" in line)}
+
+
+def copy_case(tmp_path):
+    for path in CASE.iterdir():
+        (tmp_path / path.name).write_bytes(path.read_bytes())
+    return tmp_path
+
+
+def test_case_is_what_its_generator_writes(tmp_path):
+    case.main(tmp_path)
+    for name in ("dc_wave.txt", "run.log"):
+        assert (tmp_path / name).read_text() == (CASE / name).read_text()
+
+
+def test_post_known_answer():
+    result = post(CASE)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["ones"] == 161
+    assert figures["model_diff_pct"] == 0
+    assert figures["fit_a1"] == pytest.approx(0.246, abs=1e-6)
+    assert figures["fit_a2"] == pytest.approx(0.493, abs=1e-6)
+    assert figures["fit_b2"] == pytest.approx(0.497, abs=1e-6)
+    assert figures["fit_cf_term"] == pytest.approx(0.061, abs=1e-6)
+    assert figures["fit_offset1"] == pytest.approx(0.003, abs=1e-6)
+    assert figures["fit_offset2"] == pytest.approx(-0.004, abs=1e-6)
+    assert figures["start_v1"] == pytest.approx(0.01, abs=1e-6)
+    assert figures["start_v2"] == pytest.approx(-0.02, abs=1e-6)
+
+
+def test_samples_match_the_model_states():
+    wave = bitstream.read_waveform(CASE / "dc_wave.txt")
+    record = agreement.sample(wave, case.VDD, case.FULL_SCALE)
+    bits, states = loop.run_dc(case.PARAMETERS, case.X, 256, case.START)
+    assert np.allclose(record.v1, states[:, 0], atol=1e-12)
+    assert np.allclose(record.v2, states[:, 1], atol=1e-12)
+    assert np.array_equal(record.y, bits)
+    assert record.y_before == -1
+
+
+def test_fitted_model_replays_the_states():
+    wave = bitstream.read_waveform(CASE / "dc_wave.txt")
+    record = agreement.sample(wave, case.VDD, case.FULL_SCALE)
+    parameters, start = agreement.fit(record, case.X, case.PARAMETERS.reset_level1)
+    assert parameters.reset_level1 == case.PARAMETERS.reset_level1
+    _, states = loop.run_dc(parameters, case.X, 256, start)
+    assert np.allclose(states[:, 1], record.v2, atol=1e-9)
+
+
+@pytest.mark.parametrize("v2, y, expected", [
+    ([-0.3, -0.1, 0.2, 0.4], [-1, -1, 1, 1], 0.05),
+    ([0.4, 0.2, -0.1, -0.3], [1, 1, -1, -1], 0.05),
+    ([-0.3, 0.1, 0.2, 0.4], [-1, -1, 1, 1], 0.15),
+    ([0.4, 0.2, 0.1, -0.3], [1, 1, -1, -1], 0.15),
+])
+def test_threshold_in_both_orders(v2, y, expected):
+    assert agreement.threshold(np.array(v2), np.array(y, dtype=float)) == pytest.approx(expected)
+
+
+def test_threshold_needs_both_bits():
+    with pytest.raises(agreement.AgreementError):
+        agreement.threshold(np.array([0.1, 0.2]), np.array([1.0, 1.0]))
+
+
+def test_flipped_dac_sign_fails():
+    wave = bitstream.read_waveform(CASE / "dc_wave.txt")
+    record = agreement.sample(wave, case.VDD, case.FULL_SCALE)
+    flipped = agreement.Record(v1=-record.v1, v2=record.v2, y=record.y, y_before=record.y_before)
+    with pytest.raises(agreement.AgreementError):
+        agreement.fit(flipped, case.X)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.p2)", "v(xdut.o1n)", "v(xdut.o2p)"])
+def test_missing_column_fails(tmp_path, column):
+    folder = copy_case(tmp_path)
+    lines = (folder / "dc_wave.txt").read_text().splitlines()
+    index = lines[0].split().index(column)
+    kept = ["  ".join(f for i, f in enumerate(line.split()) if i != index) for line in lines]
+    (folder / "dc_wave.txt").write_text("\n".join(kept) + "\n")
+    result = post(folder)
+    assert result.returncode != 0
+    assert "no xdut" in result.stderr
+
+
+def test_garbled_waveform_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    text = (folder / "dc_wave.txt").read_text().splitlines()
+    text[500] = text[500].replace("e", "x", 1)
+    (folder / "dc_wave.txt").write_text("\n".join(text) + "\n")
+    assert post(folder).returncode != 0
+
+
+def test_missing_reset_level_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    log = (folder / "run.log").read_text().replace("reset_level_1n", "reset_level_xn")
+    (folder / "run.log").write_text(log)
+    result = post(folder)
+    assert result.returncode != 0
+    assert "reset_level_1n" in result.stderr
+
+
+def test_short_run_fails(tmp_path):
+    folder = copy_case(tmp_path)
+    lines = (folder / "dc_wave.txt").read_text().splitlines()
+    (folder / "dc_wave.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    assert post(folder).returncode != 0
