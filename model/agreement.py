@@ -26,7 +26,8 @@ class Record:
     """States and bits of cycles -1 to 254, where cycle -1 is the one in which READY rises.
 
     v1 is taken at the end of each p2, v2 at each CLK fall, where the comparator latches, and y
-    from DOUT before the next CLK rise. y_before is the bit held before cycle -1."""
+    from DOUT before the next CLK rise. y_before is the bit held before cycle -1. The cycle
+    starts at its CLK rise, and its p2 ends just after the next one."""
 
     v1: np.ndarray
     v2: np.ndarray
@@ -59,7 +60,9 @@ def sample(wave, vdd, full_scale_v, cycles=CYCLES):
     t_p2 = np.empty(cycles)
     for c in range(cycles):
         t_latch[c] = _first_between(falls, starts[c], starts[c + 1], "CLK fall")
-        t_p2[c] = _first_between(p2_ends, starts[c], starts[c + 1], "end of p2") - STATE_LEAD
+        # p2 ends just after the next CLK rise, so it is looked for from the latch on
+        t_p2[c] = _first_between(p2_ends, t_latch[c], t_latch[c] + starts[c + 1] - starts[c],
+                                 "end of p2") - STATE_LEAD
 
     def differential(node, at):
         return (np.interp(at, time, wave[f"{node}p"]) - np.interp(at, time, wave[f"{node}n"])) / full_scale_v

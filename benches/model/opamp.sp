@@ -1,4 +1,4 @@
-opamp halves of both integrators, open-loop gain over the output range and unity-gain frequency
+opamp halves of both integrators, open-loop gain over the output range and its frequency response
 * Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
 * 1 F, so that the loop is open at every frequency of the ac run.
 .param level=0.55
@@ -51,12 +51,8 @@ foreach lv 0.3 0.55 0.8
   let a2db = db(v(o2))
   meas ac gain1_db find a1db at=1k
   meas ac gain2_db find a2db at=1k
-  meas ac fu1 when a1db=0
-  meas ac fu2 when a2db=0
   echo "a1_gain_db = $&gain1_db"
   echo "a2_gain_db = $&gain2_db"
-  echo "a1_unity_hz = $&fu1"
-  echo "a2_unity_hz = $&fu2"
   if $lv = 0.55
     let a1_real = real(v(o1))
     let a1_imag = imag(v(o1))

@@ -49,7 +49,8 @@ def main(folder=HERE / "dc_model"):
         half = start + PERIOD / 2
         p1_end = half + 10e-9
         p2_start = p1_end + 3e-9
-        p2_end = start + PERIOD - 3e-9
+        # p2 ends 0.7 ns after the next CLK rise, as in the dc runs
+        p2_end = start + PERIOD + 0.7e-9
 
         for name, rise, fall in (("clk", start, half), ("p1", start + 2e-9, p1_end),
                                  ("p2", p2_start, p2_end)):
