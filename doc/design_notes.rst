@@ -387,3 +387,18 @@ before the phase generator, bias, sequencer and references that a transistor row
 and before the short steps that the kit's MOS model needs across logic edges. The budget is
 therefore out of reach with the kit's models as they are and every locked run kept, and it
 stays in the pending list with the figure of attempt 4.
+
+Model SNDR at ff
+----------------
+The model bench gave 68.3 dB at tt, 68.5 dB at ss and 67.5 dB at ff for sndr_model, with
+70, 67 and 75 uV rms of in-band input noise, where the plan's budget has 15 uV of opamp
+noise and 12.4 uV of kT/C. The noise is an estimate from .noise (doc/model.rst). Each opamp
+half has about 16 nV/rtHz at its input from 10 MHz to 100 MHz, and the state keeps it twice a
+cycle, at the end of p2 with three times its weight, because the two common-mode capacitors
+on each summing node take the summing node's noise charge as Cs1 does. The opamps leave about
+68 uV in band at tt and kT/C 16 uV. A .noise run of the first integrator's opamp half at tt,
+with its per-device contributions, was made outside the benches. At 30 MHz the reference of the
+second input (its current source, the 5 kohm rppd and the filter device) makes 43 % of the
+output noise power there, the input pair 37 % and the mirror 20 %. No fix has been made. A quieter reference at
+the second input, a larger input-pair gm, or smaller common-mode capacitors would each lower
+the figure, and the row stays in the pending list with the ff figure.

@@ -1,0 +1,216 @@
+Loop model
+==========
+
+The model in ``model/`` runs the difference equations of the architecture's loop, one step per
+clock cycle, with the states in units of the 0.5 V differential reference. Every departure from
+the ideal loop is a field of ``loop.Parameters``, and the model bench fills each field from a
+block run at the corner. The model serves the long records that the transistors cannot run in
+CI (the 2^16-cycle sine of sndr_model) and the DC comparison of model_agreement.
+
+Equations
+---------
+
+At step n the bit is taken from v2 before either state is updated:
+
+.. code-block:: text
+
+   y[n]    = +1 if v2[n] >= t else -1
+   v1[n+1] = p1 v1[n] + g1 (1 - k) (b1 x[n] - a1 y[n]) + o1 + e1[n]
+   v2[n+1] = p2 v2[n] + g2 (b2 v1[n] - a2 y[n]) + c (x[n] - y[n-1]) - b2 r1 + o2 + e2[n]
+
+The states map onto the circuit as follows. v2[n] is the second integrator's differential
+output at the CLK fall of cycle n, where the comparator latches, and v1[n] is the first
+integrator's output at the end of the p2 of the same cycle, which integrates with the bit of
+cycle n-1 held in FF2. The term c (x - y[n-1]) is the charge that Cs1 takes in p1 and leaves on
+Cf1, which moves the first reset level and reaches v2 through Cs2. Its bit is the one that
+DAC1 held in the preceding p2.
+
+A switched-capacitor integrator whose opamp has a dc gain A, with Csum on its summing node
+besides Ci, has the pole and gain
+
+.. code-block:: text
+
+   p = 1 / (1 + Csum / (A Ci))
+   g = p / (1 + 1 / A)
+
+The first integrator's output starts each p2 at its reset level, which is common to both sides,
+so a relative settling error e at the end of p2 falls on the whole differential state. Only the
+part (1 - beta) e of it stays on Ci, where beta = Ci / (Ci + Csum), and it scales both p1 and g1.
+
+Parameters
+----------
+
+The model bench (``benches/model_bench.py``, bench ``model``) writes five decks into its run
+folder, each including the corner's header and netlist from signoff, and runs them one after the
+other. Capacitor values are the sizes in ``circuits/integrator1.spice`` and
+``circuits/integrator2.spice`` times the value of one 1 pF cap_cmim unit measured at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Block run and figure
+   * - a1, b1
+     - Cs1 / Ci1
+     - capacitor sizes, ``cap_unit_f`` of the opamp run
+   * - b2, a2
+     - Cs2 / Ci2 and 2 Cdac2 / Ci2
+     - capacitor sizes
+   * - k
+     - Rin divider, the share of (Vin - Vref) left on the Cs1 plate at the end of p2
+     - settle run, ``rin_divider``
+   * - A1, A2 (in p1, g1, p2, g2)
+     - least open-loop dc gain of each opamp half over outputs of 0.3, 0.55 and 0.8 V
+     - opamp run, ``a1_gain_db``, ``a2_gain_db``
+   * - Csum / Ci
+     - Cs1 and both common-mode capacitors over Ci1; Cs2, Cdac2, Cdc and both common-mode
+       capacitors over Ci2
+     - capacitor sizes
+   * - e
+     - first integrator's settling error at the end of the shortest p2
+     - phases run, ``p2_width_ns``, then settle run, ``settling_error``
+   * - c
+     - b2 Cs1 / Cf1
+     - capacitor sizes
+   * - r1
+     - differential reset level of the first integrator over the reference
+     - settle run, ``reset_level_p``, ``reset_level_n``
+   * - t
+     - comparator offset over the reference
+     - ``benches/comparator_offset.sp``, ``offset_mv``
+   * - e1, e2
+     - white noise of each update, with a fixed seed
+     - kT/C of the capacitors and the opamp noise below
+
+The opamp run places each half's output at the level under test through a 1 Gohm and 1 F loop,
+loaded by 1.5 pF (first integrator) or 1 pF (second), and writes the complex open-loop gain
+from 100 Hz to 10 GHz. The settle run is the first integrator under the second as load, walked
+to a state of 0.52 V differential and then replayed with a 110 ns p2. Its output at the p2 width
+of the phases run (the phase generator with the comparator deciding 1 mV) gives e, and its last
+nanosecond gives the settled value. The phases run takes a decided bit, not the time-out case.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise is an estimate. The noise run is the opamp
+run's circuit with the sparse solver, since KLU breaks ``.noise``, and gives each half's
+input-referred density. The summing node follows that noise through the closed loop
+A beta / (1 + A beta) with the opamp's own gain, and the state keeps it twice a cycle. At the
+end of p1 it is sampled through Cs1 (beta = Cf1 / (Cf1 + Cs1)), and half a period later, at the
+end of p2, through Cs1 and the common-mode capacitors (beta = Ci1 / (Ci1 + Csum1)). The two
+samples are subtracted, so the opamp's 1/f noise cancels below the clock. Referred to the input,
+per side and per cycle, the variance is
+
+.. code-block:: text
+
+   integral of S(f) |(Csum1 / Cs1) H2(f) - H1(f) exp(-j pi f / fs)|^2 df
+
+The sampled kT/C of the first update is 2 kT / Cs1 for Cs1 in p1 and p2, and kT Ccm / Cs1^2 for
+each of the two common-mode capacitors refreshed each cycle. The two sides add. The second
+update takes kT/C of Cs2, Cdac2 and Cdc in both phases, of its common-mode capacitors, of Cf1
+through the reset level, and the second opamp by the same integral, all at its output. This noise
+is shaped by the first integrator and appears in the SNDR only. ``noise_uvrms`` is the first
+update's white noise referred to the input, 1/128 of it in band. The opamps' gate capacitance on
+the summing node is left out of Csum.
+
+Figures
+-------
+
+``sndr_db`` is the in-band SNDR of a -6 dBFS sine over 2^16 cycles, at a prime bin near a quarter
+of the 20 kHz band, with a Hann window and seed 1. The ideal loop gives 80.0 dB. The figures
+below come from the model with its parameters from schematic block runs (the first integrator
+extracted), by ``signoff sim signoff/modulator.toml model --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - sndr_db (sndr_model, at least 68 dB)
+     - 68.28
+     - 68.52
+     - 67.54
+   * - noise_uvrms (noise_stretch, at most 35 uV)
+     - 70.3
+     - 66.7
+     - 74.8
+   * - A1, least over the output range
+     - 345 (50.8 dB)
+     - 381 (51.6 dB)
+     - 293 (49.3 dB)
+   * - A2, least over the output range
+     - 434 (52.7 dB)
+     - 475 (53.5 dB)
+     - 393 (51.9 dB)
+   * - one 1 pF cap_cmim unit
+     - 1.003 pF
+     - 1.102 pF
+     - 0.903 pF
+   * - Rin divider k
+     - 0.0217
+     - 0.0317
+     - 0.0183
+   * - shortest decided p2
+     - 88.7 ns
+     - 86.7 ns
+     - 89.2 ns
+   * - settling error e at its end
+     - 1.8e-5
+     - 5.6e-6
+     - 1.0e-5
+   * - Cf term c
+     - 0.0628
+     - 0.0628
+     - 0.0628
+   * - first reset level r1
+     - -0.0045
+     - -0.0028
+     - -0.0235
+   * - comparator offset t
+     - 3.7e-5
+     - 3.7e-5
+     - -3.7e-5
+
+The opamp noise dominates. The input-referred density of each half is about 16 nV/rtHz from
+10 MHz to 100 MHz, and the common-mode capacitors triple its weight at the end of p2, so the
+opamps alone leave about 68 uV in band at tt against the 15 uV that the plan's budget assumed.
+kT/C adds 16 uV. sndr_model is therefore met at tt and ss by a fraction of a dB and missed at
+ff, and noise_stretch is missed at every corner.
+
+Model agreement
+---------------
+
+The dc bench's post-processing (``benches/dc_post.py``) compares the model with the transistors
+of the same run. The deck writes the integrator outputs and phases with DOUT, and
+``model/agreement.py`` samples v1 at the end of each p2 and v2 at each CLK fall for the 256 cycles
+that follow READY and the cycle in which READY rises. A least-squares fit of the two updates
+gives the DAC gain a1, a constant, b2, a2, the Cf term c and a second constant. The comparator
+threshold t is the middle of the gap between the v2 samples of either bit. The input gain is
+taken equal to a1 because Cs1 serves both, and with one DC input the input term and the offset
+cannot be told apart, so the applied input vin_x only splits each constant into b1 x and an
+offset. The reset levels that the deck prints enter r1, whose share the constant then leaves
+out. The model starts from the states sampled in the cycle in which READY rises, with the bit
+held under hold, and runs 256 steps with noise off. ``model_diff_pct`` is
+100 |d_model - d_transistor|.
+
+One dc run was made with this post-processing, at tt and x = 0.25
+(``signoff sim signoff/modulator.toml dc --corner tt --at vin_dc=0.25 --samples 0``, schematic but
+for the extracted first integrator). It gave 160 ones on both sides, so model_diff_pct is 0. The
+fit gave a1 = 0.2438 (0.25 less the 2.2 % divider), b2 = 0.488, a2 = 0.499 and c = 0.0627,
+where the capacitor sizes give 0.0628. The model's bits follow the transistors' for the first 54
+cycles and then differ in 22 places, which leaves the count unchanged. The other corners and
+inputs of model_agreement were not run.
+
+A test case made by the model itself (``tests/cases/dc_model``, written by
+``tests/cases/make_dc_model_case.py``) holds the post-processing to a known answer.
+
+Planted fault
+-------------
+
+``tests/faults/second_stage_min_length.patch`` draws both transistors of the opamp half's second
+stage at 0.13 um instead of 1 um. Under it the model bench gave 51.5 dB at tt, 59.4 dB at ss and
+-15.5 dB at ff, where the first opamp half has less than unity gain at one output level. These
+runs were made on a patched copy of the project outside the repository.

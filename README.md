@@ -57,7 +57,18 @@ the same settle figures and SIGNOFF PASS.
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
 | comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 121,000 um2 | | | reported |
-| sndr_model, model_agreement, flow rows | | | | | not built |
+| sndr_model (model bench, model) | 68 dB | 68.28 dB | 68.52 dB | 67.54 dB | missed at ff, pending |
+| sndr_model_stretch (stretch, same) | 74 dB | 68.28 dB | 68.52 dB | 67.54 dB | missed |
+| noise_stretch (stretch, same, estimated from .noise) | 35 uV | 70.3 uV | 66.7 uV | 74.8 uV | missed |
+| model_agreement (dc bench, model against transistors) | 1 % FS | 0 % at x = 0.25 | | | met in the one run made |
+| flow rows | | | | | not built |
+
+The model rows are not from the sign-off run. They come from `signoff sim
+signoff/modulator.toml model --corner CORNER`, the Python model of the loop with its parameters
+from block runs at the corner (schematic but for the extracted first integrator), and
+model_agreement from one dc run, `signoff sim signoff/modulator.toml dc --corner tt --at
+vin_dc=0.25 --samples 0`. The other eight dc runs of model_agreement were not made. The model,
+its parameters and its figures are described in `doc/model.rst`.
 
 Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
 applied at the pins, -0.1247 V differential at x = -0.25, and count the ones in 256 cycles
@@ -215,6 +226,7 @@ cycles of conversion.
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
 | `make timestep-case` (first 3 us at ss) | 83 CPU-seconds |
+| model bench, block runs and the 2^16-cycle model sine, one corner | 35 to 45 CPU-seconds |
 | first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
 
 What changed the cost: the timestep guide roughly doubles the timepoints of a free run, since
