@@ -63,8 +63,9 @@ def main():
         print(f"model_{name} = {value:.6g}")
     print(f"p2_width_ns = {p2_ns:.4f}")
 
-    print(f"noise_uvrms = {loop.input_noise_uvrms(parameters, full_scale):.3f}")
-    print(f"sndr_db = {loop.sine_sndr(parameters, seed=SEED):.3f}")
+    sndr, noise = loop.sine_figures(parameters, full_scale, seed=SEED)
+    print(f"noise_uvrms = {noise:.3f}")
+    print(f"sndr_db = {sndr:.3f}")
 
 
 if __name__ == "__main__":

@@ -95,7 +95,8 @@ Noise
 
 ngspice has no periodic noise analysis, so the noise is an estimate. The noise run is the opamp
 run's circuit with the sparse solver, since KLU breaks ``.noise``, and gives each half's
-input-referred density. The summing node follows that noise through the closed loop
+input-referred density. The rppd resistors do make noise there (their thermal noise appears
+in ngspice's per-device summary of the same circuit). The summing node follows that noise through the closed loop
 A beta / (1 + A beta) with the opamp's own gain, and the state keeps it twice a cycle. At the
 end of p1 it is sampled through Cs1 (beta = Cf1 / (Cf1 + Cs1)), and half a period later, at the
 end of p2, through Cs1 and the common-mode capacitors (beta = Ci1 / (Ci1 + Csum1)). The two

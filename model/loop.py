@@ -160,6 +160,11 @@ def sine_sndr(parameters, samples=1 << 16, seed=1):
     return sndr_db(bits, signal_bin)
 
 
+def sine_figures(parameters, full_scale_v, samples=1 << 16, seed=1):
+    """SNDR in dB of the -6 dBFS sine, and the in-band input-referred noise in uV rms."""
+    return sine_sndr(parameters, samples, seed), input_noise_uvrms(parameters, full_scale_v)
+
+
 def input_noise_uvrms(parameters, full_scale_v):
     """In-band input-referred noise of the first update's sources, in uV rms.
 

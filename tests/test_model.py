@@ -98,6 +98,15 @@ def test_input_noise_known_answer():
     assert loop.input_noise_uvrms(parameters, 0.5) == pytest.approx(500 / np.sqrt(128), rel=1e-9)
 
 
+def test_sine_figures_are_the_sndr_and_the_input_noise():
+    parameters = loop.Parameters(noise1=0.25e-3)
+    sndr, noise = loop.sine_figures(parameters, 0.5, seed=2)
+    assert sndr == loop.sine_sndr(parameters, seed=2)
+    assert noise == loop.input_noise_uvrms(parameters, 0.5)
+    # 44 uV in band against a 177 mV rms sine is 72 dB, under 80 dB of quantisation noise
+    assert 69 < sndr < 73
+
+
 def test_finite_gain_pole_and_gain():
     pole, gain = loop.integrator_pole_gain(1000, 0.75)
     assert pole == pytest.approx(1 / 1.00075)
