@@ -68,7 +68,8 @@ other. Capacitor values are the sizes in ``circuits/integrator1.spice`` and
        capacitors over Ci2
      - capacitor sizes
    * - e
-     - first integrator's settling error at the end of the shortest p2
+     - first integrator's settling error at the end of the shortest p2, its magnitude taken as
+       charge lost
      - phases run, ``p2_width_ns``, then settle run, ``settling_error``
    * - c
      - b2 Cs1 / Cf1

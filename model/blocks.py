@@ -197,11 +197,12 @@ def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log
     opamp2 = sampled_noise_variance(frequency, density, response, beta2, beta2_reset,
                                     c_sum2 / caps.ci2, (caps.cs2 + caps.cdac2 + caps.cdc2) / caps.ci2)
     charges2 = kt * (caps.cs2 + 2 * caps.cdac2 + 2 * caps.cdc2 + 2 * caps.ccm2) / caps.ci2 ** 2
-    reset_level2 = kt / caps.cf1 * b2 ** 2
-    output_variance2 = 2 * (opamp2 + charges2 + reset_level2) / full_scale_v ** 2
+    reset_level1_noise = kt / caps.cf1 * b2 ** 2
+    output_variance2 = 2 * (opamp2 + charges2 + reset_level1_noise) / full_scale_v ** 2
 
     reset_p = figure(settle_log, "reset_level_p")
     reset_n = figure(settle_log, "reset_level_n")
+    # an overshoot is counted as a loss of the same size
     settling = abs(figure(settle_log, "settling_error"))
     divider = figure(settle_log, "rin_divider")
     if not 0 <= divider < 0.5:

@@ -226,7 +226,7 @@ cycles of conversion.
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
 | `make timestep-case` (first 3 us at ss) | 83 CPU-seconds |
-| model bench, block runs and the 2^16-cycle model sine, one corner | 35 to 45 CPU-seconds |
+| model bench, block runs and the 2^16-cycle model sine, one corner | 32 CPU-seconds at tt, 31 to 32 under its fault at tt and ss |
 | first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
 
 What changed the cost: the timestep guide roughly doubles the timepoints of a free run, since
