@@ -90,7 +90,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - One count of divergence is 0.39 %, so an ideal model cannot hold 1 %. The model takes its parameters from block runs.
      - model_agreement
-     - Not run yet: the model is not built (signoff/pending).
+     - The dc bench fits the model to each run's own integrator states and start state. One run, tt and x = 0.25:
+       160 ones from the transistors and from the model, 0 %. The other inputs and corners were not run.
    * - S1
      - moderate
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
