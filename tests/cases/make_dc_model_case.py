@@ -94,9 +94,9 @@ def main(folder=HERE / "dc_model"):
     folder = Path(folder)
     folder.mkdir(exist_ok=True)
     with open(folder / "dc_wave.txt", "w") as handle:
-        handle.write(" ".join(f"{name:<22}" for name in header) + "\n")
+        handle.write(" ".join(header) + "\n")
         for row in np.array(table).T:
-            handle.write(" ".join(f"{value: .15e}" for value in row) + "\n")
+            handle.write(" ".join(f"{value:.10g}" for value in row) + "\n")
 
     ones = int(np.count_nonzero(bits[:CYCLES] > 0))
     (folder / "run.log").write_text(
