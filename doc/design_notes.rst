@@ -402,3 +402,13 @@ second input (its current source, the 5 kohm rppd and the filter device) makes 4
 output noise power there, the input pair 37 % and the mirror 20 %. No fix has been made. A quieter reference at
 the second input, a larger input-pair gm, or smaller common-mode capacitors would each lower
 the figure, and the row stays in the pending list with the ff figure.
+
+Model agreement sampling
+------------------------
+The first dc run with the model agreement (tt, x = 0.25) stopped in its post-processing with
+a fitted DAC gain of -0.14. Each cycle's p2 was looked for between its own CLK rise and the
+next, but p2 ends 0.7 ns after the next CLK rise, so the first p2 end in that window was the
+previous cycle's and every v1 sample was one cycle early. The p2 end is now looked for from the
+cycle's CLK fall on, and the model-made test case ends p2 0.7 ns after the next CLK rise as the
+dc runs do. The post-processing then gave 160 ones from the model and from the transistors on
+that run's waveform, and a second dc run through signoff gave the same.

@@ -198,9 +198,10 @@ out. The model starts from the states sampled in the cycle in which READY rises,
 held under hold, and runs 256 steps with noise off. ``model_diff_pct`` is
 100 |d_model - d_transistor|.
 
-One dc run was made with this post-processing, at tt and x = 0.25
+The dc run at tt and x = 0.25
 (``signoff sim signoff/modulator.toml dc --corner tt --at vin_dc=0.25 --samples 0``, schematic but
-for the extracted first integrator). It gave 160 ones on both sides, so model_diff_pct is 0. The
+for the extracted first integrator, 35 CPU-minutes) gave 160 ones on both sides, so
+model_diff_pct is 0. The
 fit gave a1 = 0.2438 (0.25 less the 2.2 % divider), b2 = 0.488, a2 = 0.499 and c = 0.0627,
 where the capacitor sizes give 0.0628. The model's bits follow the transistors' for the first 54
 cycles and then differ in 22 places, which leaves the count unchanged. The other corners and
