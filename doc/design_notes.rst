@@ -424,3 +424,28 @@ M5.j, M1Fil.h to M5Fil.h, TM1.c and TM2.c). A block of 95 um by 98 um with 69 ce
 fillers cannot reach 35 % Activ or 15 % GatPoly density by itself, and these rules apply to the
 finished chip after fill. The flow script runs the same deck with its own switch
 densityRules=false, which keeps every other rule, and the routed sequencer has no error there.
+
+Model SNDR at ff
+----------------
+The model bench gave 68.3 dB at tt, 68.5 dB at ss and 67.5 dB at ff for sndr_model, with
+70, 67 and 75 uV rms of in-band input noise, where the plan's budget has 15 uV of opamp
+noise and 12.4 uV of kT/C. The noise is an estimate from .noise (doc/model.rst). Each opamp
+half has about 16 nV/rtHz at its input from 10 MHz to 100 MHz, and the state keeps it twice a
+cycle, at the end of p2 with three times its weight, because the two common-mode capacitors
+on each summing node take the summing node's noise charge as Cs1 does. The opamps leave about
+68 uV in band at tt and kT/C 16 uV. A .noise run of the first integrator's opamp half at tt,
+with its per-device contributions, was made outside the benches. At 30 MHz the reference of the
+second input (its current source, the 5 kohm rppd and the filter device) makes 43 % of the
+output noise power there, the input pair 37 % and the mirror 20 %. No fix has been made. A quieter reference at
+the second input, a larger input-pair gm, or smaller common-mode capacitors would each lower
+the figure, and the row stays in the pending list with the ff figure.
+
+Model agreement sampling
+------------------------
+The first dc run with the model agreement (tt, x = 0.25) stopped in its post-processing with
+a fitted DAC gain of -0.14. Each cycle's p2 was looked for between its own CLK rise and the
+next, but p2 ends 0.7 ns after the next CLK rise, so the first p2 end in that window was the
+previous cycle's and every v1 sample was one cycle early. The p2 end is now looked for from the
+cycle's CLK fall on, and the model-made test case ends p2 0.7 ns after the next CLK rise as the
+dc runs do. The post-processing then gave 160 ones from the model and from the transistors on
+that run's waveform, and a second dc run through signoff gave the same.

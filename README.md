@@ -58,7 +58,17 @@ the same settle figures and SIGNOFF PASS.
 | comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 121,000 um2 | | | reported |
 | flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.16 ns, 0.12 ns | | | met |
-| sndr_model, model_agreement | | | | | not built |
+| sndr_model (model bench, model) | 68 dB | 68.28 dB | 68.52 dB | 67.54 dB | missed at ff, pending |
+| sndr_model_stretch (stretch, same) | 74 dB | 68.28 dB | 68.52 dB | 67.54 dB | missed |
+| noise_stretch (stretch, same, estimated from .noise) | 35 uV | 70.3 uV | 66.7 uV | 74.8 uV | missed |
+| model_agreement (dc bench, model against transistors) | 1 % FS | 0 % at x = 0.25 | | | met in the one run made |
+
+The model rows are not from the sign-off run. They come from `signoff sim
+signoff/modulator.toml model --corner CORNER`, the Python model of the loop with its parameters
+from block runs at the corner (schematic but for the extracted first integrator), and
+model_agreement from one dc run, `signoff sim signoff/modulator.toml dc --corner tt --at
+vin_dc=0.25 --samples 0`. The other eight dc runs of model_agreement were not made. The model,
+its parameters and its figures are described in `doc/model.rst`.
 
 The flow rows come from `signoff sim signoff/modulator.toml flow`, which runs `make flow` on the
 same sources, and not from the sign-off run. Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
@@ -239,6 +249,7 @@ cycles of conversion.
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
 | `make timestep-case` (first 3 us at ss) | 83 CPU-seconds |
 | `make flow`, the sequencer through the OpenROAD flow on 2 threads | 128 CPU-seconds, 92 s of wall time |
+| model bench, block runs and the 2^16-cycle model sine, one corner | 32 CPU-seconds at tt, 31 to 32 under its fault at tt and ss |
 | first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
 
 What changed the cost: the timestep guide roughly doubles the timepoints of a free run, since
