@@ -22,8 +22,8 @@ ic ibc 0 10u
 * first integrator, integrating (p2): Ci, Cs1 on dac1, common-mode capacitors, Cs2 into the
 * second summing node
 .subckt a1int sp sn gp gn line sa2 vrefp vrefn vcm on off pd vdd vss
-xap gp op line pd vdd vss opamp_half
-xan gn on2 line pd vdd vss opamp_half
+xap gp op ref line pd vdd vss opamp_half
+xan gn on2 ref line pd vdd vss opamp_half
 xcip op cip cap_cmim w=51.6u l=51.6u
 xcin on2 cin cap_cmim w=51.6u l=51.6u
 xsip cip on sp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -59,8 +59,8 @@ rdn dln sn 10meg
 * first integrator in reset (p1): floating capacitor through its switches, Cs1 on the input,
 * common-mode capacitors refreshed, Cs2 into the integrating second stage
 .subckt a1rst sp sn gp gn line sa2 vrefp vrefn vcm on off pd vdd vss
-xap gp op line pd vdd vss opamp_half
-xan gn on2 line pd vdd vss opamp_half
+xap gp op ref line pd vdd vss opamp_half
+xan gn on2 ref line pd vdd vss opamp_half
 xtp op off ftp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xtn on2 off ftn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xfp ftp fbp cap_cmim w=73u l=73u
@@ -96,8 +96,8 @@ rdn dln sn 10meg
 * second integrator, integrating (p1): Ci2, Cs2 from the resetting first stage, dac2, dc shift,
 * common-mode capacitors, the comparator as load
 .subckt a2int sp sn gp gn line vrefp vrefn on off pd ibc vdd vss
-xap gp op line pd vdd vss opamp_half rl=38.5u
-xan gn on2 line pd vdd vss opamp_half rl=38.5u
+xap gp op ref line pd vdd vss opamp_half rl=38.5u
+xan gn on2 ref line pd vdd vss opamp_half rl=38.5u
 xcip op cip cap_cmim w=25.8u l=25.8u
 xcin on2 cin cap_cmim w=25.8u l=25.8u
 xsip cip on sp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -133,8 +133,8 @@ rdn dln sn 10meg
 
 * second integrator in reset (p2)
 .subckt a2rst sp sn gp gn line vrefp vrefn on off pd ibc vdd vss
-xap gp op line pd vdd vss opamp_half rl=38.5u
-xan gn on2 line pd vdd vss opamp_half rl=38.5u
+xap gp op ref line pd vdd vss opamp_half rl=38.5u
+xan gn on2 ref line pd vdd vss opamp_half rl=38.5u
 xtp op off ftp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xtn on2 off ftn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xfp ftp fbp cap_cmim w=57.7u l=57.7u

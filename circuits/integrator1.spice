@@ -19,8 +19,8 @@ xdacp ap d1 d1b p2 p2b vrefp vrefn vdd vss dac_branch
 xdacn an d1b d1 p2 p2b vrefp vrefn vdd vss dac_branch
 
 * opamp halves
-xap sp outp bline pd vdd vss opamp_half
-xan sn outn bline pd vdd vss opamp_half
+xap sp outp ref bline pd vdd vss opamp_half
+xan sn outn ref bline pd vdd vss opamp_half
 
 * Ci1 4 pF, Cs1/Ci1 = a1 = 0.25; the output plate stays on the output
 xcip outp cip cap_cmim w=51.6u l=51.6u

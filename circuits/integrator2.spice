@@ -21,8 +21,8 @@ xdan1 dn d2b d2 p1 p1b vrefp vrefn vdd vss dac_branch
 xdan2 dn d2 d2b p2 p2b vrefp vrefn vdd vss dac_branch
 
 * opamp halves, reference resistor doubled for the halved current
-xap sp outp bline pd vdd vss opamp_half rl=38.5u
-xan sn outn bline pd vdd vss opamp_half rl=38.5u
+xap sp outp ref bline pd vdd vss opamp_half rl=38.5u
+xan sn outn ref bline pd vdd vss opamp_half rl=38.5u
 xwsp sp vss cparasitic c=40f
 xwsn sn vss cparasitic c=40f
 xwop outp vss cparasitic c=80f

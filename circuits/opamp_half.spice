@@ -1,4 +1,4 @@
-.subckt opamp_half in out ibias pd vdd vss rl=19.25u
+.subckt opamp_half in out ref ibias pd vdd vss rl=19.25u
 * power-down
 xpdp pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
@@ -6,24 +6,26 @@ xpdn pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd
 xpup ibias pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * reference for the second input, I x R about 0.1 V
+* The two halves of an integrator join their references at the ref port, so that the reference's
+* noise and its kicks from the tails are common mode and leave the differential state.
 * The reference source takes its gate through a filter of about 200 ns, because the bias line dips by
 * several mV when both outputs step and an unfiltered reference follows it well into p2.
 xrf ibias pdb bq vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcf vdd bq vdd vdd sg13_lv_pmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpuf bq pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 4u/0.5u: twice the bias diode's current, for a stiff reference
-xmr vlow bq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr ref bq vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 5 kohm at the first integrator's bias; rl doubles where the bias is halved
-xrr vlow vss vss rppd w=1u l={rl} b=0
+xrr ref vss vss rppd w=1u l={rl} b=0
 * 1 pF: the pair's tail kicks the reference at each phase edge, and 5 ns lets it recover early in p2
-xcr vlow vss cap_cmim w=25.8u l=25.8u
+xcr ref vss cap_cmim w=25.8u l=25.8u
 
 * input pair, pmos so the summing node can sit 0.1 V above vss
 * 16u/0.5u tail: 8 x the 2u/0.5u bias diode, 80 uA
 xmt tail ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 * 30u/0.5u: moderate inversion, gm near 0.6 mS at 40 uA, long enough for gain
 xm1 d1 in tail vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=5.1p ad=5.1p ps=34u pd=34u
-xm2 x vlow tail vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=5.1p ad=5.1p ps=34u pd=34u
+xm2 x ref tail vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=5.1p ad=5.1p ps=34u pd=34u
 * mirror load: wide and long, so its gate sits low and the pair keeps 0.3 V across it
 xm3 d1 d1 vss vss sg13_lv_nmos w=24u l=2u ng=4 as=4.08p ad=4.08p ps=26.7u pd=26.7u
 xm4 x d1 vss vss sg13_lv_nmos w=24u l=2u ng=4 as=4.08p ad=4.08p ps=26.7u pd=26.7u

@@ -436,9 +436,17 @@ on each summing node take the summing node's noise charge as Cs1 does. The opamp
 68 uV in band at tt and kT/C 16 uV. A .noise run of the first integrator's opamp half at tt,
 with its per-device contributions, was made outside the benches. At 30 MHz the reference of the
 second input (its current source, the 5 kohm rppd and the filter device) makes 43 % of the
-output noise power there, the input pair 37 % and the mirror 20 %. No fix has been made. A quieter reference at
-the second input, a larger input-pair gm, or smaller common-mode capacitors would each lower
-the figure, and the row stays in the pending list with the ff figure.
+output noise power there, the input pair 37 % and the mirror 20 %.
+
+Each half had its own reference, so the reference's noise reached the differential state in
+full. The two halves of each integrator now join their references at a new port of the opamp
+half (ref), which puts the two branches in parallel and makes their noise, and the tails'
+kicks, common mode. In the drawn first integrator the joined node is one more line of the bus
+along the bottom, which DRC and LVS pass (``signoff run signoff/integrator1.toml``, SIGNOFF
+PASS, 121,260 um2). The model bench then gave 69.5, 70.3 and 69.1 dB at tt, ss and ff, with
+56.6, 53.0 and 61.0 uV in band, and the extracted first integrator settled in 59.0, 55.0 and
+59.7 ns. The stability bench gave 68.1, 75.3 and 61.5 degrees. noise_stretch and
+sndr_model_stretch are still missed, and the input pair and mirror are what is left.
 
 Model agreement sampling
 ------------------------

@@ -196,12 +196,12 @@ def opamp_half(inp, out, ibias):
                     nmos(ibias, 'pdb', 'bq', '0.5u', '10u'), nmos('pdb', 'pd', 'vss', '0.3u', '0.13u'), ptap()],
         'opamp_p': [ntap(), pmos(out, ibias, 'vdd', '80u', '1u', 8), ntap(),
                     pmos('tail', ibias, 'vdd', '16u', '0.5u', 2),
-                    pmos('mirror', inp, 'tail', '30u', '0.5u', 6), pmos('x', 'vlow', 'tail', '30u', '0.5u', 6), ntap(),
-                    pmos('vlow', 'bq', 'vdd', '4u', '0.5u'), pmos('vdd', 'bq', 'vdd', '10u', '10u'),
+                    pmos('mirror', inp, 'tail', '30u', '0.5u', 6), pmos('x', 'ref', 'tail', '30u', '0.5u', 6), ntap(),
+                    pmos('ref', 'bq', 'vdd', '4u', '0.5u'), pmos('vdd', 'bq', 'vdd', '10u', '10u'),
                     pmos('bq', 'pdb', 'vdd', '0.5u', '0.13u'), pmos('pdb', 'pd', 'vdd', '0.5u', '0.13u'),
                     pmos(ibias, 'pdb', 'vdd', '1u', '0.13u'), ntap()],
-        'opamp_r': [rppd('vlow', 'vss', '1u', '19.25u'), rppd('x', 'xz', '1u', '7.7u')],
-        'opamp_c': [cmim('vlow', 'vss'), cmim('xz', out)],
+        'opamp_r': [rppd('ref', 'vss', '1u', '19.25u'), rppd('x', 'xz', '1u', '7.7u')],
+        'opamp_c': [cmim('ref', 'vss'), cmim('xz', out)],
     }
 
 
@@ -326,7 +326,7 @@ def draw_rows(canvas, rows, y0, spine_x, first_channel=None):
 
 
 SPINE_ORDER = ['vdd', 'shield', 'sp', 'shield', 'cip', 'cop', 'cxp', 'fabp', 'fbbp', 'ap', 'inp', 'vss', 'outp',
-               'x', 'mirror', 'xz', 'vlow', 'bq', 'pdb', 'pd', 'bline', 'vrefn', 'vrefp', 'fatp', 'fbtp',
+               'x', 'mirror', 'xz', 'ref', 'bq', 'pdb', 'pd', 'bline', 'vrefn', 'vrefp', 'fatp', 'fbtp',
                'p1', 'p1b', 'p2', 'p2b', 'hold', 'holdb', 'bitb']
 
 
@@ -488,8 +488,9 @@ def bias_rows():
                         pmos('bline', 'bline', 'vdd', '8u', '0.5u'), ntap()])]
 
 
-BUS = ['bline', 'vdd', 'ibias', 'nb', 'vss', 'vrefp', 'vrefn', 'pd', 'p1', 'p1b', 'p2', 'p2b', 'hold', 'holdb',
-       'd1', 'd1b']
+# ref joins the two halves' references, so that their noise is common mode
+BUS = ['bline', 'ref', 'vdd', 'ibias', 'nb', 'vss', 'vrefp', 'vrefn', 'pd', 'p1', 'p1b', 'p2', 'p2b', 'hold',
+       'holdb', 'd1', 'd1b']
 GLOBAL = set(BUS) | {'bitb'}
 
 

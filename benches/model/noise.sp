@@ -1,4 +1,4 @@
-input-referred noise of the opamp halves of both integrators, output at mid range
+input-referred noise of the opamp halves of both integrators, outputs at mid range
 * Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
 * 1 F, so that the loop is open at every frequency of the ac run.
 * KLU breaks .noise, so this deck takes the sparse solver.
@@ -13,39 +13,60 @@ il1 line1 0 40u
 xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 il2 line2 0 40u
 
-* first integrator half, 1.5 pF of Cs2, common-mode capacitors and wiring
-xa1 g1 o1 line1 pd vdd 0 opamp_half
-xlo1 o1 0 cap_cmim w=31.6u l=31.6u
-e1 f1 0 o1 lev 1000
+* each integrator's pair of halves, joined at their reference as in the integrator, with the ac
+* source at the p half's input and the noise taken across both outputs
+* first integrator, 1.5 pF of Cs2, common-mode capacitors and wiring on each output
+xa1p g1p o1p ref1 line1 pd vdd 0 opamp_half
+xa1n g1n o1n ref1 line1 pd vdd 0 opamp_half
+xlo1p o1p 0 cap_cmim w=31.6u l=31.6u
+xlo1n o1n 0 cap_cmim w=31.6u l=31.6u
 vlev lev 0 {level}
-vtrip1 f1 s1 -0.1
-r1 s1 b1 1g
-c1 b1 0 1
-vac1 g1 b1 dc 0 ac 1
+e1p f1p 0 o1p lev 1000
+vtrip1p f1p s1p -0.1
+r1p s1p b1p 1g
+c1p b1p 0 1
+vac1 g1p b1p dc 0 ac 1
+e1n f1n 0 o1n lev 1000
+vtrip1n f1n s1n -0.1
+r1n s1n b1n 1g
+c1n b1n 0 1
+vg1n g1n b1n 0
 
-* second integrator half, 1 pF of Ci2 series Cs2 and the comparator
-xa2 g2 o2 line2 pd vdd 0 opamp_half rl=38.5u
-xlo2 o2 0 cap_cmim w=25.8u l=25.8u
-e2 f2 0 o2 lev 1000
-vtrip2 f2 s2 -0.1
-r2 s2 b2 1g
-c2 b2 0 1
-vac2 g2 b2 dc 0 ac 1
+* second integrator, 1 pF of Ci2 series Cs2 and the comparator on each output
+xa2p g2p o2p ref2 line2 pd vdd 0 opamp_half rl=38.5u
+xa2n g2n o2n ref2 line2 pd vdd 0 opamp_half rl=38.5u
+xlo2p o2p 0 cap_cmim w=25.8u l=25.8u
+xlo2n o2n 0 cap_cmim w=25.8u l=25.8u
+e2p f2p 0 o2p lev 1000
+vtrip2p f2p s2p -0.1
+r2p s2p b2p 1g
+c2p b2p 0 1
+vac2 g2p b2p dc 0 ac 1
+e2n f2n 0 o2n lev 1000
+vtrip2n f2n s2n -0.1
+r2n s2n b2n 1g
+c2n b2n 0 1
+vg2n g2n b2n 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-noise v(o1) vac1 dec 20 100 10g
+* the pair's density over root 2 is that of one side, as the model counts the two sides
+noise v(o1p, o1n) vac1 dec 20 100 10g
 setplot noise1
+let inoise_spectrum = inoise_spectrum/sqrt(2)
 wrdata noise_a1.txt inoise_spectrum
 setplot noise2
-echo "a1_noise_total_v = $&inoise_total"
-noise v(o2) vac2 dec 20 100 10g
+let a1_noise_total_v = inoise_total/sqrt(2)
+echo "a1_noise_total_v = $&a1_noise_total_v"
+noise v(o2p, o2n) vac2 dec 20 100 10g
 setplot noise3
+let inoise_spectrum = inoise_spectrum/sqrt(2)
 wrdata noise_a2.txt inoise_spectrum
 setplot noise4
-echo "a2_noise_total_v = $&inoise_total"
+let a2_noise_total_v = inoise_total/sqrt(2)
+echo "a2_noise_total_v = $&a2_noise_total_v"
 .endc
 .end

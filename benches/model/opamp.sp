@@ -12,7 +12,7 @@ xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7
 il2 line2 0 40u
 
 * first integrator half, 1.5 pF of Cs2, common-mode capacitors and wiring
-xa1 g1 o1 line1 pd vdd 0 opamp_half
+xa1 g1 o1 ref1 line1 pd vdd 0 opamp_half
 xlo1 o1 0 cap_cmim w=31.6u l=31.6u
 e1 f1 0 o1 lev 1000
 vlev lev 0 {level}
@@ -22,7 +22,7 @@ c1 b1 0 1
 vac1 g1 b1 dc 0 ac 1
 
 * second integrator half, 1 pF of Ci2 series Cs2 and the comparator
-xa2 g2 o2 line2 pd vdd 0 opamp_half rl=38.5u
+xa2 g2 o2 ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xlo2 o2 0 cap_cmim w=25.8u l=25.8u
 e2 f2 0 o2 lev 1000
 vtrip2 f2 s2 -0.1

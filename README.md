@@ -179,7 +179,7 @@ cap_cmim and rppd.
 
 | Block | Subcircuit ports | Function |
 |---|---|---|
-| `opamp_half` | in out ibias pd vdd vss | One half of the pseudodifferential two-stage opamp. PMOS input pair whose second gate is held at an I x R reference near 0.1 V, NMOS mirror load, Miller-compensated NMOS second stage. |
+| `opamp_half` | in out ref ibias pd vdd vss | One half of the pseudodifferential two-stage opamp. PMOS input pair whose second gate is held at an I x R reference near 0.1 V (ref, joined between the two halves of an integrator), NMOS mirror load, Miller-compensated NMOS second stage. |
 | `reset_network` | sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vdd vss | Two floating capacitors per side, one in the reset loop and one refreshed, also under hold, and the capacitive common-mode feedback of one integrator. |
 | `dac_branch` | plate bit bitb en enb vrefp vrefn vdd vss | Puts a plate on VREFP (PMOS pair) or VREFN (NMOS pair) while en is high, and releases it otherwise. |
 | `integrator1` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss | Rin, Cs1, Ci1 with their switches, DAC1, two opamp halves, reset network and bias line. |
