@@ -33,9 +33,9 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include circuits/integrator2.spice
 .include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
-* the second wake gets its own dense breakpoints
-vguide_wake2 guide_wake2 0 pulse(0 1m {ton} 0.5n 0.5n 0.5n 2n 1000)
-rguide_wake2 guide_wake2 0 1meg
+* the sleep and the second wake get their own hold and wake windows
+xguide_hold2 guide_hold2 step_guide_hold first={floor(toff/tck)*tck}
+xguide_wake2 guide_wake2 step_guide_wake first={floor(ton/tck)*tck + 2*tck}
 
 .control
 set num_threads=1
