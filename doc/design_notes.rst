@@ -90,14 +90,14 @@ the DAC's series pairs, larger wire loads in the phase generator and turning off
 gate noise network each left the rate of failed steps within a factor of two.
 
 Two changes bring it down. The whole-modulator benches include ``benches/step_guide.spice``,
-which ``scripts/step_guide.py`` writes. It holds two sources that drive only their own loads.
-One has corners after each CLK fall, every 0.25 ns up to 9 ns, where the comparator decides
-and p1 ends, every 0.5 ns up to 14 ns and every nanosecond up to 45 ns, where p1 ends by its
-time-out and p2 starts under hold at ss, and every nanosecond from 0.5 to 7 ns after each CLK
-rise. The other has a corner every half nanosecond through the first 2 us, while the bias
-starts and the phase timing drifts. ngspice lands on each corner and restarts there with a
-short first-order step, so no step in those windows is longer than about 0.4 ns, or 0.1 ns
-where the comparator decides. The dc runs
+which ``scripts/step_guide.py`` writes. Its sources drive only their own loads. The first
+guide had one source with corners after each CLK fall, every 0.25 ns up to 9 ns, where the
+comparator decides and p1 ends, every 0.5 ns up to 14 ns and every nanosecond up to 45 ns, and
+every nanosecond from 0.5 to 7 ns after each CLK rise, and another with a corner every half
+nanosecond through the first 2 us, while the bias starts and the phase timing drifts. The
+present windows are in the entry on the CPU of the whole-modulator runs. ngspice lands on each
+corner and restarts there with a short first-order step, so no step in those windows is longer
+than about 0.4 ns, or 0.1 ns where the comparator decides. The dc runs
 also take the sequencer as a co-simulation of its RTL behind kit cells (the entry on the
 sequencer stand-in below), which removes the sequencer's clock edges from the Newton solves and
 half of the devices that every iteration evaluates. In scratch runs on the extracted first
@@ -380,10 +380,89 @@ ngspice thread.
    integrator: 23 to 32, or 24 to 34 CPU-minutes for each dc run in the sign-off run. The
    waveform of a dc run holds about 530 timepoints per clock cycle, of which the guide forces
    79 corners and the short steps after each.
+5. A guide with corners only where the logic switches, at any of the three corners. Scratch
+   runs of the dc deck's first 20 us at x = 0.25 (wake, hold and 35 converted cycles) saved the
+   phase generator's, comparator's, flip-flops' and latch's nodes, and the windows follow the
+   times at which any of them lies between 10 % and 90 % of the supply. With the first guide
+   and with the new one, run three at a time, those runs gave the same 34 bits at each corner,
+   and the new guide took 15 % fewer timepoints. Whole dc runs with the new guide took 22.1 to
+   23.2, or 23.5 to 24.5 CPU-minutes, and kept their ones counts (table below).
+
+In converting cycles the last edge after a CLK fall is the start of p2 and the second DAC's
+latch, at 7.4, 10.5 and 16.5 ns at ff, tt and ss, and the last after a CLK rise is the second
+flip-flop's output, at 3.3, 4.6 and 7.8 ns. The time-out still fires there (15, 24 and 40 ns),
+but p1 has already ended, so only its two inverters switch. The comparator's decision slows by
+0.18 to 0.20 ns for each factor of e less input at every corner, so a cycle with 1 uV at the
+comparator would start p2 about 1.5 ns after the latest seen, at 17 ns at ss. Under hold, p1
+ends by the time-out at 16, 25 and 41 ns and p2 starts by 18, 28 and 47 ns, past the first
+guide's 45 ns window at ss. While the bias starts, the end of p1 sweeps back from the CLK rise
+to its hold value within six cycles of bias_en rising, which is by 2.0 us at ss.
+
+.. list-table:: Windows of the timestep guide, after each CLK fall unless marked
+   :header-rows: 1
+
+   * - Window
+     - Cycles
+     - Spacing
+   * - 1.5 to 9 ns
+     - every cycle
+     - 0.25 ns
+   * - 9.5 to 14 ns
+     - every cycle
+     - 0.5 ns
+   * - 15 to 24 ns
+     - every cycle
+     - 1 ns
+   * - 0.5 to 9 ns after CLK rise
+     - every cycle
+     - 1 ns
+   * - 25 to 50 ns
+     - the 74 cycles of each wake and hold
+     - 1 ns
+   * - 15 to 97.5 ns, and 0 to 9 ns after CLK rise
+     - the 11 cycles from two cycles after EN
+     - 0.5 ns
+
+The dc run after a sleep places the hold windows again from the CLK fall before EN falls,
+and the wake windows from two cycles after EN rises again.
+
+.. list-table:: CPU-seconds per simulated microsecond, dc deck at x = 0.25, extracted first integrator
+   :header-rows: 1
+
+   * - Run
+     - ss
+     - tt
+     - ff
+   * - first 20 us, first guide
+     - 29.0
+     - 30.5
+     - 28.4
+   * - first 20 us, present guide
+     - 25.2
+     - 25.1
+     - 25.2
+   * - whole run (63.6 us), present guide
+     - 23.2
+     - 22.6
+     - 22.1
+
+The whole runs were ``signoff sim signoff/modulator.toml dc --corner C --at vin_dc=0.25
+--samples 0``, three at a time on the 8-core machine with other work beside them, so their
+figures are not those of the sign-off run. Their waveforms hold 145361, 144315 and 142597
+timepoints at ss, tt and ff, against 173417, 172652 and 171594 in the sign-off run with the
+first guide, 16 to 17 % fewer. Each gives the count of the sign-off run (160, 160 and 159
+ones), and its power and reset levels agree with it within 0.01 %. At tt and ff all 256 bits
+are the same. At ss one decision differs at bit 72, and the bits after it come in another
+order with the same running count within one. ``make timestep-case`` reached 3 us in 100
+CPU-seconds, against 160 with the first guide in the same session. The wake bench at ss ran
+both cases to the end with 60408 and 60407 timepoints, against 72008 and 71974 in the sign-off
+run, in 7.8 CPU-minutes each, and gave the same wake times (2.1422 and 2.0445 us). The sleep
+bench at ff gave the sign-off run's currents within 0.03 % (3.1928 and 2.5786 uA), and at ss
+it ran to the end as well.
 
 The integrators, comparator and flip-flops alone, with ideal phases, bias and references and no
 guide, took 3.9 CPU-seconds per microsecond in a scratch run. That is the budget already,
 before the phase generator, bias, sequencer and references that a transistor row must keep,
 and before the short steps that the kit's MOS model needs across logic edges. The budget is
 therefore out of reach with the kit's models as they are and every locked run kept, and it
-stays in the pending list with the figure of attempt 4.
+stays in the pending list with the figure of attempt 5.

@@ -115,7 +115,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The whole modulator cost about 15 CPU-seconds per simulated microsecond. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 23 to 32 CPU-seconds per simulated microsecond with the guide, the co-simulated sequencer and the extracted first integrator, 24 to 34 CPU-minutes for a dc run. Listed in signoff/pending.
+     - Not met: 23 to 32 CPU-seconds per simulated microsecond with the first guide, the co-simulated sequencer and the extracted first integrator, 24 to 34 CPU-minutes for a dc run in the sign-off run. With the present guide, single dc runs at x = 0.25 took 22.1 to 23.2 CPU-seconds per microsecond and 16 to 17 % fewer timepoints (design notes, CPU of the whole-modulator runs). Listed in signoff/pending.
    * - V4
      - moderate
      - The wake window ended at the figure. The wake deck now runs 22.5 us after EN. A bias current's final value is its mean over the last 2 us; a reset level is judged under hold against the mean of its last eight samples before READY.

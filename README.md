@@ -138,9 +138,10 @@ Other targets:
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
 | `make layout-png` | the layout picture in `doc/` |
 
-The whole-modulator benches (dc, wake, sleep) include `benches/step_guide.spice`, two sources
-that drive only their own loads and put breakpoints every nanosecond, or every half nanosecond,
-where the phase generator, comparator and flip-flops switch. The kit's MOS model has no voltage
+The whole-modulator benches (dc, wake, sleep) include `benches/step_guide.spice`, sources
+that drive only their own loads and put breakpoints every nanosecond or less where the phase
+generator, comparator and flip-flops switch, with wider windows in the cycles of a wake and
+under hold. The kit's MOS model has no voltage
 limiting, and a long timestep across a logic edge can end a run with 'timestep too small' (design
 notes, timestep too small in the whole modulator). The dc and wake benches take the sequencer as
 a co-simulation of its RTL behind kit cells (`benches/sequencer_cosim.spice`); the sleep bench
@@ -209,17 +210,22 @@ cycles of conversion.
 
 | Run | CPU |
 |---|---|
-| `.ci/run` as a whole, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
-| one dc run, whole modulator, sign-off run | 24 to 34 CPU-minutes, 23 to 32 CPU-seconds per simulated microsecond |
-| one wake run (one of two starting charges, about 22.8 us) | 13 to 15 CPU-minutes in the two runs |
+| `.ci/run` as a whole with the first timestep guide, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
+| one dc run, whole modulator, sign-off run with the first timestep guide | 24 to 34 CPU-minutes, 23 to 32 CPU-seconds per simulated microsecond |
+| one dc run at x = 0.25 with the present guide, `signoff sim signoff/modulator.toml dc --corner C --at vin_dc=0.25 --samples 0` at ss, tt and ff, three at a time | 24.5, 24.0 and 23.5 CPU-minutes, 23.2, 22.6 and 22.1 CPU-seconds per simulated microsecond |
+| one wake run (one of two starting charges, about 22.8 us), sign-off run with the first guide | 13 to 15 CPU-minutes in the two runs |
+| the two wake runs at ss with the present guide, `signoff sim signoff/modulator.toml wake --corner ss`, beside one other run | 15.5 CPU-minutes for both, 7.8 each |
 | before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
-| `make timestep-case` (first 3 us at ss) | 83 CPU-seconds |
+| `make timestep-case` (first 3 us at ss) | 100 CPU-seconds with the present guide, 160 with the first one in the same session |
 | first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
 
 What changed the cost: the timestep guide roughly doubles the timepoints of a free run, since
 ngspice lands on each of its corners and restarts there with short steps, and it is what lets
-every run complete (design notes, timestep too small in the whole modulator). The
+every run complete (design notes, timestep too small in the whole modulator). The present
+guide keeps its corners to the windows where the logic switches at some corner, and a dc run
+takes 16 to 17 % fewer timepoints with it than with the first (design notes, CPU of the
+whole-modulator runs). The
 co-simulated sequencer removes 376 transistors from every Newton iteration and about halves
 the cost of the wake period, and the option xtrtol = 7 keeps ngspice from tightening its
 truncation error test for it. The extracted first integrator adds devices, because the
