@@ -95,8 +95,10 @@ Noise
 -----
 
 ngspice has no periodic noise analysis, so the noise is an estimate. The noise run is the opamp
-run's circuit with the sparse solver, since KLU breaks ``.noise``, and gives each half's
-input-referred density. The rppd resistors do make noise there (their thermal noise appears
+run's circuit with the sparse solver, since KLU breaks ``.noise``, but with both halves of each
+integrator joined at their reference as in the circuit, and the noise taken across the two
+outputs. The reference's noise is then common mode and drops out. The pair's input-referred
+density over root 2 is written as that of one side. The rppd resistors do make noise there (their thermal noise appears
 in ngspice's per-device summary of the same circuit). The summing node follows that noise through the closed loop
 A beta / (1 + A beta) with the opamp's own gain, and the state keeps it twice a cycle. At the
 end of p1 it is sampled through Cs1 (beta = Cf1 / (Cf1 + Cs1)), and half a period later, at the
@@ -132,13 +134,13 @@ extracted), by ``signoff sim signoff/modulator.toml model --corner CORNER``.
      - ss
      - ff
    * - sndr_db (sndr_model, at least 68 dB)
-     - 68.28
-     - 68.52
-     - 67.54
+     - 69.47
+     - 70.29
+     - 69.07
    * - noise_uvrms (noise_stretch, at most 35 uV)
-     - 70.3
-     - 66.7
-     - 74.8
+     - 56.6
+     - 53.0
+     - 61.0
    * - A1, least over the output range
      - 345 (50.8 dB)
      - 381 (51.6 dB)
