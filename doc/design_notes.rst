@@ -458,7 +458,9 @@ CPU-seconds, against 160 with the first guide in the same session. The wake benc
 both cases to the end with 60408 and 60407 timepoints, against 72008 and 71974 in the sign-off
 run, in 7.8 CPU-minutes each, and gave the same wake times (2.1422 and 2.0445 us). The sleep
 bench at ff gave the sign-off run's currents within 0.03 % (3.1928 and 2.5786 uA), and at ss
-it ran to the end as well.
+it ran to the end as well. The dc run after a sleep at x = 0.25 (85.3 us) ran to the end at
+ss, tt and ff in 1779, 1715 and 1746 CPU-seconds with 203371, 202132 and 200515 timepoints, and
+counted 160, 160 and 159 ones after the second wake, as many as the runs from power-up.
 
 The integrators, comparator and flip-flops alone, with ideal phases, bias and references and no
 guide, took 3.9 CPU-seconds per microsecond in a scratch run. That is the budget already,
