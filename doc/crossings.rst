@@ -20,36 +20,36 @@ from those runs' logs by scripts/crossings.py.
      - Row
    * - settle
      - ss_cold_high
-     - settle_ns = 47.4294
-     - met, settle_ns 47.4294 against 80
+     - settle_ns = 47.5861
+     - met, settle_ns 47.5861 against 80
    * - settle
      - ff_hot_low
-     - settle_ns = 65.2053
-     - met, settle_ns 65.2053 against 80
+     - settle_ns = 65.2209
+     - met, settle_ns 65.2209 against 80
    * - settle
      - ss_bcs
-     - settle_ns = 48.198
-     - met, settle_ns 48.198 against 80
+     - settle_ns = 47.916
+     - met, settle_ns 47.916 against 80
    * - settle
      - ff_wcs
-     - settle_ns = 69.9576
-     - met, settle_ns 69.9576 against 80
+     - settle_ns = 68.0288
+     - met, settle_ns 68.0288 against 80
    * - stability
      - ss_cold_high
-     - phase_margin_deg = 71.5979
-     - met, phase_margin_deg 71.5979 against 45
+     - phase_margin_deg = 72.2575
+     - met, phase_margin_deg 72.2575 against 45
    * - stability
      - ff_hot_low
-     - phase_margin_deg = 63.9879
-     - met, phase_margin_deg 63.9879 against 45
+     - phase_margin_deg = 64.6912
+     - met, phase_margin_deg 64.6912 against 45
    * - stability
      - ss_bcs
-     - phase_margin_deg = 68.035
-     - met, phase_margin_deg 68.035 against 45
+     - phase_margin_deg = 68.8256
+     - met, phase_margin_deg 68.8256 against 45
    * - stability
      - ff_wcs
-     - phase_margin_deg = 66.7054
-     - met, phase_margin_deg 66.7054 against 45
+     - phase_margin_deg = 67.3357
+     - met, phase_margin_deg 67.3357 against 45
    * - comparator
      - ss_cold_high
      - resolve_ns = 3.02235, wrong_decisions = 0, latch_min_v = -8.94757e-05

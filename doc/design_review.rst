@@ -90,8 +90,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - One count of divergence is 0.39 %, so an ideal model cannot hold 1 %. The model takes its parameters from block runs.
      - model_agreement
-     - The dc bench fits the model to each run's own integrator states and start state. One run, tt and x = 0.25:
-       160 ones from the transistors and from the model, 0 %. The other inputs and corners were not run.
+     - The dc bench fits the model to each run's own integrator states and start state. Sign-off run: the same count in 18 of the 21 dc runs and one count apart (0.39 %) in three, met at every corner and input.
    * - S1
      - moderate
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
@@ -116,7 +115,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The whole modulator cost about 15 CPU-seconds per simulated microsecond. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 23 to 32 CPU-seconds per simulated microsecond with the first guide, the co-simulated sequencer and the extracted first integrator, 24 to 34 CPU-minutes for a dc run in the sign-off run. With the present guide, single dc runs at x = 0.25 took 22.1 to 23.2 CPU-seconds per microsecond and 16 to 17 % fewer timepoints (design notes, CPU of the whole-modulator runs). Listed in signoff/pending.
+     - Not met: 23 to 32 CPU-seconds per simulated microsecond with the first guide, the co-simulated sequencer and the extracted first integrator, 24 to 34 CPU-minutes for a dc run in the sign-off run. With the present guide, single dc runs at x = 0.25 took 22.1 to 23.2 CPU-seconds per microsecond and 16 to 17 % fewer timepoints (design notes, CPU of the whole-modulator runs), and the whole of ``.ci/run`` on a clean clone took 540 CPU-minutes and 80 minutes on 8 cores. Listed in signoff/pending.
    * - V4
      - moderate
      - The wake window ended at the figure. The wake deck now runs 22.5 us after EN. A bias current's final value is its mean over the last 2 us; a reset level is judged under hold against the mean of its last eight samples before READY.

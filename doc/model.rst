@@ -124,7 +124,7 @@ Figures
 ``sndr_db`` is the in-band SNDR of a -6 dBFS sine over 2^16 cycles, at a prime bin near a quarter
 of the 20 kHz band, with a Hann window and seed 1. The ideal loop gives 80.0 dB. The figures
 below come from the model with its parameters from schematic block runs (the first integrator
-extracted), by ``signoff sim signoff/modulator.toml model --corner CORNER``.
+extracted), in the sign-off run ``signoff run signoff/modulator.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +162,9 @@ extracted), by ``signoff sim signoff/modulator.toml model --corner CORNER``.
      - 86.7 ns
      - 89.2 ns
    * - settling error e at its end
-     - 1.8e-5
-     - 5.6e-6
-     - 1.0e-5
+     - 1.4e-5
+     - -9.7e-6
+     - 3.5e-6
    * - Cf term c
      - 0.0628
      - 0.0628
@@ -178,11 +178,12 @@ extracted), by ``signoff sim signoff/modulator.toml model --corner CORNER``.
      - 3.7e-5
      - -3.7e-5
 
-The opamp noise dominates. The input-referred density of each half is about 16 nV/rtHz from
-10 MHz to 100 MHz, and the common-mode capacitors triple its weight at the end of p2, so the
-opamps alone leave about 68 uV in band at tt against the 15 uV that the plan's budget assumed.
-kT/C adds 16 uV. sndr_model is therefore met at tt and ss by a fraction of a dB and missed at
-ff, and noise_stretch is missed at every corner.
+The opamp noise dominates, and the common-mode capacitors triple its weight at the end of p2.
+With each half's own reference the opamps left about 68 uV in band at tt, against the 15 uV
+that the plan's budget assumed, and sndr_model was missed at ff (67.5 dB). With the two halves
+of each integrator joined at their reference, the reference's noise is common mode, and the
+figures above meet sndr_model at every corner by 1.1 dB or more. noise_stretch and
+sndr_model_stretch are missed at every corner.
 
 Model agreement
 ---------------
@@ -200,14 +201,15 @@ out. The model starts from the states sampled in the cycle in which READY rises,
 held under hold, and runs 256 steps with noise off. ``model_diff_pct`` is
 100 |d_model - d_transistor|.
 
-The dc run at tt and x = 0.25
-(``signoff sim signoff/modulator.toml dc --corner tt --at vin_dc=0.25 --samples 0``, schematic but
-for the extracted first integrator, 35 CPU-minutes) gave 160 ones on both sides, so
-model_diff_pct is 0. The
-fit gave a1 = 0.2438 (0.25 less the 2.2 % divider), b2 = 0.488, a2 = 0.499 and c = 0.0627,
-where the capacitor sizes give 0.0628. The model's bits follow the transistors' for the first 54
-cycles and then differ in 22 places, which leaves the count unchanged. The other corners and
-inputs of model_agreement were not run.
+In the sign-off run the model gave the transistors' count in 18 of the 21 dc runs, and one
+count more or less (0.39 %) at ff with x = 0 and in two of the eight mismatch samples at tt,
+against the 1 % of model_agreement. Before that, a single run at tt and x = 0.25 gave 160 ones
+on both sides, with a fit of a1 = 0.2438 (0.25 less the 2.2 % divider), b2 = 0.488,
+a2 = 0.499 and c = 0.0627, where the capacitor sizes give 0.0628. Its bits follow the
+transistors' for the first 54 cycles and then differ in 22 places, which leaves the count
+unchanged. Because the loop is fitted to the run's own states, the agreement shows that the
+model's equations hold for the circuit, with parameters of the circuit as it ran, more than
+that the block runs predict the transistors.
 
 A test case made by the model itself (``tests/cases/dc_model``, written by
 ``tests/cases/make_dc_model_case.py``) holds the post-processing to a known answer.

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import loop  # noqa: E402
 from rodeo_wake import bitstream  # noqa: E402
 
 SIZE = (6.0, 3.4)
@@ -71,7 +72,8 @@ def dc_points(dc_folder, corner):
         post = (run / "post.log").read_text()
         x = bitstream.read_figure(log, "vin_x")
         density = bitstream.read_figure(post, "density")
-        points.append((x, density))
+        model = bitstream.read_figure(post, "model_density")
+        points.append((x, density, model))
     if not points:
         raise FileNotFoundError(f"no dc runs at {corner} in {dc_folder}")
     return sorted(points)
@@ -83,13 +85,49 @@ def plot_dc_transfer(dc_folder, path):
         points = dc_points(dc_folder, corner)
         x = np.array([p[0] for p in points])
         error = np.array([100 * (p[1] - bitstream.ideal_density(p[0])) for p in points])
-        axis.plot(x, error, marker, label=f"transistors, {corner}")
+        model = np.array([100 * (p[2] - bitstream.ideal_density(p[0])) for p in points])
+        line, = axis.plot(x, error, marker, label=f"transistors, {corner}")
+        axis.plot(x, model, marker, mfc="none", ms=11, color=line.get_color(), label=f"model, {corner}")
     axis.axhline(2.0, color="red", lw=0.8)
     axis.axhline(-2.0, color="red", lw=0.8)
     axis.set_xlabel("input x (fraction of full-scale peak)")
     axis.set_ylabel("density - (1 + x)/2 (% FS)")
-    axis.set_title("DC transfer over 256 cycles after READY")
-    axis.legend(fontsize=8)
+    axis.set_title("DC transfer over 256 cycles after READY, transistors and model")
+    axis.legend(fontsize=7, ncol=2)
+    save(fig, path)
+
+
+def model_run(folder):
+    """Loop parameters and the printed SNDR of one corner's model bench run."""
+    log = (folder / "command.log").read_text()
+    values = {}
+    for name in loop.Parameters.__dataclass_fields__:
+        values[name] = bitstream.read_figure(log, f"model_{name}")
+    return loop.Parameters(**values), bitstream.read_figure(log, "sndr_db")
+
+
+def plot_spectrum(model_folder, path):
+    runs = {corner: model_run(model_folder / corner) for corner in ("tt", "ss", "ff")}
+    corner = min(runs, key=lambda name: runs[name][1])
+    parameters, printed = runs[corner]
+    x, signal_bin = loop.sine_record()
+    bits, _ = loop.run(parameters, x, len(x), seed=1)
+    sndr = loop.sndr_db(bits, signal_bin)
+    if abs(sndr - printed) > 0.2:
+        raise ValueError(f"model at {corner}: {sndr:.2f} dB against {printed:.2f} dB printed by its run")
+
+    window = np.hanning(len(bits))
+    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    spectrum /= spectrum.max()
+    frequency = np.arange(len(spectrum)) * loop.FS / len(bits)
+    fig, axis = figure()
+    axis.semilogx(frequency[1:], 10 * np.log10(spectrum[1:] + 1e-30), lw=0.5)
+    axis.axvline(loop.BAND, color="red", lw=0.8)
+    axis.set_xlim(frequency[1], loop.FS / 2)
+    axis.set_ylim(-160, 5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("dB, sine peak at 0")
+    axis.set_title(f"model at {corner}, -6 dBFS, 2^16 cycles: SNDR {sndr:.1f} dB in 20 kHz")
     save(fig, path)
 
 
@@ -105,6 +143,7 @@ def main():
     plot_settle(integrator / "settle" / "tt", args.out / "settle.png")
     plot_wake(modulator / "wake" / "tt" / "case1", args.out / "wake.png")
     plot_dc_transfer(modulator / "dc", args.out / "dc_transfer.png")
+    plot_spectrum(modulator / "model", args.out / "spectrum.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,418 @@
+rodeo-wake datasheet
+====================
+
+Description
+-----------
+
+rodeo-wake is a second-order single-bit delta-sigma modulator hard macro for IHP SG13G2 at
+1.2 V. It converts a 1.0 Vpp differential input, clocked at 5.12 MHz with 128 times
+oversampling for a 20 kHz band, into a bitstream on DOUT. It is made for the vibration and
+acoustic channel of an industrial condition-monitoring chip that sleeps between bursts, so it
+powers down on EN low and is ready 64 clock cycles after EN is sampled high.
+
+At 1.08 V, slow and cold, an SG13G2 switch of either type does not conduct at mid-rail.
+Both integrators are therefore reset-opamp integrators. Each is a pseudodifferential pair of
+two-stage opamp halves, whose reset loop holds a switched-capacitor floating source that parks
+the output near VDD. No switch in the loop closes on a mid-rail node. The loop coefficients
+are a1 = b1 = 0.25 and a2 = b2 = 0.5, with the feedback bits held in transistor flip-flops
+half a cycle apart.
+
+Block diagram
+-------------
+
+::
+
+         Rin      Cs1               Ci1          Cs2               Ci2
+  INP --/\/\--+----||--+--(s1)--sw---||--+  +-----||--+--(s2)--sw---||--+
+              |        |                 |  |         |                 |
+    VREFP --sw+ DAC1   +--[A1 half]------+--+  DAC2 -||+--[A2 half]------+-- Rc --> comparator
+    VREFN --sw+         reset network 1        (Cdac2)  reset network 2              | done
+                                                                                     v
+  CLK ---------------------------------------------------------------------> phase generator
+                                                                              p1 p2 latch
+  comparator --> FF1 (end of p1) --> DOUT, DAC2 latch (open in p2) --> DAC2
+                  +--> FF2 (start of p1) --> DAC1
+  EN, RST_N --> sequencer --> bias_en, hold, clk_en, READY --> bias, phases, integrators
+
+One side of each integrator is shown, and the other side mirrors it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - Differential input, 0.55 V common mode, 0.25 V peak per side at full scale (x = 1)
+   * - VREFP, VREFN
+     - input
+     - References of 0.80 V and 0.30 V from the bench, decoupled inside the macro
+   * - CLK
+     - input
+     - 5.12 MHz, 50 % duty cycle
+   * - EN
+     - input
+     - High to wake, low to sleep
+   * - RST_N
+     - input
+     - Asynchronous reset of the sequencer, active low
+   * - DOUT
+     - output
+     - Bitstream, valid while READY is high, changes at the end of each p1
+   * - READY
+     - output
+     - High from the 66th CLK rise after the EN edge, never high while EN is low
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, -40 to 85 C
+
+Electrical characteristics
+--------------------------
+
+The limits are those of the specification. "Sign-off run" means ``signoff run
+signoff/modulator.toml`` of these sources as ``make test`` runs it, in which the first
+integrator is simulated as extracted from its drawn layout and every other block as
+schematic with estimated wire loads. The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C,
+wcs passives) and ff (1.32 V, 85 C, bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12 16
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Model SNDR, -6 dBFS, 20 kHz (sndr_model)
+     - 68 dB min
+     - 69.5 dB
+     - 70.3 dB
+     - 69.1 dB
+     - model
+   * - DC ones-density error, x = 0, +-0.25 (dc_density)
+     - 2 % FS max
+     - 0.75 %
+     - 0.73 %
+     - 0.75 %
+     - schematic, extracted first integrator
+   * - First integrator settling to 0.1 % (int1_settling)
+     - 80 ns max
+     - 59.0 ns
+     - 55.0 ns
+     - 59.7 ns
+     - extracted
+   * - Comparator resolution, 1 mV (comparator_resolve)
+     - 20 ns max
+     - 3.65 ns
+     - 4.11 ns
+     - 3.61 ns
+     - schematic
+   * - Active supply power (active_power)
+     - 1.7 mW max, tt
+     - 1.46 mW
+     - 0.84 mW
+     - 2.46 mW
+     - schematic, extracted first integrator
+   * - Sleep supply current, CLK running (sleep_current)
+     - 10 uA max, ff
+     -
+     -
+     - 3.19 uA
+     - schematic, sequencer netlist
+   * - Wake time (wake_time)
+     - 10 us max
+     - 1.95 us
+     - 2.14 us
+     - 2.14 us
+     - schematic, extracted first integrator
+   * - DC transfer error, x = +-0.125, +-0.375 (dc_transfer_tt)
+     - 2 % FS max, tt
+     - 0.72 %
+     -
+     -
+     - schematic, extracted first integrator
+   * - Model against transistors, x = 0, +-0.25 (model_agreement)
+     - 1 % FS max
+     - 0 %
+     - 0 %
+     - 0.39 %
+     - model and transistors
+   * - DC error with mismatch, 8 seeds, x = 0 (dc_density_mismatch)
+     - 2 % FS max, tt
+     - 1.11 %
+     -
+     -
+     - schematic, extracted first integrator
+   * - Least phase margin, 8 loops (stability)
+     - 45 deg min
+     - 68.1 deg
+     - 75.3 deg
+     - 61.5 deg
+     - schematic
+   * - Bias start-up (bias_startup)
+     - 5 us max
+     - 0.80 us
+     - 1.12 us
+     - 0.77 us
+     - schematic
+   * - Sequencer bench failures and unknown outputs (logic_bench, logic_reset)
+     - 0
+     - 0, 0
+     -
+     -
+     - RTL and gate netlist
+   * - Sequencer routing violations, setup and hold slack (flow rows)
+     - 0, 0 ns min, 0 ns min
+     - 0, 58.16 ns, 0.12 ns
+     -
+     -
+     - OpenROAD flow, slow and fast libraries
+   * - Model SNDR (sndr_model_stretch, stretch)
+     - 74 dB min
+     - 69.5 dB
+     - 70.3 dB
+     - 69.1 dB
+     - model, missed
+   * - In-band input noise (noise_stretch, stretch)
+     - 35 uV max
+     - 56.6 uV
+     - 53.0 uV
+     - 61.0 uV
+     - model, .noise estimate, missed
+   * - Comparator offset, 30 samples (comparator_offset, stretch)
+     - not bound
+     - -36.8 to +41.9 mV, 3 sigma
+     -
+     -
+     - schematic
+   * - First integrator area (int1_area, stretch)
+     - not bound
+     - 121,260 um2
+     -
+     -
+     - layout
+
+Every figure is from the sign-off run except the flow rows, which the same run takes from
+``make flow``. The eight mismatch samples gave 128 to 131 ones at x = 0, and the ff active
+power is at 1.32 V, where the row does not apply.
+
+Each dc figure is the worst over the inputs of its row. The ones counted over the 256 cycles
+after READY at tt are 82, 98, 113, 129, 144, 160 and 175 for x = -0.375, -0.25, -0.125, 0,
+0.125, 0.25 and 0.375, where the ideal counts are 80, 96, 112, 128, 144, 160 and 176. The
+benches apply the input through 1 kohm per side and print the input measured at the pins,
+-0.1247 V differential at x = -0.25 (tt).
+
+.. image:: dc_transfer.png
+
+Model
+~~~~~
+
+The loop model (``model/``, described in ``doc/model.rst``) runs the architecture's difference
+equations one cycle at a time, with every departure from the ideal loop taken from block runs
+at the same corner: the opamp halves' open-loop gain and .noise, the first integrator's
+settling error at the end of the shortest p2 and its Rin divider, the comparator offset, the
+reset levels and the capacitor values of the netlist. ngspice has no periodic noise analysis,
+so the opamp noise is an estimate from .noise, sampled twice a cycle through the integrator's
+closed loop. The model bench runs these blocks and then a -6 dBFS sine over 2^16 cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Model parameter (model bench, sign-off run)
+     - tt
+     - ss
+     - ff
+   * - Least open-loop gain, first and second integrator halves
+     - 345, 434
+     - 381, 475
+     - 293, 393
+   * - Rin divider, share of the step left on Cs1
+     - 0.0217
+     - 0.0317
+     - 0.0183
+   * - Shortest p2 with a decided 1 mV bit
+     - 88.7 ns
+     - 86.7 ns
+     - 89.2 ns
+   * - In-band input noise (estimate)
+     - 56.6 uV
+     - 53.0 uV
+     - 61.0 uV
+   * - SNDR at -6 dBFS
+     - 69.5 dB
+     - 70.3 dB
+     - 69.1 dB
+
+.. image:: spectrum.png
+
+The spectrum above is the model's output at -6 dBFS at the corner with the lowest SNDR, from
+the parameters of that corner's model bench run. The in-band floor is set by the opamp noise
+of the first integrator, which the common-mode capacitors on each summing node weigh three
+times at the end of p2.
+
+Operation
+---------
+
+Integrators
+~~~~~~~~~~~
+
+Each integrator has two phases. In p1 the first integrator is in reset: its opamp halves hold
+their outputs at the reset level through the floating capacitor, while Cs1 samples the input
+through Rin. In p2 a DAC1 switch puts the left plate of Cs1 on VREFP or VREFN, and the first
+integrator integrates Cs1 (Vin - Vref) onto Ci1. The input and DAC1 share Cs1, so b1 equals a1
+exactly. Cs2 stays tied between the first integrator's output and the second integrator's
+summing node, so the second integrator integrates in p1, while the first resets, and resets
+in p2. Every Ci switch sits on a summing node, which is held about 0.1 V above VSS, so NMOS
+switches conduct at every corner. The common-mode feedback is capacitive and outside the
+opamps, and its reference charge is refreshed with the floating sources.
+
+.. image:: settle.png
+
+The settling waveform above is the extracted first integrator in the settle bench at tt
+(``signoff run signoff/integrator1.toml``), stepped by the input from its reset level, with
+the second integrator as load. The figure is the last time either side leaves 0.1 % of its
+step, 60.9 ns at tt against 80 ns.
+
+Phases
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Interval
+     - First integrator
+     - Second integrator
+     - Comparator and flip-flops
+   * - p1, from CLK rise plus a gap to the comparator's done plus 3 ns, at the latest CLK fall plus 30 ns
+     - reset, Cs1 samples the input
+     - integrates Cs2 and DAC2, whose latch holds the bit of the previous p1
+     - FF2 takes FF1 at the start of p1, the latch fires at CLK fall, FF1 takes the new bit at the end of p1
+   * - p2, from the end of p1 plus a gap to CLK rise
+     - integrates Cs1 (Vin - Vref) with the bit in FF2
+     - reset, Cs2 follows the first integrator's output
+     - comparator in reset, DAC2 latch open to FF1
+
+The end of p1 is self-timed by the comparator, so p2 is as long as the decision allows. In
+the phases bench (``signoff sim signoff/modulator.toml phases``, schematic), p1 ends at the
+latest 24.4, 27.1 and 22.9 ns after CLK fall and the shortest p2 is 71.3, 68.1 and 72.8 ns
+at tt, ss and ff.
+
+Sequencer
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 48
+
+   * - State
+     - bias_en
+     - clk_en
+     - hold
+     - READY
+     - Leaves on
+   * - SLEEP
+     - 0
+     - 0
+     - 1
+     - 0
+     - EN high after two synchroniser flops
+   * - WAKE
+     - 1
+     - 1
+     - 1
+     - 0
+     - the 64th gated clock edge after EN was synchronised, or EN low
+   * - RUN
+     - 1
+     - 1
+     - 0
+     - 1
+     - EN low
+
+RST_N low or EN low clears the state and the synchroniser at once, and the release is
+synchronised. The state register is clocked through the kit's clock gate (sg13g2_lgcp_1),
+which is enabled by the synchronised EN until RUN, so no clock reaches the counter in SLEEP
+or in RUN.
+
+The sequencer is synthesised and routed by the kit's stock OpenROAD flow (``make flow``,
+``flow/run.sh``) into a block of 95.04 um by 98.28 um with a core of 59.52 um by 60.48 um.
+It holds 10 flip-flops, the clock gate, 10 other logic cells, 39 clock buffers and 9 port and
+repair buffers, 1023 um2 in all. The flow times the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) libraries in one session with derates of 5 % early and late, and the constraints put a
+clock on the gate's output and one on each ripple register (``flow/sequencer.sdc``). The kit's
+DRC deck runs without its global density rules, which apply to the finished chip after fill,
+and the flow's own lvs target is not run because it fails as installed. The transistor
+netlist that the sleep and wake benches simulate, ``circuits/sequencer.spice``, is the same
+RTL synthesised by Yosys onto the kit's cells (``make synth``), 376 transistors.
+
+Sleep and wake
+--------------
+
+EN low turns the bias off, forces p1 high and p2 and the comparator's latch low at once, and
+holds both integrators in reset. The supply current in sleep at ff, 1.32 V and 85 C is
+3.19 uA with CLK running at the pin and 2.58 uA with CLK held low (sleep bench, sign-off run,
+schematic with the sequencer's transistor netlist), against 10 uA.
+
+After EN rises, the bias starts, the phases run and the integrators stay in reset under hold,
+so the floating sources are refreshed while the reset levels settle. The wake figure is the
+time after EN from which the bias currents and the reset levels stay within 1 % of their final
+values. A bias current's final value is its mean over the last 2 us of a window that runs
+past 20 us after EN. A reset level is sampled 1 ns before the end of each reset phase under
+hold, and its final value is the mean of its last eight samples before READY, because in
+conversion it carries the input charge. It is 1.95, 2.14 and 2.14 us at tt, ss and ff (wake bench, sign-off run, extracted
+first integrator), the worst of two runs that start with the floating capacitors empty and
+full, against 10 us. READY rises 13.2 us after EN, on the 66th CLK rise.
+
+.. image:: wake.png
+
+The wake waveform above is the run from empty floating capacitors at tt. The outputs swing
+between the reset level and the integrating level on every cycle of hold, because the phases
+keep running, and the integration starts when READY rises.
+
+Layout
+------
+
+.. image:: integrator1.png
+
+The first integrator is drawn by ``layout/integrator1.py`` with the kit's PCells. Its
+capacitor array in the middle holds Cs1, Ci1, the floating and the common-mode capacitors of
+both sides as 46 cap_cmim units of 1 pF in common-centroid order inside a ring of dummies, and
+the two sides are drawn mirrored about its axis. The sign-off run of its own configuration
+(``signoff run signoff/integrator1.toml``) finds no DRC error and an LVS match, and reports a
+bounding box of 435 um by 279 um (int1_area 121,260 um2, not bound). The extraction puts
+116 fF of wiring on each summing node and 234 fF on each opamp output. The other blocks are
+not drawn yet.
+
+Unmet and not built
+-------------------
+
+Every binding row of the specification is met in the sign-off run. The list of what is
+not met, ``signoff/pending``, holds two items of the plan, neither of them a row. The first is
+the CPU time of the whole-modulator runs. A dc run takes about 24 CPU-minutes against the 4 of the
+plan, so the sign-off run needs an 8-core machine to finish within CI's two hours (design
+notes, CPU of the whole-modulator runs, five recorded attempts).
+
+The second is the plan's sine test on transistors at
+typical (8192 cycles), which has not been built, because at the present cost it would take
+about 10 CPU-hours.
+
+The two stretch rows of the model are missed. The in-band input noise is 53 to 61 uV against
+35 uV, and the model SNDR 69.1 to 70.3 dB against 74 dB. What is left of the noise comes from
+the input pair and the mirror of the first integrator's opamp halves, weighed three times by
+the common-mode capacitors on each summing node. Only the first integrator is drawn.
+
+Plots
+-----
+
+The plots are made by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the run
+folders of a sign-off run under ``build/signoff``, which ``make test`` leaves, and the layout
+picture by ``scripts/layout_png.py`` (``make layout-png``).

@@ -36,57 +36,57 @@ external to the opamps. The loop coefficients are a1 = b1 = 0.25 and a2 = b2 = 0
 
 The complete list of unmet rows and unbuilt parts, with their reasons, is `signoff/pending`.
 
+The datasheet, with the operation of the macro and its plots, is `doc/datasheet.rst`.
+
 The figures below are from the sign-off run `signoff run signoff/modulator.toml` of these
-sources, as `make test` runs it, on the 8-core machine that runs CI. In that run the first
-integrator is simulated as extracted from its drawn layout, and every other block is
-schematic. The integrator's own configuration, `signoff run signoff/integrator1.toml`, gives
-the same settle figures and SIGNOFF PASS.
+sources, as `make test` runs it, on the 8-core machine that runs CI. Both configurations gave
+SIGNOFF PASS. In that run the first integrator is simulated as extracted from its drawn
+layout, and every other block is schematic. The integrator's own configuration, `signoff run
+signoff/integrator1.toml`, gives the same settle figures. The model rows come from the Python
+model of the loop (`doc/model.rst`) with its parameters from block runs at the corner.
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.75 % | 0.75 % | met |
-| dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
-| dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 0.72 % (worst of 8) | | | met |
-| active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
-| int1_settling (settle bench, extracted) | 80 ns | 60.9 ns | 57.1 ns | 59.7 ns | met |
+| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.3 dB | 69.1 dB | met |
+| dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.73 % | 0.75 % | met |
+| int1_settling (settle bench, extracted) | 80 ns | 59.0 ns | 55.0 ns | 59.7 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 4.11 ns | 3.61 ns | met |
+| active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
 | sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.19 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
-| stability (stability bench, 8 loops) | 45 deg | 67.4 deg | 74.7 deg | 60.7 deg | met |
+| dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
+| model_agreement (dc bench, model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0 % | 0 % | 0.39 % | met |
+| dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 1.11 % (worst of 8) | | | met |
+| stability (stability bench, 8 loops) | 45 deg | 68.1 deg | 75.3 deg | 61.5 deg | met |
 | bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
-| comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
-| int1_area (stretch, drawn first integrator) | none | 121,000 um2 | | | reported |
 | flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.16 ns, 0.12 ns | | | met |
-| sndr_model (model bench, model) | 68 dB | 68.28 dB | 68.52 dB | 67.54 dB | missed at ff, pending |
-| sndr_model_stretch (stretch, same) | 74 dB | 68.28 dB | 68.52 dB | 67.54 dB | missed |
-| noise_stretch (stretch, same, estimated from .noise) | 35 uV | 70.3 uV | 66.7 uV | 74.8 uV | missed |
-| model_agreement (dc bench, model against transistors) | 1 % FS | 0 % at x = 0.25 | | | met in the one run made |
+| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.3 dB | 69.1 dB | missed |
+| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.6 uV | 53.0 uV | 61.0 uV | missed |
+| comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
+| int1_area (stretch, drawn first integrator) | none | 121,260 um2 | | | reported |
 
-The model rows are not from the sign-off run. They come from `signoff sim
-signoff/modulator.toml model --corner CORNER`, the Python model of the loop with its parameters
-from block runs at the corner (schematic but for the extracted first integrator), and
-model_agreement from one dc run, `signoff sim signoff/modulator.toml dc --corner tt --at
-vin_dc=0.25 --samples 0`. The other eight dc runs of model_agreement were not made. The model,
-its parameters and its figures are described in `doc/model.rst`.
-
-The flow rows come from `signoff sim signoff/modulator.toml flow`, which runs `make flow` on the
-same sources, and not from the sign-off run. Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
+Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
 applied at the pins, -0.1247 V differential at x = -0.25, and count the ones in 256 cycles
 after READY: at tt 82, 98, 113, 129, 144, 160 and 175 ones for x = -0.375, -0.25, -0.125, 0,
-0.125, 0.25 and 0.375, where the ideal counts are 80, 96, 112, 128, 144, 160 and 176. At
-the end of the last converted p1 the reset levels lie between 0.833 V (ss) and 0.989 V (ff).
-The power at ff is at 1.32 V, where the row does not apply.
+0.125, 0.25 and 0.375, where the ideal counts are 80, 96, 112, 128, 144, 160 and 176. The
+eight mismatch samples at x = 0 gave 128 to 131 ones. At the end of the last converted p1 the
+reset levels lie between 0.841 V (ss) and 0.989 V (ff). The power at ff is at 1.32 V, where
+the row does not apply. The model agrees with the transistors on the count in 18 of the 21 dc
+runs and is one count off in the other three.
+
+The model's in-band noise is an estimate from .noise, since ngspice has no periodic noise
+analysis. The opamp halves' noise dominates it, and the reference of each half's second input
+made 43 % of that noise until the two halves of each integrator were joined at their reference
+(design notes, model SNDR at ff), which raised the model SNDR at ff from 67.5 dB to 69.1 dB.
 
 The least phase margin is that of the first integrator's integrating loop at every corner.
-Before it was drawn, the first integrator's schematic with its estimated wire loads settled
-in 51.0, 55.8 and 56.4 ns at tt, ss and ff (`signoff sim signoff/modulator.toml settle`).
-The extraction adds up to 10 ns. It puts 234 fF of wiring on each opamp output and 116 fF on
-each summing node, where the estimates were 80 fF and 40 fF. The phase generator, which
-gates no row, gave a latest end of p1 of 24.4, 27.1 and 22.9 ns after CLK fall in its
-time-out cycles and a shortest p2 of 71.3, 68.1 and 72.8 ns at tt, ss and ff (phases bench,
-`signoff sim`, schematic). The crossings of the specification's ranges
-outside the sign-off corners are in `doc/crossings.rst`.
+The extraction of the first integrator puts 234 fF of wiring on each opamp output and 116 fF
+on each summing node, where the schematic's estimates are 80 fF and 40 fF. The phase
+generator, which gates no row, gave a latest end of p1 of 24.4, 27.1 and 22.9 ns after CLK
+fall in its time-out cycles and a shortest p2 of 71.3, 68.1 and 72.8 ns at tt, ss and ff
+(phases bench, `signoff sim`, schematic). The crossings of
+the specification's ranges outside the sign-off corners are in `doc/crossings.rst`.
 
 ## Layout
 
@@ -94,7 +94,7 @@ outside the sign-off corners are in `doc/crossings.rst`.
 
 The first integrator is drawn by `layout/integrator1.py`, a KLayout script on the kit's
 PCells, and `make layout` writes `build/gds/integrator1.gds`. The picture above is made from
-that GDS by `scripts/layout_png.py` (`make layout-png`). The block is 435 um by 278 um.
+that GDS by `scripts/layout_png.py` (`make layout-png`). The block is 435 um by 279 um.
 
 The capacitor array in the middle holds every capacitor of the two sides that scales a charge:
 Cs1, Ci1, the four floating capacitors and the four common-mode capacitors, as 46 units of
@@ -117,7 +117,7 @@ grounded tracks and grounded vertical lines. The bias line sits on the axis belo
 |---|---|---|
 | DRC (kit KLayout deck) | no error | `signoff run signoff/integrator1.toml` |
 | LVS | match | same |
-| Area (int1_area) | 121,000 um2 | same |
+| Area (int1_area) | 121,260 um2 | same |
 | Wiring on each summing node | 116 fF, 72 fF of it to ground | `signoff extract signoff/integrator1.toml integrator1` |
 | Wiring on each opamp output | 234 fF | same |
 
@@ -243,6 +243,9 @@ cycles of conversion.
 
 | Run | CPU |
 |---|---|
+| `.ci/run` as a whole with the present guide, model and flow benches and three faults, on a clean clone | 540 CPU-minutes, 80 minutes of wall time |
+| one dc run in that run, 8 to 11 runs sharing the 8 cores | 20 to 28 minutes of wall time |
+| one wake run in that run | 11 to 12 minutes of wall time |
 | `.ci/run` as a whole with the first timestep guide, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
 | one dc run, whole modulator, sign-off run with the first timestep guide | 24 to 34 CPU-minutes, 23 to 32 CPU-seconds per simulated microsecond |
 | one dc run at x = 0.25 with the present guide, `signoff sim signoff/modulator.toml dc --corner C --at vin_dc=0.25 --samples 0` at ss, tt and ff, three at a time | 24.5, 24.0 and 23.5 CPU-minutes, 23.2, 22.6 and 22.1 CPU-seconds per simulated microsecond |
@@ -267,7 +270,7 @@ truncation error test for it. The extracted first integrator adds devices, becau
 extraction splits each multi-finger device into separate ones, and its wiring capacitances.
 
 The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run are not
-met: a dc run costs six to eight times its budget. The item is in `signoff/pending`. On a
-2-core machine the sign-off run would take 5.3 to 6 hours of wall time, past CI's 120
-minutes. On the 8-core machine CI's limit leaves 19 to 28 minutes of margin, and the same
-simulations took 12 % longer in the second run than in the first.
+met: a dc run costs about six times its budget. The item is in `signoff/pending`. On a 2-core
+machine the sign-off run would take about 4.5 hours of wall time, past CI's 120 minutes. On
+the 8-core machine the last clean-clone run left 40 minutes of CI's limit, and the same
+simulations took 12 % longer in one earlier run than in another.
