@@ -211,6 +211,9 @@ benches apply the input through 1 kohm per side and print the input measured at 
 
 .. image:: dc_transfer.png
 
+The filled markers are the transistor runs and the open ones the model, run by each dc run's
+post-processing from the same input and the state at READY (model agreement).
+
 Model
 ~~~~~
 
@@ -272,7 +275,9 @@ exactly. Cs2 stays tied between the first integrator's output and the second int
 summing node, so the second integrator integrates in p1, while the first resets, and resets
 in p2. Every Ci switch sits on a summing node, which is held about 0.1 V above VSS, so NMOS
 switches conduct at every corner. The common-mode feedback is capacitive and outside the
-opamps, and its reference charge is refreshed with the floating sources.
+opamps, and its reference charge is refreshed with the floating sources. The second input of
+each opamp half sits at an I x R reference near 0.1 V, and the two halves of an integrator
+share it, so its noise and the kicks of their tails are common mode.
 
 .. image:: settle.png
 

@@ -150,6 +150,7 @@ Other targets:
 | `make timestep-case` | the first 3 us of the dc run at ss and 0.25 of full scale, the first case that stopped with 'timestep too small' |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
 | `make layout-png` | the layout picture in `doc/` |
+| `make datasheet-plots` | the datasheet's plots in `doc/`, from the run folders that `make test` leaves in `build/signoff` |
 
 The whole-modulator benches (dc, wake, sleep) include `benches/step_guide.spice`, sources
 that drive only their own loads and put breakpoints every nanosecond or less where the phase
