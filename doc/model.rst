@@ -199,7 +199,7 @@ cannot be told apart, so the applied input vin_x only splits each constant into 
 offset. The reset levels that the deck prints enter r1, whose share the constant then leaves
 out. The model starts from the states sampled in the cycle in which READY rises, with the bit
 held under hold, and runs 256 steps with noise off. ``model_diff_pct`` is
-100 |d_model - d_transistor|.
+``100 |d_model - d_transistor|``.
 
 In the sign-off run the model gave the transistors' count in 18 of the 21 dc runs, and one
 count more or less (0.39 %) at ff with x = 0 and in two of the eight mismatch samples at tt,
