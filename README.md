@@ -244,7 +244,7 @@ cycles of conversion.
 
 | Run | CPU |
 |---|---|
-| `.ci/run` as a whole with the present guide, model and flow benches and three faults, on a clean clone | 540 CPU-minutes, 80 minutes of wall time |
+| `.ci/run` as a whole with the present guide, model and flow benches and four faults, on clean clones | 540 and 478 CPU-minutes, 80 and 67 minutes of wall time, in two runs whose simulations are the same |
 | one dc run in that run, 8 to 11 runs sharing the 8 cores | 20 to 28 minutes of wall time |
 | one wake run in that run | 11 to 12 minutes of wall time |
 | `.ci/run` as a whole with the first timestep guide, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
@@ -273,5 +273,5 @@ extraction splits each multi-finger device into separate ones, and its wiring ca
 The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run are not
 met: a dc run costs about six times its budget. The item is in `signoff/pending`. On a 2-core
 machine the sign-off run would take about 4.5 hours of wall time, past CI's 120 minutes. On
-the 8-core machine the last clean-clone run left 40 minutes of CI's limit, and the same
+the 8-core machine the last two clean-clone runs left 40 and 53 minutes of CI's limit, and the same
 simulations took 12 % longer in one earlier run than in another.
