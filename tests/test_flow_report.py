@@ -9,16 +9,49 @@ from rodeo_wake.flow_report import FlowReportError
 CASES = Path(__file__).parent / "cases"
 
 
+# KLayout report databases of the kit's DRC deck, built here around their items
+DRC_HEAD = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <description>design rules: sg13g2_minimal | layout cell: sequencer</description>
+ <generator>drc: script='sg13g2_minimal.lydrc'</generator>
+ <top-cell>sequencer</top-cell>
+ <categories>
+  <category><name>M1.b</name></category>
+  <category><name>M2.e</name></category>
+ </categories>
+"""
+DRC_ITEM = """  <item>
+   <category>'{rule}'</category>
+   <cell>sequencer</cell>
+   <values><value>{shape}</value></values>
+  </item>
+"""
+THREE_ITEMS = [("M1.b", "edge-pair: (20.1,30.2;20.1,30.5)|(20.25,30.5;20.25,30.2)"),
+               ("M1.b", "edge-pair: (40.1,30.2;40.1,30.5)|(40.25,30.5;40.25,30.2)"),
+               ("M2.e", "polygon: (50,40;50,40.3;50.3,40.3;50.3,40)")]
+
+
+def drc_report(items=(), section=True, closed=True):
+    text = DRC_HEAD
+    if section:
+        text += " <items>\n" + "".join(DRC_ITEM.format(rule=r, shape=v) for r, v in items)
+        if not closed:
+            return text
+        text += " </items>\n"
+    return text + "</report-database>\n"
+
+
 def case(name):
     return (CASES / name).read_text()
 
 
 def reports(tmp_path, slack="flow_slack_slow_worst.rpt", route="flow_route_two.rpt",
-            drc="flow_drc_three.lyrdb"):
-    for source, target in ((slack, flow_report.SLACK_REPORT), (route, flow_report.ROUTER_REPORT),
-                           (drc, flow_report.DRC_REPORT)):
+            drc=True):
+    for source, target in ((slack, flow_report.SLACK_REPORT), (route, flow_report.ROUTER_REPORT)):
         if source is not None:
             shutil.copy(CASES / source, tmp_path / target)
+    if drc:
+        (tmp_path / flow_report.DRC_REPORT).write_text(drc_report(THREE_ITEMS))
     return tmp_path
 
 
@@ -62,18 +95,18 @@ def test_garbled_router_report_fails():
 
 
 def test_drc_items_counted():
-    assert flow_report.drc_items(case("flow_drc_three.lyrdb")) == 3
-    assert flow_report.drc_items(case("flow_drc_clean.lyrdb")) == 0
+    assert flow_report.drc_items(drc_report(THREE_ITEMS)) == 3
+    assert flow_report.drc_items(drc_report()) == 0
 
 
 def test_drc_without_items_fails():
     with pytest.raises(FlowReportError, match="no items section"):
-        flow_report.drc_items(case("flow_drc_no_items.lyrdb"))
+        flow_report.drc_items(drc_report(section=False))
 
 
 def test_truncated_drc_fails():
     with pytest.raises(FlowReportError, match="not a report database"):
-        flow_report.drc_items(case("flow_drc_truncated.lyrdb"))
+        flow_report.drc_items(drc_report(THREE_ITEMS[:1], closed=False))
 
 
 def test_figures_known_answer(tmp_path, capsys):
