@@ -7,11 +7,11 @@
 xfap fatp fabp cap_cmim w={wf} l={wf}
 xfan fatn fabn cap_cmim w={wf} l={wf}
 * 16u pmos: 400 ohm at the reset level, 0.9 V of gate drive
-xlatp outp p1b fatp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xlatn outn p1b fatn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xlatp outp p1b fatp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xlatn outn p1b fatn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 8u nmos on the summing node: 300 ohm, small enough for its charge injection
-xlabp sump p1 fabp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xlabn sumn p1 fabn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
+xlabp sump p1 fabp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xlabn sumn p1 fabn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 * refresh switches have most of a phase, so they stay small
 xratp fatp p2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xratn fatn p2b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
@@ -23,14 +23,14 @@ xrabn fabn p2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 xfbp fbtp fbbp cap_cmim w={wf} l={wf}
 xfbn fbtn fbbn cap_cmim w={wf} l={wf}
 * series pairs make the and of the integrating phase and hold without logic gates
-xlbtp1 outp p2b lbtp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xlbtp2 lbtp holdb fbtp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xlbtn1 outn p2b lbtn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xlbtn2 lbtn holdb fbtn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xlbbp1 sump p2 lbbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xlbbp2 lbbp hold fbbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xlbbn1 sumn p2 lbbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xlbbn2 lbbn hold fbbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
+xlbtp1 outp p2b lbtp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xlbtp2 lbtp holdb fbtp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xlbtn1 outn p2b lbtn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xlbtn2 lbtn holdb fbtn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xlbbp1 sump p2 lbbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xlbbp2 lbbp hold fbbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xlbbn1 sumn p2 lbbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xlbbn2 lbbn hold fbbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xrbtp fbtp p1b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xrbtn fbtn p1b vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xrbbp fbbp p1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
