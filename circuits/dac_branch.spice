@@ -6,6 +6,6 @@ xp2 mp enb vrefp vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=14.4p ad=11.4p ps=82.88u
 
 * series pair to vrefn, on when bit is low and en is high
 * 24u/0.13u each: matches the pmos pair resistance at 0.78 V of drive
-xn1 plate bitb mn vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xn2 mn en vrefn vss sg13_lv_nmos w=24u l=0.13u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xn1 plate bitb mn vss sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xn2 mn en vrefn vss sg13_lv_nmos w=24u l=0.13u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 .ends dac_branch

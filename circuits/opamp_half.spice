@@ -24,14 +24,14 @@ xcr ref vss cap_cmim w=25.8u l=25.8u
 * 16u/0.5u tail: 8 x the 2u/0.5u bias diode, 80 uA
 xmt tail ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 * 30u/0.5u: moderate inversion, gm near 0.6 mS at 40 uA, long enough for gain
-xm1 d1 in tail vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-xm2 x ref tail vdd sg13_lv_pmos w=30u l=0.5u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xm1 d1 in tail vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
+xm2 x ref tail vdd sg13_lv_pmos w=30u l=0.5u ng=3 as=7.2p ad=7.2p ps=41.44u pd=41.44u
 * mirror load: wide and long, so its gate sits low and the pair keeps 0.3 V across it
-xm3 d1 d1 vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
-xm4 x d1 vss vss sg13_lv_nmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u
+xm3 d1 d1 vss vss sg13_lv_nmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
+xm4 x d1 vss vss sg13_lv_nmos w=24u l=2u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 
 * second stage; its gate level need not track the mirror, since the sampling cancels offset
-xm5 out x vss vss sg13_lv_nmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xm5 out x vss vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 * 80u/1u: 20 x the bias diode, 200 uA, long for output resistance
 xm6 out ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u
 

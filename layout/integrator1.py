@@ -163,12 +163,20 @@ class Device:
         return up, down
 
 
+def mos(kind, nets, w, l, ng):
+    # The kit's MOS model covers fingers up to 10 um wide, and past that a pmos finger loses most of
+    # its current in simulation, so a wider finger is refused.
+    if float(w.rstrip('u')) / ng > 10:
+        raise ValueError('%s %s in %d fingers: fingers wider than 10 um' % (kind, w, ng))
+    return Device(kind, nets, w=w, l=l, ng=str(ng))
+
+
 def nmos(d, g, s, w, l, ng=1):
-    return Device('nmos', (d, g, s), w=w, l=l, ng=str(ng))
+    return mos('nmos', (d, g, s), w, l, ng)
 
 
 def pmos(d, g, s, w, l, ng=1):
-    return Device('pmos', (d, g, s), w=w, l=l, ng=str(ng))
+    return mos('pmos', (d, g, s), w, l, ng)
 
 
 def rppd(a, b, w, l):
@@ -191,12 +199,12 @@ def ntap():
 
 def opamp_half(inp, out, ibias):
     return {
-        'opamp_n': [ptap(), nmos(out, 'x', 'vss', '40u', '1u', 8), ptap(),
-                    nmos('mirror', 'mirror', 'vss', '24u', '2u', 4), nmos('x', 'mirror', 'vss', '24u', '2u', 4), ptap(),
+        'opamp_n': [ptap(), nmos(out, 'x', 'vss', '40u', '1u', 4), ptap(),
+                    nmos('mirror', 'mirror', 'vss', '24u', '2u', 3), nmos('x', 'mirror', 'vss', '24u', '2u', 3), ptap(),
                     nmos(ibias, 'pdb', 'bq', '0.5u', '10u'), nmos('pdb', 'pd', 'vss', '0.3u', '0.13u'), ptap()],
         'opamp_p': [ntap(), pmos(out, ibias, 'vdd', '80u', '1u', 8), ntap(),
                     pmos('tail', ibias, 'vdd', '16u', '0.5u', 2),
-                    pmos('mirror', inp, 'tail', '30u', '0.5u', 6), pmos('x', 'ref', 'tail', '30u', '0.5u', 6), ntap(),
+                    pmos('mirror', inp, 'tail', '30u', '0.5u', 3), pmos('x', 'ref', 'tail', '30u', '0.5u', 3), ntap(),
                     pmos('ref', 'bq', 'vdd', '4u', '0.5u'), pmos('vdd', 'bq', 'vdd', '10u', '10u'),
                     pmos('bq', 'pdb', 'vdd', '0.5u', '0.13u'), pmos('pdb', 'pd', 'vdd', '0.5u', '0.13u'),
                     pmos(ibias, 'pdb', 'vdd', '1u', '0.13u'), ntap()],
@@ -207,8 +215,8 @@ def opamp_half(inp, out, ibias):
 
 def reset_network_half():
     return {
-        'switch_n': [nmos('sp', 'p1', 'fabp', '8u', '0.13u', 2), nmos('fabp', 'p2', 'vss', '4u', '0.13u'),
-                     nmos('sp', 'p2', 'lbbp', '8u', '0.13u', 2), nmos('lbbp', 'hold', 'fbbp', '8u', '0.13u', 2),
+        'switch_n': [nmos('sp', 'p1', 'fabp', '8u', '0.13u'), nmos('fabp', 'p2', 'vss', '4u', '0.13u'),
+                     nmos('sp', 'p2', 'lbbp', '8u', '0.13u'), nmos('lbbp', 'hold', 'fbbp', '8u', '0.13u'),
                      nmos('fbbp', 'p1', 'vss', '4u', '0.13u'), ptap(),
                      nmos('cop', 'p2', 'sp', '2u', '0.13u'), nmos('cxp', 'p2', 'sp', '2u', '0.13u'),
                      nmos('cxp', 'p1', 'vrefn', '2u', '0.13u'), ptap()],
@@ -221,7 +229,7 @@ def reset_network_half():
 
 def dac_branch(plate, bitb, en, enb):
     return {
-        'switch_n': [nmos(plate, bitb, 'mn', '24u', '0.13u', 4), nmos('mn', en, 'vrefn', '24u', '0.13u', 4), ptap()],
+        'switch_n': [nmos(plate, bitb, 'mn', '24u', '0.13u', 3), nmos('mn', en, 'vrefn', '24u', '0.13u', 3), ptap()],
         'switch_p': [pmos(plate, bitb, 'mp', '60u', '0.13u', 6), pmos('mp', enb, 'vrefp', '60u', '0.13u', 6), ntap()],
     }
 
