@@ -538,3 +538,132 @@ previous cycle's and every v1 sample was one cycle early. The p2 end is now look
 cycle's CLK fall on, and the model-made test case ends p2 0.7 ns after the next CLK rise as the
 dc runs do. The post-processing then gave 160 ones from the model and from the transistors on
 that run's waveform, and a second dc run through signoff gave the same.
+
+Fingers of the first integrator
+-------------------------------
+The extraction of the drawn first integrator gives one MOS instance for each finger, and each
+instance is evaluated at every Newton iteration of a whole-modulator run. It held 179 instances
+against the 73 devices of the schematic. A first redraw in fewer and wider fingers, up to 40 um
+wide, gave 89 instances, but the settle bench then gave 69.6, 64.2 and 67.6 ns at tt, ss and ff
+against 59.0, 55.0 and 59.7 ns (``signoff run signoff/integrator1.toml``, extracted).
+
+The kit's MOS model is stated valid for 0.15 um to 10 um of width per finger, and the kit's
+PCell limits also end at 10 um. Past that width a pmos loses most of its current in simulation.
+In single-device runs at tt, made in a scratch ngspice deck outside the benches, the DAC's
+60u/0.13u pmos at 0.8 V of gate drive had 85, 122, 256 and 800 ohm in six, three, two and one
+fingers. The opamp's 80u/1u output pmos at 0.58 V of gate drive gave 175, 145, 30 and 7 uA in
+eight, four, two and one fingers. The nmos current per um of width rises smoothly with the
+finger's width, by 16 % from 5 um to 10 um at 0.13 um, and no nmos finger is drawn wider
+than 10 um either.
+Most of the first redraw's loss came from the second integrator, the bench's load, whose
+schematic shares the opamp half. With its output pmos in four fingers of 20 um its output
+slewed more slowly out of reset.
+
+Each device is now drawn in the fewest fingers that keep every finger at 10 um or less, and
+the layout script refuses a wider finger. The last four devices of the table were already in
+fingers of 8 um or 10 um and cannot be drawn in fewer, so 145 instances is the least that the
+present sizes allow within the model's range.
+
+.. list-table:: Fingers of each device, the same on both sides
+   :header-rows: 1
+
+   * - Device
+     - W/L
+     - Before
+     - Now
+   * - opamp output nmos
+     - 40u/1u
+     - 8
+     - 4
+   * - opamp input pair, each
+     - 30u/0.5u
+     - 6
+     - 3
+   * - opamp mirror, each
+     - 24u/2u
+     - 4
+     - 3
+   * - DAC nmos, each
+     - 24u/0.13u
+     - 4
+     - 3
+   * - reset network nmos of 8u, three on each side
+     - 8u/0.13u
+     - 2
+     - 1
+   * - opamp output pmos
+     - 80u/1u
+     - 8
+     - 8
+   * - opamp tail
+     - 16u/0.5u
+     - 2
+     - 2
+   * - DAC pmos, each
+     - 60u/0.13u
+     - 6
+     - 6
+   * - reset network pmos of 16u
+     - 16u/0.13u
+     - 2
+     - 2
+
+The two devices of each pair and of each mirror keep equal finger counts side by side, and side n
+is still the mirror image of side p. No row grew past 10 um, so the switch rows still sit level
+with the summing node's exit from the array, and the rows became narrower. The widest new
+fingers are the pair's, 10 um at 0.5 um, whose three fingers put about 16 ohm of gate poly in
+series with each input, far below the pair's own noise.
+
+The schematic's as, ad, ps and pd had given the multi-finger devices smaller junctions than
+they were drawn with, such as 13.6 um2 of drain on the output pmos against 15.2 um2.
+They now follow the formula of the kit's model card, which gives the sums that the extraction
+reports finger by finger, and a test holds the first integrator's devices to it and every
+circuit and bench of the project to fingers of 10 um at most. With the junctions corrected
+and the old fingers the settle bench gave 58.8, 56.4 and 59.9 ns.
+
+.. list-table:: Before and after the redraw
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - Now
+     - Run
+   * - MOS instances in the extraction
+     - 179
+     - 145
+     - extraction
+   * - settle, tt, ss, ff (ns)
+     - 59.0, 55.0, 59.7
+     - 59.2, 56.3, 61.4
+     - sign-off run
+   * - phase margin, tt, ss, ff (degrees)
+     - 68.1, 75.3, 61.5
+     - 68.2, 75.5, 61.5
+     - stability bench
+   * - wiring on each summing node
+     - 116 fF, 72 fF to ground
+     - 113.5 fF, 70 fF to ground
+     - extraction
+   * - wiring on each opamp output
+     - 234 fF
+     - 228 fF
+     - extraction
+   * - wiring of the whole block
+     - 4832 fF
+     - 4763 fF
+     - extraction
+   * - area
+     - 121,260 um2, 435 um by 279 um
+     - 118,312 um2, 424 um by 279 um
+     - sign-off run
+
+The extraction is ``signoff extract signoff/integrator1.toml integrator1``, read from the
+extracted netlist. The sign-off run is ``signoff run signoff/integrator1.toml``, which gave
+SIGNOFF PASS with DRC clean, LVS matched and the wrong-side unit fault caught by LVS, and its
+settle bench simulates the extracted first integrator under the schematic of the second. The
+stability bench is ``signoff sim signoff/modulator.toml stability --corner C`` at each corner,
+and it builds its loops from the schematics of the opamp half and the DAC branch. The figures
+before the redraw come from the same commands on the sources before it. The settle bench at tt
+(``signoff sim signoff/integrator1.toml settle --corner tt``) took 23 and 25 CPU-seconds with
+the new extraction and 25 and 27 with the old one, a difference within the spread of the
+machine.
