@@ -94,7 +94,7 @@ the specification's ranges outside the sign-off corners are in `doc/crossings.rs
 
 The first integrator is drawn by `layout/integrator1.py`, a KLayout script on the kit's
 PCells, and `make layout` writes `build/gds/integrator1.gds`. The picture above is made from
-that GDS by `scripts/layout_png.py` (`make layout-png`). The block is 435 um by 279 um.
+that GDS by `scripts/layout_png.py` (`make layout-png`). The block is 424 um by 279 um.
 
 The capacitor array in the middle holds every capacitor of the two sides that scales a charge:
 Cs1, Ci1, the four floating capacitors and the four common-mode capacitors, as 46 units of
@@ -112,14 +112,17 @@ summing node's exit from the array. Metal2 drops from each device reach metal3 t
 the rows, and vertical metal4 lines beside the array join a net's tracks, the array's exits
 and the bus of shared signals along the bottom. Outside the array the summing node runs between
 grounded tracks and grounded vertical lines. The bias line sits on the axis below the array.
+Every device is drawn in the fewest fingers that keep each finger at 10 um or less, the widest
+that the kit's MOS model covers (design notes, fingers of the first integrator).
 
 | Figure | Value | Run |
 |---|---|---|
 | DRC (kit KLayout deck) | no error | `signoff run signoff/integrator1.toml` |
 | LVS | match | same |
-| Area (int1_area) | 121,260 um2 | same |
-| Wiring on each summing node | 116 fF, 72 fF of it to ground | `signoff extract signoff/integrator1.toml integrator1` |
-| Wiring on each opamp output | 234 fF | same |
+| Area (int1_area) | 118,312 um2 | same |
+| MOS instances in the extraction | 145, one for each finger | `signoff extract signoff/integrator1.toml integrator1` |
+| Wiring on each summing node | 113.5 fF, 70 fF of it to ground | same |
+| Wiring on each opamp output | 228 fF | same |
 
 ## Running it
 
