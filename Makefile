@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 INTEGRATOR1_GDS := build/gds/integrator1.gds
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case clean
+.PHONY: test pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case cpu-probe clean
 
 test: pytest signoff
 
@@ -57,6 +57,10 @@ l3: layout cosim
 timestep-case: layout cosim
 	signoff sim $(SIGNOFF_CONFIG) timestep_case --corner ss --at vin_dc=0.25 --samples 0 | tee build/timestep_case.log
 	grep -Eq '^timestep_case ss.*reached_us=3(\.0+)?([,[:space:]]|$$)' build/timestep_case.log
+
+# CPU of the dc deck at typical, 20 us: wake and converted cycles; a benchmark, not a timed test
+cpu-probe: layout cosim
+	signoff sim $(SIGNOFF_CONFIG) cpu_probe --corner tt --at vin_dc=0.25 --samples 0 --out build/signoff/cpu_probe
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSSING_BENCHES = settle stability comparator startup phases

@@ -33,6 +33,9 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include circuits/integrator2.spice
 .include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
+* the whole-modulator runs converge to 0.2 %, which keeps their bits and figures and saves a sixth
+* of their Newton iterations (design notes, CPU of the whole-modulator runs)
+.option reltol=2e-3
 * the sleep and the second wake get their own hold and wake windows
 xguide_hold2 guide_hold2 step_guide_hold first={floor(toff/tck)*tck}
 xguide_wake2 guide_wake2 step_guide_wake first={floor(ton/tck)*tck + 2*tck}

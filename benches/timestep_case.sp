@@ -33,6 +33,9 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include circuits/integrator2.spice
 .include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
+* the whole-modulator runs converge to 0.2 %, which keeps their bits and figures and saves a sixth
+* of their Newton iterations (design notes, CPU of the whole-modulator runs)
+.option reltol=2e-3
 
 .control
 set num_threads=1

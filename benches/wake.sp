@@ -42,6 +42,9 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 * flip-flops all switch inside one Newton step; the sleep deck keeps the netlist.
 .include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
+* the whole-modulator runs converge to 0.2 %, which keeps their bits and figures and saves a sixth
+* of their Newton iterations (design notes, CPU of the whole-modulator runs)
+.option reltol=2e-3
 
 * floating capacitors: top plates at wake_vf0, bottom plates at 0
 * the first integrator is the flat extraction, where xrn/fatp becomes xrn_fatp

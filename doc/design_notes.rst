@@ -398,7 +398,7 @@ ends by the time-out at 16, 25 and 41 ns and p2 starts by 18, 28 and 47 ns, past
 guide's 45 ns window at ss. While the bias starts, the end of p1 sweeps back from the CLK rise
 to its hold value within six cycles of bias_en rising, which is by 2.0 us at ss.
 
-.. list-table:: Windows of the timestep guide, after each CLK fall unless marked
+.. list-table:: Windows of the timestep guide of attempt 5, after each CLK fall unless marked
    :header-rows: 1
 
    * - Window
@@ -468,6 +468,111 @@ before the phase generator, bias, sequencer and references that a transistor row
 and before the short steps that the kit's MOS model needs across logic edges. The budget is
 therefore out of reach with the kit's models as they are and every locked run kept, and it
 stays in the pending list with the figure of attempt 5.
+
+Newton iterations of the whole-modulator runs
+---------------------------------------------
+The cost of a whole-modulator run follows its Newton iterations, since every iteration
+evaluates every PSP instance. Scratch copies of the dc deck at x = 0.25, cut to 20 us, were run
+one ngspice thread each, several at once, and stopped at every accepted timepoint from 15 us on
+(``stop when`` and ``resume``), so that ``rusage`` gave the iterations of each step. With the
+guide of attempt 5 a converted cycle at tt took 1551 iterations over 397 accepted timepoints,
+808 of them between 1.5 and 12 ns after the CLK fall and 325 in the 9 ns after the CLK rise. No
+step took 100 iterations, which is where ngspice gives up a Newton solve and cuts the step, so
+no solve failed there. Steps of 100 iterations or more are the sign of a run that is likely
+to stop, and each candidate was counted for them at ss, tt and ff.
+
+6. A bound through the truncation error of a capacitor on the guide, driven by a raised
+   cosine of 400 MHz inside the present windows, with one breakpoint at the start of each
+   window. The bound held the steps to 0.2 to 0.46 ns and halved the accepted timepoints (202
+   a cycle at tt), but a step now took six iterations instead of four, so the iterations fell
+   by 19 % only. The runs stopped with 'timestep too small' at 18.96 us at ss and 14.75 us at
+   tt, and at ff the profile found about nine failed Newton solves a cycle, at the CLK rise and
+   at the decision. Between breakpoints the trapezoidal rule let done, the latch and DOUT
+   alternate by 12 to 17 mV from one step to the next, which the first-order restart at each
+   breakpoint otherwise clears. With xmu = 0.4 the runs stopped at every corner, and with
+   Gear integration at ss, 10 % slower.
+7. Corners 1 ns apart in every window. The converted cycles took 17 % fewer iterations, and the
+   run at ff stopped at 18.75 us, 3.9 ns after a CLK fall, where the comparator decides.
+8. A bound that follows the circuit instead of the clock: the raised cosine gated by the levels
+   of CLK, the comparator's latch, p1 and a delayed copy of p2, and, in a second version,
+   breakpoints from a digital oscillator of the simulator's event-driven models gated by the same
+   levels. The first let the step grow to 1 ns in a decision once the step neared the cosine's
+   period and stopped at 15.8 us at ss. The second saved 7 % of the iterations at tt, cost 6 %
+   more at ss and counted 23 ones instead of 20 in the same 33 cycles at ff. Neither was kept.
+9. Windows where the present circuit can switch in each kind of cycle. Before READY the
+   comparator's latch is held off, so no cycle of a wake decides, and the windows of the
+   converted cycles start at the 65th cycle. The hold windows cover the time-out from 15 to 50
+   ns and the 9 ns after the CLK rise, the wake windows have 1 ns between corners, and the
+   decision keeps 0.25 ns up to 7 ns after the CLK fall and 0.5 ns up to 14 ns. A wake run at ff
+   and x = 0 stopped in a decision 3.8 ns after a CLK fall while the 0.5 ns spacing reached back
+   to 1.5 ns, and ran to the end with the 0.25 ns spacing back in place.
+10. A relative tolerance of 2e-3 in the whole-modulator decks instead of 1e-3. The converted
+    cycles took 16 % fewer iterations (1115 a cycle at tt) with the same 33 bits at ss, tt and
+    ff. At 3e-3 they took 5 % fewer again with the same bits, at 5e-3 the bits changed order,
+    and an absolute tolerance of 1e-10 A with a charge tolerance of 1e-13 C stopped the run at
+    13.4 us. The decks keep 2e-3.
+11. The first integrator drawn with fewer fingers, 145 MOS instances in its extraction instead
+    of 179 (entry on the fingers of the first integrator).
+
+.. list-table:: Windows of the present timestep guide, after each CLK fall unless marked
+   :header-rows: 1
+
+   * - Window
+     - Cycles
+     - Spacing
+   * - 1.5 to 7 ns
+     - from the 65th cycle on
+     - 0.25 ns
+   * - 7.5 to 14 ns
+     - from the 65th cycle on
+     - 0.5 ns
+   * - 15 to 24 ns, and 0.5 to 9 ns after CLK rise
+     - from the 65th cycle on
+     - 1 ns
+   * - 15 to 50 ns, and 0.5 to 9 ns after CLK rise
+     - the 74 cycles of each wake and hold
+     - 1 ns
+   * - 15 to 97.5 ns, and 0 to 9 ns after CLK rise
+     - the 11 cycles from two cycles after EN
+     - 1 ns
+
+Whole runs with the present guide, the tolerance of 2e-3 and the redrawn first integrator, made
+with ``signoff sim signoff/modulator.toml BENCH --corner C`` three to five at a time beside
+other work on the 8-core machine, so that their CPU figures are not those of the sign-off run.
+Three of them were made with the decision's corners 0.5 ns apart from 1.5 ns on, before the wake
+run at ff stopped, and the sleep and timestep runs never reach the converted cycles:
+
+.. list-table:: Whole-modulator runs with the present guide
+   :header-rows: 1
+
+   * - Run
+     - Result
+     - Sign-off run of attempt 5
+     - CPU-seconds
+   * - dc, x = 0.25, ss, tt and ff, with 0.5 ns from 1.5 ns on
+     - 160, 159 and 158 ones
+     - 160, 160 and 159
+     - 915, 865 and 807
+   * - dc, x = 0, tt and ff
+     - 128 and 129 ones, 1.4607 mW at tt
+     - 129 and 128, 1.46 mW
+     - 933 and 899
+   * - wake, ss (with 0.5 ns from 1.5 ns on), tt and ff, both cases
+     - 2.1421, 1.9464 and 2.1415 us
+     - 2.14, 1.95 and 2.14 us
+     - 615, 647 and 627 for the two cases
+   * - sleep, ff
+     - 3.2129 and 2.6002 uA
+     - 3.19 and 2.58 uA
+     - 93
+   * - timestep case, ss
+     - reached 3 us
+     - reached 3 us
+     - 46
+
+``make cpu-probe`` (the dc deck at tt and x = 0.25 for 20 us) gave 12.85 CPU-seconds per
+microsecond in the wake, 14.14 in the converted cycles, 282.5 accepted timepoints and 1111
+Newton iterations a converted cycle, with six other runs on the machine.
 
 Sequencer floorplan too narrow for the grid
 -------------------------------------------

@@ -4,20 +4,24 @@ import sys
 
 FCLK = 5.12e6
 
-# every cycle, in ns after CLK fall and after CLK rise (start, stop, spacing)
-# the comparator decides and p1 ends in the first 11 ns after the fall, and p2 starts by 17 ns at ss
-DECISION = (1.5, 9.0, 0.25)
-DECISION_TAIL = (9.5, 14.0, 0.5)
+# converting cycles, in ns after CLK fall and after CLK rise (start, stop, spacing)
+# the comparator decides in the first 7 ns after the fall, p1 ends by 11 ns and p2 starts by 17 ns
+# at ss; a wake run at ff and x = 0 stopped in a decision with 0.5 ns between corners
+DECISION = (1.5, 7.0, 0.25)
+DECISION_TAIL = (7.5, 14.0, 0.5)
 AFTER_DECISION = (15.0, 24.0, 1.0)
 AFTER_RISE = (0.5, 9.0, 1.0)
+# the comparator's latch is gated off under hold, so no cycle before READY decides
+RUN_FIRST = 65
 
-# under hold p1 ends by its time-out, and p2 starts until about 48 ns after the fall at ss
-TIME_OUT = (25.0, 50.0, 1.0)
+# under hold p1 ends by its time-out, from 16 ns after the fall at ff to 41 ns at ss, and p2
+# starts until about 48 ns after the fall at ss
+TIME_OUT = (15.0, 50.0, 1.0)
 HOLD_CYCLES = 74
 
 # while the bias starts, the time-out that ends p1 sweeps from the CLK rise back to its hold value
-WAKE_FALL = (15.0, 97.5, 0.5)
-WAKE_RISE = (0.0, 9.0, 0.5)
+WAKE_FALL = (15.0, 97.5, 1.0)
+WAKE_RISE = (0.0, 9.0, 1.0)
 WAKE_FIRST = 3
 WAKE_CYCLES = 11
 
@@ -50,7 +54,7 @@ def repeated(times, cycles):
 
 def guide_text():
     every_cycle = cycle_times([DECISION, DECISION_TAIL, AFTER_DECISION], [AFTER_RISE])
-    hold = repeated(cycle_times([TIME_OUT], []), HOLD_CYCLES)
+    hold = repeated(cycle_times([TIME_OUT], [AFTER_RISE]), HOLD_CYCLES)
     wake = repeated(cycle_times([WAKE_FALL], [WAKE_RISE]), WAKE_CYCLES)
     return "\n".join([
         "* timestep guide for the whole-modulator benches",
@@ -60,12 +64,14 @@ def guide_text():
         "* the kit's MOS model has no voltage limiting and a long step across a logic edge can end",
         "* the run with 'timestep too small'.",
         "",
-        "* every cycle",
-        "vguide_cycle guide_cycle 0 " + pwl(every_cycle, PERIOD) + " r=0",
-        "rguide_cycle guide_cycle 0 1meg",
+        "* every cycle from the CLK fall at time first, for conversions that start after it",
+        ".subckt step_guide_run out params: first=0",
+        "vguide out 0 " + pwl(every_cycle, PERIOD) + " r=0 td={first}",
+        "rguide out 0 1meg",
+        ".ends",
         "",
         f"* the {HOLD_CYCLES} cycles from the CLK fall at time first, for a wake from EN within the",
-        "* first three of them: hold is high and p1 ends by its time-out",
+        "* first three of them: hold is high, p1 ends by its time-out and the comparator is idle",
         ".subckt step_guide_hold out params: first=0",
         "vguide out 0 " + pwl(hold, HOLD_CYCLES * PERIOD) + " td={first}",
         "rguide out 0 1meg",
@@ -79,6 +85,7 @@ def guide_text():
         ".ends",
         "",
         "* a wake from EN before 0.4 us",
+        f"xguide_run guide_run step_guide_run first={RUN_FIRST * PERIOD:.4f}n",
         "xguide_hold guide_hold step_guide_hold first=0",
         f"xguide_wake guide_wake step_guide_wake first={WAKE_FIRST * PERIOD:.4f}n",
         "",

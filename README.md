@@ -152,13 +152,17 @@ Other targets:
 | `make l3` | a dc run from power-up against one that starts after a sleep entered with a large state |
 | `make timestep-case` | the first 3 us of the dc run at ss and 0.25 of full scale, the first case that stopped with 'timestep too small' |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
+| `make cpu-probe` | the dc deck at typical for 20 us, printing CPU-seconds per simulated microsecond in wake and in conversion, and the timepoints and Newton iterations of a converted cycle |
 | `make layout-png` | the layout picture in `doc/` |
 | `make datasheet-plots` | the datasheet's plots in `doc/`, from the run folders that `make test` leaves in `build/signoff` |
 
 The whole-modulator benches (dc, wake, sleep) include `benches/step_guide.spice`, sources
 that drive only their own loads and put breakpoints every nanosecond or less where the phase
-generator, comparator and flip-flops switch, with wider windows in the cycles of a wake and
-under hold. The kit's MOS model has no voltage
+generator, comparator and flip-flops switch. The decision windows start two cycles before READY,
+because the comparator is held off under hold, and the cycles of a wake and hold have windows
+of their own around the time-out. These decks converge to a relative tolerance of 2e-3, where
+the block benches keep 1e-3 (design notes, Newton iterations of the whole-modulator runs). The
+kit's MOS model has no voltage
 limiting, and a long timestep across a logic edge can end a run with 'timestep too small' (design
 notes, timestep too small in the whole modulator). The dc and wake benches take the sequencer as
 a co-simulation of its RTL behind kit cells (`benches/sequencer_cosim.spice`); the sleep bench
