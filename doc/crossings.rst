@@ -20,36 +20,36 @@ from those runs' logs by scripts/crossings.py.
      - Row
    * - settle
      - ss_cold_high
-     - settle_ns = 47.5861
-     - met, settle_ns 47.5861 against 80
+     - settle_ns = 48.5076
+     - met, settle_ns 48.5076 against 80
    * - settle
      - ff_hot_low
-     - settle_ns = 65.2209
-     - met, settle_ns 65.2209 against 80
+     - settle_ns = 65.5281
+     - met, settle_ns 65.5281 against 80
    * - settle
      - ss_bcs
-     - settle_ns = 47.916
-     - met, settle_ns 47.916 against 80
+     - settle_ns = 48.3664
+     - met, settle_ns 48.3664 against 80
    * - settle
      - ff_wcs
-     - settle_ns = 68.0288
-     - met, settle_ns 68.0288 against 80
+     - settle_ns = 69.8201
+     - met, settle_ns 69.8201 against 80
    * - stability
      - ss_cold_high
-     - phase_margin_deg = 72.2575
-     - met, phase_margin_deg 72.2575 against 45
+     - phase_margin_deg = 72.4806
+     - met, phase_margin_deg 72.4806 against 45
    * - stability
      - ff_hot_low
-     - phase_margin_deg = 64.6912
-     - met, phase_margin_deg 64.6912 against 45
+     - phase_margin_deg = 64.6836
+     - met, phase_margin_deg 64.6836 against 45
    * - stability
      - ss_bcs
-     - phase_margin_deg = 68.8256
-     - met, phase_margin_deg 68.8256 against 45
+     - phase_margin_deg = 68.9835
+     - met, phase_margin_deg 68.9835 against 45
    * - stability
      - ff_wcs
-     - phase_margin_deg = 67.3357
-     - met, phase_margin_deg 67.3357 against 45
+     - phase_margin_deg = 67.4146
+     - met, phase_margin_deg 67.4146 against 45
    * - comparator
      - ss_cold_high
      - resolve_ns = 3.02235, wrong_decisions = 0, latch_min_v = -8.94757e-05
@@ -84,17 +84,17 @@ from those runs' logs by scripts/crossings.py.
      - met, start_us 0.793933 against 5
    * - phases
      - ss_cold_high
-     - p1_end_ns = 27.544, p2_width_ns = 67.837, gap_ns = 2.908, missing_edges = 0, bit_errors = 0
+     - p1_end_ns = 27.545, p2_width_ns = 67.835, gap_ns = 2.9097, missing_edges = 0, bit_errors = 0
      - printed
    * - phases
      - ff_hot_low
-     - p1_end_ns = 21.239, p2_width_ns = 74.699, gap_ns = 2.363, missing_edges = 0, bit_errors = 0
+     - p1_end_ns = 21.239, p2_width_ns = 74.698, gap_ns = 2.3634, missing_edges = 0, bit_errors = 0
      - printed
    * - phases
      - ss_bcs
-     - p1_end_ns = 23.119, p2_width_ns = 72.458, gap_ns = 2.9658, missing_edges = 0, bit_errors = 0
+     - p1_end_ns = 23.12, p2_width_ns = 72.444, gap_ns = 2.967, missing_edges = 0, bit_errors = 0
      - printed
    * - phases
      - ff_wcs
-     - p1_end_ns = 27.017, p2_width_ns = 68.376, gap_ns = 2.756, missing_edges = 0, bit_errors = 0
+     - p1_end_ns = 27.018, p2_width_ns = 68.377, gap_ns = 2.759, missing_edges = 0, bit_errors = 0
      - printed
