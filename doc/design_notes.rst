@@ -513,6 +513,15 @@ to stop, and each candidate was counted for them at ss, tt and ff.
     13.4 us. The decks keep 2e-3.
 11. The first integrator drawn with fewer fingers, 145 MOS instances in its extraction instead
     of 179 (entry on the fingers of the first integrator).
+12. A leaner phase generator, flip-flops and latch, 102 MOS instances instead of 144, with every
+    edge within 6 % of its time on the phases bench. Its p1 gate takes the done and time-out
+    ramps directly and holds itself through its own feedback. Whole dc runs at x = 0.25 gave
+    160, 160 and 159 ones at tt, ss and ff, but in a clean-clone ``.ci/run`` the dc run at tt
+    and x = 0.375 stopped with 'timestep too small' at 11.94 us, 24.5 ns after a CLK fall under
+    hold, where that gate snaps as the time-out ramp crosses its threshold between corners 1 ns
+    apart. That run of ``.ci/run`` took 334 CPU-minutes. The leaner blocks are not kept, and a
+    p1 gate fed by a ramp needs either the inverters after the ramps back or finer hold windows
+    before it can be.
 
 .. list-table:: Windows of the present timestep guide, after each CLK fall unless marked
    :header-rows: 1
