@@ -44,12 +44,12 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(dout) v(ready) v(clk) i(vdd) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
+save v(dout) v(ready) v(clk) v(xdut.done) i(vdd) v(inp) v(inn) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
 let tstop = tenv + 66*tckv + 258*tckv
 tran 1n $&tstop 0 10n uic
 echo "vdd_v = $&vddv"
 set numdgt=15
-wrdata dc_wave.txt v(dout) v(ready) v(clk) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
+wrdata dc_wave.txt v(dout) v(ready) v(clk) v(xdut.done) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.p1) v(xdut.p2)
 
 * power over the converted cycles, from ready to the end
 let half = vddv/2

@@ -6,9 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 from model import agreement, loop  # noqa: E402
-from rodeo_wake import bitstream  # noqa: E402
+from rodeo_wake import bitstream, phase_events  # noqa: E402
+import step_guide  # noqa: E402
 
 
 def main():
@@ -57,6 +59,19 @@ def main():
     print(f"start_v2 = {start.v2:.6g}")
     print(f"model_density = {model_density:.6f}")
     print(f"model_diff_pct = {100 * abs(model_density - density):.4f}")
+
+    # phase events that the timestep guide's windows must cover
+    for name in ("xdut.done", "xdut.p1", "xdut.p2"):
+        if name not in wave:
+            raise bitstream.WaveformError(f"dc_wave.txt has no v({name})")
+    events = phase_events.phase_event_times(wave["time"], wave["clk"], wave["ready"], wave["xdut.done"],
+                                            wave["xdut.p1"], wave["xdut.p2"], vdd, bitstream.CYCLES)
+    for name, value in events.items():
+        print(f"{name} = {value:.4f}")
+    margins = step_guide.margins(events)
+    for name, value in margins.items():
+        print(f"guide_{name}_margin_ns = {value:.4f}")
+    print(f"guide_margin_ns = {min(margins.values()):.4f}")
 
 
 if __name__ == "__main__":

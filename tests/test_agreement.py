@@ -53,6 +53,15 @@ def test_post_known_answer():
     assert figures["fit_offset2"] == pytest.approx(-0.004, abs=1e-6)
     assert figures["start_v1"] == pytest.approx(0.01, abs=1e-6)
     assert figures["start_v2"] == pytest.approx(-0.02, abs=1e-6)
+    assert figures["decision_latest_ns"] == pytest.approx(7.0, abs=1e-3)
+    assert figures["p1_end_latest_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["p2_start_latest_ns"] == pytest.approx(13.0, abs=1e-3)
+    assert figures["hold_p1_end_earliest_ns"] == pytest.approx(10.0, abs=1e-3)
+    assert figures["hold_p2_start_latest_ns"] == pytest.approx(13.0, abs=1e-3)
+    # the case's time-out comes before the hold window opens, so its margin is negative
+    assert figures["guide_hold_p1_end_margin_ns"] == pytest.approx(10.0 - 12.0, abs=1e-3)
+    assert figures["guide_decision_margin_ns"] == pytest.approx(7.0 - 7.0, abs=1e-3)
+    assert figures["guide_margin_ns"] == pytest.approx(-2.0, abs=1e-3)
 
 
 def test_samples_match_the_model_states():

@@ -17,7 +17,7 @@ VDD = 1.2
 FULL_SCALE = 0.5
 PERIOD = 1 / 5.12e6
 EDGE = 0.5e-9
-HOLD_CYCLES = 3
+HOLD_CYCLES = 17
 CYCLES = 256
 X = 0.25
 RESET_1 = (0.919, 0.9213)
@@ -37,7 +37,7 @@ def edges(points, time, before, after):
 def main(folder=HERE / "dc_model"):
     bits, states = loop.run_dc(PARAMETERS, X, CYCLES + 2, START)
     t0 = 100e-9
-    columns = {name: [] for name in ("clk", "p1", "p2", "ready", "dout", "o1p", "o1n", "o2p", "o2n")}
+    columns = {name: [] for name in ("clk", "p1", "p2", "ready", "dout", "done", "o1p", "o1n", "o2p", "o2n")}
 
     def level(name, time, value):
         columns[name].append((time, value))
@@ -58,6 +58,14 @@ def main(folder=HERE / "dc_model"):
             level(name, rise + EDGE, VDD)
             level(name, fall, VDD)
             level(name, fall + EDGE, 0.0)
+
+        # the comparator decides 3 ns before p1 ends, only once READY is up
+        decides = VDD if running else 0.0
+        level("done", half + 1e-9, 0.0)
+        level("done", p1_end - 3e-9, 0.0)
+        level("done", p1_end - 3e-9 + EDGE, decides)
+        level("done", start + PERIOD + 1e-9, decides)
+        level("done", start + PERIOD + 1e-9 + EDGE, 0.0)
 
         ready = VDD if running else 0.0
         level("ready", start + 2e-9, ready if c > -1 else 0.0)
@@ -84,7 +92,7 @@ def main(folder=HERE / "dc_model"):
             level(f"o1{side}", p2_end + 2e-9, reset_1)
 
     time = np.unique(np.concatenate([[0.0]] + [[t for t, _ in points] for points in columns.values()]))
-    names = ["dout", "ready", "clk", "o1p", "o1n", "o2p", "o2n", "p1", "p2"]
+    names = ["dout", "ready", "clk", "done", "o1p", "o1n", "o2p", "o2n", "p1", "p2"]
     table = [time]
     for name in names:
         t, v = np.array(columns[name]).T
