@@ -5,8 +5,10 @@ import sys
 FCLK = 5.12e6
 
 # converting cycles, in ns after CLK fall and after CLK rise (start, stop, spacing)
-# the comparator decides in the first 7 ns after the fall, p1 ends by 11 ns and p2 starts by 17 ns
-# at ss; a wake run at ff and x = 0 stopped in a decision with 0.5 ns between corners
+# In the dc runs at ss the comparator's done rises by 3.7 ns after the fall, p1 ends by 10.3 ns
+# and p2 starts by 15.3 ns, each at least 3 ns inside the end of its window. A decision slows by
+# about 0.2 ns for each factor of e less input, so 1 uV at the comparator still decides inside
+# the fine spacing. A wake run at ff and x = 0 stopped in a decision with 0.5 ns between corners.
 DECISION = (1.5, 7.0, 0.25)
 DECISION_TAIL = (7.5, 14.0, 0.5)
 AFTER_DECISION = (15.0, 24.0, 1.0)
@@ -14,9 +16,9 @@ AFTER_RISE = (0.5, 9.0, 1.0)
 # the comparator's latch is gated off under hold, so no cycle before READY decides
 RUN_FIRST = 65
 
-# under hold p1 ends by its time-out, from 16 ns after the fall at ff to 41 ns at ss, and p2
-# starts until about 48 ns after the fall at ss
-TIME_OUT = (15.0, 50.0, 1.0)
+# under hold p1 ends by its time-out, from 15 ns after the fall at ff to 40.6 ns at ss, and p2
+# starts by 45.6 ns at ss; the window opens 3 ns before the earliest time-out
+TIME_OUT = (12.0, 50.0, 1.0)
 HOLD_CYCLES = 74
 
 # while the bias starts, the time-out that ends p1 sweeps from the CLK rise back to its hold value
@@ -27,6 +29,17 @@ WAKE_CYCLES = 11
 
 PERIOD = 1e9 / FCLK
 POINTS_PER_LINE = 8
+
+
+def margins(events):
+    """Distance of each measured phase event (ns after the CLK fall) inside its window's end."""
+    return {
+        "decision": DECISION[1] - events["decision_latest_ns"],
+        "p1_end": DECISION_TAIL[1] - events["p1_end_latest_ns"],
+        "p2_start": AFTER_DECISION[1] - events["p2_start_latest_ns"],
+        "hold_p1_end": events["hold_p1_end_earliest_ns"] - TIME_OUT[0],
+        "hold_p2_start": TIME_OUT[1] - events["hold_p2_start_latest_ns"],
+    }
 
 
 def corners(start, stop, spacing):
