@@ -15,6 +15,7 @@ module sequencer (
     logic       en_sync;
     logic       awake;
     logic       run;
+    logic       in_run;
     logic [5:0] count;
     logic       gate;
     logic       gated_clk;
@@ -33,9 +34,14 @@ module sequencer (
         end
     end
 
+    // RUN needs run and awake together. The flops power up at random, and a runt
+    // on en or rst_n can clear some of them and not others, so run alone would
+    // hold READY with the bias off and the gate shut
+    assign in_run = run & awake;
+
     // the gated clock runs from en_sync until RUN, and nowhere else.
     // RUN then holds without a clock, because only clear_n can leave it
-    assign gate = en_sync & ~run;
+    assign gate = en_sync & ~in_run;
 
     sg13g2_lgcp_1 clock_gate (
         .GCLK (gated_clk),
@@ -82,7 +88,7 @@ module sequencer (
     // outputs
     assign bias_en = awake;
     assign clk_en  = awake;
-    assign hold    = ~run;
-    assign ready   = run & en;
+    assign hold    = ~in_run;
+    assign ready   = in_run & en;
 
 endmodule
