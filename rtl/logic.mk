@@ -15,6 +15,8 @@ synth: circuits/sequencer.spice
 # passes through synthesis untouched. The kit has no falling-edge flop, so
 # dfflibmap puts an inverter on each ripple stage's clock, and opt_merge lets
 # that inverter also feed the stage before it, whose toggle input it already is
+# Each flop is named after its output (en_meta_reg, count[0]_reg), because the
+# testbench reaches the flops by name to start them in a chosen state
 $(SEQ_BUILD)/sequencer_syn.v: rtl/sequencer.sv rtl/logic.mk
 	@mkdir -p $(SEQ_BUILD)
 	@command -v yosys >/dev/null || { echo "synth: yosys not found" >&2; exit 1; }
@@ -32,6 +34,7 @@ $(SEQ_BUILD)/sequencer_syn.v: rtl/sequencer.sv rtl/logic.mk
 		splitnets -ports; \
 		insbuf -buf sg13g2_buf_1 A X; \
 		opt_clean -purge; \
+		rename -wire -suffix _reg t:sg13g2_dfrbpq_1; \
 		check -assert; \
 		tee -q -o $(SEQ_BUILD)/cells.txt stat -liberty $(SEQ_LIBERTY); \
 		write_verilog -noattr -noexpr $@" >/dev/null || { rm -f $@; echo "synth: yosys failed, see $(SEQ_BUILD)/yosys.log" >&2; exit 1; }

@@ -45,7 +45,7 @@ def net_name(token):
         token = token[1:].strip()
     if re.fullmatch(r"\d+'[bhdo][0-9a-fA-FxXzZ]+", token):
         raise NetlistError(f"constant {token} on a cell pin, use a tie cell")
-    if not re.fullmatch(r"[A-Za-z_][\w$]*(\[\d+\])?", token):
+    if not re.fullmatch(r"[A-Za-z_][\w$]*(\[\d+\]\w*)?", token):
         raise NetlistError(f"unsupported net expression {token!r}")
     return re.sub(r"\[(\d+)\]", r"_\1", token).lower()
 
