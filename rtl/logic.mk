@@ -55,6 +55,8 @@ circuits/sequencer.spice: $(SEQ_BUILD)/sequencer.spice
 # the kit's cell models clock their flip-flops through the delayed signals of
 # $setuphold, which Icarus before release 13 leaves undriven, so such a
 # compiler is refused. A run that does not end with its two result lines fails.
+# The netlist run defines SEQUENCER_NETLIST, under which the testbench loads the
+# flops of its power-up case through the cells' primitives.
 logic-bench: $(SEQ_BUILD)/sequencer_syn.v
 	@command -v iverilog >/dev/null || { echo "logic-bench: iverilog not found" >&2; exit 1; }
 	@command -v vvp >/dev/null || { echo "logic-bench: vvp not found" >&2; exit 1; }
@@ -64,7 +66,7 @@ logic-bench: $(SEQ_BUILD)/sequencer_syn.v
 	@iverilog -g2012 -s sequencer_tb -o $(SEQ_BUILD)/rtl.vvp tb/sequencer_tb.sv rtl/sequencer.sv \
 		$(SEQ_CELL_MODELS) > $(SEQ_BUILD)/rtl_compile.log 2>&1 \
 		|| { echo "logic-bench: RTL compile failed, see $(SEQ_BUILD)/rtl_compile.log" >&2; exit 1; }
-	@iverilog -g2012 -s sequencer_tb -o $(SEQ_BUILD)/netlist.vvp tb/sequencer_tb.sv $(SEQ_BUILD)/sequencer_syn.v \
+	@iverilog -g2012 -DSEQUENCER_NETLIST -s sequencer_tb -o $(SEQ_BUILD)/netlist.vvp tb/sequencer_tb.sv $(SEQ_BUILD)/sequencer_syn.v \
 		$(SEQ_CELL_MODELS) > $(SEQ_BUILD)/netlist_compile.log 2>&1 \
 		|| { echo "logic-bench: netlist compile failed, see $(SEQ_BUILD)/netlist_compile.log" >&2; exit 1; }
 	@if grep -q 'will not be driven' $(SEQ_BUILD)/rtl_compile.log $(SEQ_BUILD)/netlist_compile.log; then \

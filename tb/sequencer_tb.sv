@@ -14,6 +14,9 @@ module sequencer_tb;
 
     typedef enum int {SLEEP, WAKE, RUN} expect_t;
 
+    // power-up states, from en_meta, en_sync, awake and run down to count[0]
+    localparam int FLOPS = 10;
+
     logic clk = 1'b0;
     logic en = 1'b0;
     logic rst_n = 1'b0;
@@ -29,6 +32,7 @@ module sequencer_tb;
     real last_ready_time = 0.0;
     int gated_rises = 0;
     logic ready_at_fall = 1'b0;
+    logic [FLOPS-1:0] flop_state = '0;
 
     sequencer dut (
         .clk     (clk),
@@ -65,6 +69,15 @@ module sequencer_tb;
         #(0.001);
         if (en === 1'b0 && ready !== 1'b0) begin
             $display("FAIL at %0.3f ns: ready is %b while en is low", $realtime, ready);
+            failures++;
+        end
+    end
+
+    // READY must never be high while the bias is off
+    always @(ready or bias_en) begin
+        #(0.001);
+        if (ready === 1'b1 && bias_en !== 1'b1) begin
+            $display("FAIL at %0.3f ns: ready is high while bias_en is %b", $realtime, bias_en);
             failures++;
         end
     end
@@ -111,6 +124,116 @@ module sequencer_tb;
             check_state(SLEEP, "idle");
         end
     endtask
+
+    // flop state, set from the low phase of clk to just after its next rise
+`ifdef SEQUENCER_NETLIST
+    // a cell keeps its state in its primitive, whose clock and data inputs share
+    // their nets with the cell's ports and so with its neighbours. Every flop is
+    // first clocked to 1 through forced nets, the ripple from its far end so that
+    // each toggle input is high before its clock rises, and the flops that start
+    // at 0 are then cleared through their own primitive's reset input
+    `define RIPPLE(clocked, toggled, value) \
+        force dut.clocked .CLK = value; \
+        force dut.toggled .D = value;
+
+    `define CLEAR_FLOP(cell, bit) \
+        if (!flop_state[bit]) force dut.cell .int_fwire_r = 1'b1;
+
+    task set_flops();
+        // every flop to 1, the synchroniser on the clk rise
+        force dut.en_sync_reg .D = 1'b1;
+        force dut.bias_en_reg .D = 1'b1;
+        force dut.run_reg .D = 1'b1;
+        `RIPPLE(run_reg, \count[5]_reg, 1'b0)
+        `RIPPLE(\count[5]_reg, \count[4]_reg, 1'b0)
+        `RIPPLE(\count[4]_reg, \count[3]_reg, 1'b0)
+        `RIPPLE(\count[3]_reg, \count[2]_reg, 1'b0)
+        `RIPPLE(\count[2]_reg, \count[1]_reg, 1'b0)
+        `RIPPLE(\count[1]_reg, \count[0]_reg, 1'b0)
+        force dut.\count[0]_reg .CLK = 1'b0;
+        force dut.bias_en_reg .CLK = 1'b0;
+
+        #(0.001) `RIPPLE(run_reg, \count[5]_reg, 1'b1)
+        #(0.001) `RIPPLE(\count[5]_reg, \count[4]_reg, 1'b1)
+        #(0.001) `RIPPLE(\count[4]_reg, \count[3]_reg, 1'b1)
+        #(0.001) `RIPPLE(\count[3]_reg, \count[2]_reg, 1'b1)
+        #(0.001) `RIPPLE(\count[2]_reg, \count[1]_reg, 1'b1)
+        #(0.001) `RIPPLE(\count[1]_reg, \count[0]_reg, 1'b1)
+        #(0.001) force dut.\count[0]_reg .CLK = 1'b1;
+        force dut.bias_en_reg .CLK = 1'b1;
+
+        // clear the zeros
+        @(posedge clk);
+        #(0.001);
+        `CLEAR_FLOP(en_meta_reg, 9)
+        `CLEAR_FLOP(en_sync_reg, 8)
+        `CLEAR_FLOP(bias_en_reg, 7)
+        `CLEAR_FLOP(run_reg, 6)
+        `CLEAR_FLOP(\count[5]_reg, 5)
+        `CLEAR_FLOP(\count[4]_reg, 4)
+        `CLEAR_FLOP(\count[3]_reg, 3)
+        `CLEAR_FLOP(\count[2]_reg, 2)
+        `CLEAR_FLOP(\count[1]_reg, 1)
+        `CLEAR_FLOP(\count[0]_reg, 0)
+
+        #(0.001);
+        release dut.en_meta_reg .int_fwire_r;
+        release dut.en_sync_reg .int_fwire_r;
+        release dut.bias_en_reg .int_fwire_r;
+        release dut.run_reg .int_fwire_r;
+        release dut.\count[5]_reg .int_fwire_r;
+        release dut.\count[4]_reg .int_fwire_r;
+        release dut.\count[3]_reg .int_fwire_r;
+        release dut.\count[2]_reg .int_fwire_r;
+        release dut.\count[1]_reg .int_fwire_r;
+        release dut.\count[0]_reg .int_fwire_r;
+        release dut.en_sync_reg .D;
+        release dut.bias_en_reg .D;
+        release dut.bias_en_reg .CLK;
+        release dut.run_reg .D;
+        release dut.run_reg .CLK;
+        release dut.\count[5]_reg .D;
+        release dut.\count[5]_reg .CLK;
+        release dut.\count[4]_reg .D;
+        release dut.\count[4]_reg .CLK;
+        release dut.\count[3]_reg .D;
+        release dut.\count[3]_reg .CLK;
+        release dut.\count[2]_reg .D;
+        release dut.\count[2]_reg .CLK;
+        release dut.\count[1]_reg .D;
+        release dut.\count[1]_reg .CLK;
+        release dut.\count[0]_reg .D;
+        release dut.\count[0]_reg .CLK;
+    endtask
+
+    function automatic logic [FLOPS-1:0] flops();
+        return {dut.en_meta_reg .Q, dut.en_sync_reg .Q, dut.bias_en_reg .Q, dut.run_reg .Q,
+                dut.\count[5]_reg .Q, dut.\count[4]_reg .Q, dut.\count[3]_reg .Q,
+                dut.\count[2]_reg .Q, dut.\count[1]_reg .Q, dut.\count[0]_reg .Q};
+    endfunction
+`else
+    // the ripple stages and the gated clock fire on the forced values, and a forced
+    // variable ignores those assignments and keeps its value after the release
+    task set_flops();
+        force dut.en_meta = flop_state[9];
+        force dut.en_sync = flop_state[8];
+        force dut.awake = flop_state[7];
+        force dut.run = flop_state[6];
+        force dut.count = flop_state[5:0];
+
+        @(posedge clk);
+        #(0.002);
+        release dut.en_meta;
+        release dut.en_sync;
+        release dut.awake;
+        release dut.run;
+        release dut.count;
+    endtask
+
+    function automatic logic [FLOPS-1:0] flops();
+        return {dut.en_meta, dut.en_sync, dut.awake, dut.run, dut.count};
+    endfunction
+`endif
 
     // wake from an en edge at the given offset after a clk rise
     task automatic wake(input real offset, input string label);
@@ -226,6 +349,52 @@ module sequencer_tb;
         idle(4);
     endtask
 
+    // flops started in the given state with EN and RST_N high, as from a power-up
+    // without a reset or a runt that clears some of them
+    task automatic power_up(input int state);
+        int count_before;
+        expect_t seen;
+        expect_t now;
+        string label;
+
+        label = $sformatf("power-up state %010b", state[FLOPS-1:0]);
+        @(negedge clk);
+        #(HALF - 0.1);
+        en = 1'b1;
+        flop_state = state[FLOPS-1:0];
+        set_flops();
+        if (flops() !== flop_state)
+            fail($sformatf("%s: flops hold %010b after loading", label, flops()));
+        count_before = ready_rises;
+        seen = SLEEP;
+
+        // the outputs must show a state at every rise and never step back
+        for (int n = 1; n <= READY_RISE; n++) begin
+            rise_then(PERIOD / 4.0);
+            case ({bias_en, hold, clk_en, ready})
+                4'b0100: now = SLEEP;
+                4'b1110: now = WAKE;
+                4'b1011: now = RUN;
+                default: begin
+                    fail($sformatf("%s rise %0d: outputs bias_en hold clk_en ready %b%b%b%b, not a state",
+                                   label, n, bias_en, hold, clk_en, ready));
+                    now = seen;
+                end
+            endcase
+            if (now < seen)
+                fail($sformatf("%s rise %0d: %s after %s", label, n, now.name(), seen.name()));
+            seen = now;
+        end
+        check_state(RUN, $sformatf("%s rise %0d", label, READY_RISE));
+        if (ready_rises > count_before + 1)
+            fail($sformatf("%s: ready rose %0d times", label, ready_rises - count_before));
+
+        // clean start
+        idle(4);
+        wake(PERIOD * ((state % 8) + 0.5) / 8.0, $sformatf("wake after %s", label));
+        idle(4);
+    endtask
+
     initial begin
         // reset from power-up
         repeat (3) @(posedge clk);
@@ -249,6 +418,9 @@ module sequencer_tb;
         stop_clock(1'b1);
         reset_in_run();
 
+        for (int state = 0; state < 2 ** FLOPS; state++)
+            power_up(state);
+
         wake(PERIOD * 0.2, "final wake");
         idle(4);
 
@@ -259,7 +431,7 @@ module sequencer_tb;
 
     // a stuck clock wait must end the run without its result lines
     initial begin
-        #(PERIOD * 20000.0);
+        #(PERIOD * 200000.0);
         $display("FAIL: simulation time limit reached");
         $fatal(1);
     end
