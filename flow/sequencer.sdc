@@ -29,7 +29,9 @@ foreach {name register} {
 
 # awake is set on the first gated edge after the clear and then holds until the next
 # clear, while run is first clocked on the 64th, so awake never changes on a run edge.
-# The same-edge hold check against the ripple's latency is false
+# The same-edge hold check against the ripple's latency is false. From a state the flops
+# powered up in, the two can meet on one edge, and either value that run takes is safe
+# because RUN needs awake as well
 set_false_path -hold -from [get_pins {bias_en$_DFF_PN0_/CLK}] -to [get_pins {run$_DFF_NN0_/D}]
 
 # ports
