@@ -15,6 +15,8 @@ synth: circuits/sequencer.spice
 # passes through synthesis untouched. The kit has no falling-edge flop, so
 # dfflibmap puts an inverter on each ripple stage's clock, and opt_merge lets
 # that inverter also feed the stage before it, whose toggle input it already is
+# Each flop is named after its output (en_meta_reg, count[0]_reg), because the
+# testbench reaches the flops by name to start them in a chosen state
 $(SEQ_BUILD)/sequencer_syn.v: rtl/sequencer.sv rtl/logic.mk
 	@mkdir -p $(SEQ_BUILD)
 	@command -v yosys >/dev/null || { echo "synth: yosys not found" >&2; exit 1; }
@@ -32,6 +34,7 @@ $(SEQ_BUILD)/sequencer_syn.v: rtl/sequencer.sv rtl/logic.mk
 		splitnets -ports; \
 		insbuf -buf sg13g2_buf_1 A X; \
 		opt_clean -purge; \
+		rename -wire -suffix _reg t:sg13g2_dfrbpq_1; \
 		check -assert; \
 		tee -q -o $(SEQ_BUILD)/cells.txt stat -liberty $(SEQ_LIBERTY); \
 		write_verilog -noattr -noexpr $@" >/dev/null || { rm -f $@; echo "synth: yosys failed, see $(SEQ_BUILD)/yosys.log" >&2; exit 1; }
@@ -52,6 +55,8 @@ circuits/sequencer.spice: $(SEQ_BUILD)/sequencer.spice
 # the kit's cell models clock their flip-flops through the delayed signals of
 # $setuphold, which Icarus before release 13 leaves undriven, so such a
 # compiler is refused. A run that does not end with its two result lines fails.
+# The netlist run defines SEQUENCER_NETLIST, under which the testbench loads the
+# flops of its power-up case through the cells' primitives.
 logic-bench: $(SEQ_BUILD)/sequencer_syn.v
 	@command -v iverilog >/dev/null || { echo "logic-bench: iverilog not found" >&2; exit 1; }
 	@command -v vvp >/dev/null || { echo "logic-bench: vvp not found" >&2; exit 1; }
@@ -61,7 +66,7 @@ logic-bench: $(SEQ_BUILD)/sequencer_syn.v
 	@iverilog -g2012 -s sequencer_tb -o $(SEQ_BUILD)/rtl.vvp tb/sequencer_tb.sv rtl/sequencer.sv \
 		$(SEQ_CELL_MODELS) > $(SEQ_BUILD)/rtl_compile.log 2>&1 \
 		|| { echo "logic-bench: RTL compile failed, see $(SEQ_BUILD)/rtl_compile.log" >&2; exit 1; }
-	@iverilog -g2012 -s sequencer_tb -o $(SEQ_BUILD)/netlist.vvp tb/sequencer_tb.sv $(SEQ_BUILD)/sequencer_syn.v \
+	@iverilog -g2012 -DSEQUENCER_NETLIST -s sequencer_tb -o $(SEQ_BUILD)/netlist.vvp tb/sequencer_tb.sv $(SEQ_BUILD)/sequencer_syn.v \
 		$(SEQ_CELL_MODELS) > $(SEQ_BUILD)/netlist_compile.log 2>&1 \
 		|| { echo "logic-bench: netlist compile failed, see $(SEQ_BUILD)/netlist_compile.log" >&2; exit 1; }
 	@if grep -q 'will not be driven' $(SEQ_BUILD)/rtl_compile.log $(SEQ_BUILD)/netlist_compile.log; then \
