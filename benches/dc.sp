@@ -36,8 +36,10 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 .include circuits/integrator2.spice
 .include benches/sequencer_cosim.spice
 .include benches/step_guide.spice
-* the whole-modulator runs converge to 0.2 %, which keeps their bits and figures and saves a sixth
-* of their Newton iterations (design notes, CPU of the whole-modulator runs)
+* the whole-modulator runs converge to 0.2 %, which saves a tenth of their CPU. Against 1e-3 and
+* 5e-4 the bits come in another order after some tens of cycles, as they do between those two, with
+* the running count within one and the power within 0.01 % (design notes, tolerance of the
+* whole-modulator runs)
 .option reltol=2e-3
 
 .control
