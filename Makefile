@@ -76,4 +76,5 @@ clean:
 	rm -rf build
 
 include rtl/logic.mk
+include rtl/decimator.mk
 include flow/flow.mk
