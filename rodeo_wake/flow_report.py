@@ -7,6 +7,9 @@ CORNERS = ("slow", "fast")
 ROUTER_REPORT = "5_route_drc.rpt"
 DRC_REPORT = "6_drc.lyrdb"
 SLACK_REPORT = "6_corner_slack.rpt"
+REGISTER_SLACK_REPORT = "6_register_slack.rpt"
+CELL_REPORT = "6_cells.rpt"
+CELL_FIELDS = ("cell_count", "cell_area_um2", "clock_period_ns")
 
 _NUMBER = r"-?\d+(?:\.\d+)?"
 _SLACK_HEADER = re.compile(r"finish report_checks -path_delay (max|min) -scenes (\S+)")
@@ -90,27 +93,73 @@ def worst_slacks(slacks, corners=CORNERS):
     return setup, hold
 
 
-def figures(reports):
+def cell_figures(text, name=CELL_REPORT):
+    """Cell count, cell area and clock period, each on a line of its own."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if (len(fields) != 2 or fields[0] not in CELL_FIELDS
+                or not re.fullmatch(_NUMBER, fields[1])):
+            raise FlowReportError(f"{name}:{number}: unparsed line {line!r}")
+        if fields[0] in values:
+            raise FlowReportError(f"{name}:{number}: second {fields[0]} line")
+        values[fields[0]] = float(fields[1])
+    for field in CELL_FIELDS:
+        if field not in values:
+            raise FlowReportError(f"{name}: no {field} line")
+    if values["clock_period_ns"] <= 0 or values["cell_count"] != int(values["cell_count"]):
+        raise FlowReportError(f"{name}: clock period or cell count out of range")
+    return values
+
+
+def highest_clock_mhz(period_ns, register_setup_slack_ns):
+    """The clock at which the worst register-to-register path would have no slack left."""
+    delay = period_ns - register_setup_slack_ns
+    if delay <= 0:
+        raise FlowReportError(f"register paths take {delay:.3f} ns, no delay to scale")
+    return 1e3 / delay
+
+
+def figures(reports, cells=False):
     reports = Path(reports)
     violations = (router_violations(_read(reports / ROUTER_REPORT))
                   + drc_items(_read(reports / DRC_REPORT)))
     setup, hold = worst_slacks(corner_slacks(_read(reports / SLACK_REPORT)))
-    return {"route_violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
+    values = {"route_violations": violations, "setup_slack_ns": setup, "hold_slack_ns": hold}
+    if cells:
+        cell_values = cell_figures(_read(reports / CELL_REPORT))
+        register_setup, _ = worst_slacks(corner_slacks(_read(reports / REGISTER_SLACK_REPORT),
+                                                       name=REGISTER_SLACK_REPORT))
+        values.update(cell_count=int(cell_values["cell_count"]),
+                      cell_area_um2=cell_values["cell_area_um2"],
+                      register_setup_slack_ns=register_setup,
+                      highest_clock_mhz=highest_clock_mhz(cell_values["clock_period_ns"],
+                                                          register_setup))
+    return values
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: flow_report.py REPORTS_DIR", file=sys.stderr)
+    cells = "--cells" in argv
+    argv = [arg for arg in argv if arg != "--cells"]
+    if len(argv) != 1 or argv[0].startswith("-"):
+        print("usage: flow_report.py REPORTS_DIR [--cells]", file=sys.stderr)
         return 2
     try:
-        values = figures(argv[0])
+        values = figures(argv[0], cells)
     except FlowReportError as error:
         print(f"flow report: {error}", file=sys.stderr)
         return 1
     print(f"route_violations = {values['route_violations']}")
     print(f"setup_slack_ns = {values['setup_slack_ns']:.3f}")
     print(f"hold_slack_ns = {values['hold_slack_ns']:.3f}")
+    if cells:
+        print(f"cell_count = {values['cell_count']}")
+        print(f"cell_area_um2 = {values['cell_area_um2']:.1f}")
+        print(f"register_setup_slack_ns = {values['register_setup_slack_ns']:.3f}")
+        print(f"highest_clock_mhz = {values['highest_clock_mhz']:.1f}")
     return 0
 
 

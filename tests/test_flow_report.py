@@ -124,3 +124,69 @@ def test_missing_report_prints_no_figure(tmp_path, capsys, missing):
     output = capsys.readouterr()
     assert output.out == ""
     assert "No such file" in output.err
+
+
+# cell report and the highest clock
+
+CELLS = "cell_count 1234\ncell_area_um2 20481.500\nclock_period_ns 195.3\n"
+
+
+def test_cell_figures_known_answer():
+    values = flow_report.cell_figures(CELLS)
+    assert values == {"cell_count": 1234, "cell_area_um2": 20481.5, "clock_period_ns": 195.3}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("cell_count 1234\ncell_area_um2 20481.500\n", "no clock_period_ns line"),
+    (CELLS + "cell_count 1200\n", "second cell_count line"),
+    (CELLS.replace("20481.500", "lots"), "unparsed line"),
+    (CELLS + "fillers 88\n", "unparsed line"),
+    (CELLS.replace("1234", "12.5"), "out of range"),
+    (CELLS.replace("195.3", "0"), "out of range"),
+])
+def test_garbled_cell_report_fails(text, message):
+    with pytest.raises(FlowReportError, match=message):
+        flow_report.cell_figures(text)
+
+
+def test_highest_clock_from_the_register_slack():
+    assert flow_report.highest_clock_mhz(195.3, 150.3) == pytest.approx(1e3 / 45.0)
+    assert flow_report.highest_clock_mhz(100.0, -25.0) == pytest.approx(8.0)
+    with pytest.raises(FlowReportError):
+        flow_report.highest_clock_mhz(100.0, 100.0)
+
+
+@pytest.mark.parametrize("register, slack, clock", [
+    ("flow_slack_slow_worst.rpt", 12.50, 1e3 / (195.3 - 12.50)),
+    ("flow_slack_fast_worst.rpt", -3.75, 1e3 / (195.3 + 3.75)),
+])
+def test_cells_figures_known_answer(tmp_path, capsys, register, slack, clock):
+    reports(tmp_path)
+    shutil.copy(CASES / register, tmp_path / flow_report.REGISTER_SLACK_REPORT)
+    (tmp_path / flow_report.CELL_REPORT).write_text(CELLS)
+    assert flow_report.main([str(tmp_path), "--cells"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "route_violations = 5",
+        "setup_slack_ns = 12.500",
+        "hold_slack_ns = -0.420",
+        "cell_count = 1234",
+        "cell_area_um2 = 20481.5",
+        f"register_setup_slack_ns = {slack:.3f}",
+        f"highest_clock_mhz = {clock:.1f}",
+    ]
+
+
+@pytest.mark.parametrize("missing", [flow_report.CELL_REPORT, flow_report.REGISTER_SLACK_REPORT])
+def test_cells_without_their_reports_print_no_figure(tmp_path, capsys, missing):
+    reports(tmp_path)
+    shutil.copy(CASES / "flow_slack_slow_worst.rpt", tmp_path / flow_report.REGISTER_SLACK_REPORT)
+    (tmp_path / flow_report.CELL_REPORT).write_text(CELLS)
+    (tmp_path / missing).unlink()
+    assert flow_report.main([str(tmp_path), "--cells"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "No such file" in output.err
+
+
+def test_unknown_option_is_refused(tmp_path):
+    assert flow_report.main([str(reports(tmp_path)), "--cell"]) == 2
