@@ -18,6 +18,7 @@ module decimator (
     logic             dirty;
     logic             fresh;
     logic             last;
+    logic             deliver;
     logic [1:0]       rate_in;
     logic [1:0]       rate_run;
     logic [6:0]       phase;
@@ -63,6 +64,9 @@ module decimator (
     end
     assign last = (phase_base == phase_end);
 
+    // word 3 is the first whose window lies wholly after the run's start
+    assign deliver = last && (words_base >= 2'd2);
+
     // combs
     assign comb1 = next3 - delay1;
     assign comb2 = comb1 - delay2;
@@ -104,7 +108,7 @@ module decimator (
                 {delay1, delay2, delay3} <= {next3, comb1, comb2};
                 phase <= '0;
                 words <= (words_base == 2'd3) ? 2'd3 : words_base + 2'd1;
-                valid <= (words_base >= 2'd2);
+                valid <= deliver;
             end else begin
                 if (fresh)
                     {delay1, delay2, delay3} <= '0;
@@ -119,7 +123,7 @@ module decimator (
     always_ff @(posedge filter_clk or negedge rst_n) begin
         if (!rst_n)
             pcm <= '0;
-        else if (ready && last && words_base >= 2'd2)
+        else if (ready && deliver)
             pcm <= shifted - 24'h400000;
     end
 
