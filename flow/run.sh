@@ -2,8 +2,20 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "$0")/.." && pwd)"
-work="$root/build/flow"
+design="${1:-sequencer}"
 threads="${FLOW_THREADS:-2}"
+
+# the sequencer keeps its first config's name and folder
+if [ "$design" = sequencer ]; then
+    config="$root/flow/config.mk"
+    work="$root/build/flow"
+    report_options=()
+else
+    config="$root/flow/$design.mk"
+    work="$root/build/flow_$design"
+    report_options=(--cells)
+fi
+test -f "$config" || { echo "flow: no config $config for $design" >&2; exit 1; }
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
 
 for tool in make openroad yosys klayout python3; do
@@ -11,9 +23,9 @@ for tool in make openroad yosys klayout python3; do
 done
 test -f "$FLOW_HOME/Makefile" || { echo "flow: no Makefile in $FLOW_HOME" >&2; exit 1; }
 
-results="$work/results/ihp-sg13g2/sequencer/base"
-reports="$work/reports/ihp-sg13g2/sequencer/base"
-logs="$work/logs/ihp-sg13g2/sequencer/base"
+results="$work/results/ihp-sg13g2/$design/base"
+reports="$work/reports/ihp-sg13g2/$design/base"
+logs="$work/logs/ihp-sg13g2/$design/base"
 
 # fresh run, from inside build/ so that nothing lands in the flow's own folder
 rm -rf "$work"
@@ -24,7 +36,7 @@ run_flow() {
     # through routing, the GDS and the final report. The flow's own lvs target fails as
     # installed, so it is not run
     make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" WORK_HOME="$work" \
-        DESIGN_CONFIG="$root/flow/config.mk" NUM_CORES="$threads" finish \
+        DESIGN_CONFIG="$config" NUM_CORES="$threads" finish \
         > "$work/flow.log" 2>&1 \
         || { echo "flow: the flow failed, see $work/flow.log" >&2; exit 1; }
 
@@ -42,4 +54,4 @@ TIMEFORMAT="flow: %R s wall, %U s user, %S s system on $threads threads"
 cat "$work/time.log" >&2
 
 cd "$root"
-python3 -m rodeo_wake.flow_report "$reports"
+python3 -m rodeo_wake.flow_report "$reports" "${report_options[@]}"
