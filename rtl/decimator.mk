@@ -2,9 +2,9 @@ DEC_BUILD := build/decimator
 DEC_CASES := $(sort $(wildcard tests/cases/decimator/*.txt))
 DEC_SOURCES := tb/decimator_tb.sv rtl/decimator.sv
 DEC_FLOW_RESULTS := build/flow_decimator/results/ihp-sg13g2/decimator/base
-DEC_NETLISTS := synthesised:$(DEC_FLOW_RESULTS)/1_synth.v routed:$(DEC_FLOW_RESULTS)/6_final.v
+DEC_NETLISTS := synthesised:$(DEC_FLOW_RESULTS)/1_2_yosys.v routed:$(DEC_FLOW_RESULTS)/6_final.v
 
-.PHONY: decimator-bench decimator-flow decimator-cases decimator-plot
+.PHONY: decimator-bench decimator-flow decimator-gate-bench decimator-cases decimator-plot
 
 # compile with the kit's cell models, which hold the clock gate
 # $(1) image name, $(2) design sources
@@ -42,6 +42,9 @@ decimator-bench:
 # the decimator through the flow, then the testbench on its synthesised and routed netlists
 decimator-flow:
 	@flow/run.sh decimator
+	@$(MAKE) -s --no-print-directory decimator-gate-bench
+
+decimator-gate-bench:
 	$(dec_tools)
 	@failures=0; unknown=0; \
 	for entry in $(DEC_NETLISTS); do \
