@@ -7,9 +7,9 @@ DEC_NETLISTS := synthesised:$(DEC_FLOW_RESULTS)/1_2_yosys.v routed:$(DEC_FLOW_RE
 .PHONY: decimator-bench decimator-flow decimator-gate-bench decimator-cases decimator-plot
 
 # compile with the kit's cell models, which hold the clock gate
-# $(1) image name, $(2) design sources
+# $(1) image name, $(2) design sources, $(3) defines
 define dec_compile
-	@iverilog -g2012 -s decimator_tb -o $(DEC_BUILD)/$(1).vvp tb/decimator_tb.sv $(2) \
+	@iverilog -g2012 $(3) -s decimator_tb -o $(DEC_BUILD)/$(1).vvp tb/decimator_tb.sv $(2) \
 		$(SEQ_CELL_MODELS) > $(DEC_BUILD)/$(1)_compile.log 2>&1 \
 		|| { echo "decimator bench: $(1) compile failed, see $(DEC_BUILD)/$(1)_compile.log" >&2; exit 1; }
 	@if grep -q 'will not be driven' $(DEC_BUILD)/$(1)_compile.log; then \
@@ -30,7 +30,7 @@ endef
 # testbench and reset test on the RTL, with the rise of each rate's first word
 decimator-bench:
 	$(dec_tools)
-	$(call dec_compile,rtl,rtl/decimator.sv)
+	$(call dec_compile,rtl,rtl/decimator.sv,-DDECIMATOR_RTL)
 	@tb/run_decimator_cases.sh $(DEC_BUILD)/rtl.vvp $(DEC_BUILD)/rtl $(DEC_CASES) > $(DEC_BUILD)/rtl_result.txt
 	@for ratio in 32 64 128; do \
 		rise=$$(sed -n 's/^first word on rise \([0-9][0-9]*\) after READY.*/\1/p' $(DEC_BUILD)/rtl/sine_r$$ratio.log | head -n 1); \

@@ -11,7 +11,7 @@ module decimator_tb;
     localparam int SHOWN_FAILURES = 20;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        ready = 1'b0;
     logic        dout = 1'b0;
     logic [1:0]  rate = 2'd0;
@@ -33,6 +33,31 @@ module decimator_tb;
 
     // clock
     always #(PERIOD / 2.0) clk = ~clk;
+
+`ifdef DECIMATOR_RTL
+    // the filter's clock runs on READY and for the one rise after it falls, and never else.
+    // The gate's output is an inner net, so this check is made on the RTL only
+    int filter_rises = 0;
+    bit dirty_expected = 1'b0;
+
+    always @(posedge dut.filter_clk) filter_rises++;
+
+    always @(negedge rst_n) dirty_expected = 1'b0;
+
+    always @(posedge clk) begin : filter_clock_check
+        int rises_before;
+        bit expected;
+        bit run_rise;
+        rises_before = filter_rises;
+        expected = (ready === 1'b1) || dirty_expected;
+        run_rise = (ready === 1'b1) && (rst_n === 1'b1);
+        #(0.001);
+        if (filter_rises - rises_before != (expected ? 1 : 0))
+            fail($sformatf("filter clock rose %0d times at a CLK rise, expected %0d",
+                           filter_rises - rises_before, expected));
+        dirty_expected = run_rise;
+    end
+`endif
 
     task automatic fail(input string what);
         if (failures < SHOWN_FAILURES)
@@ -69,9 +94,14 @@ module decimator_tb;
             $fatal(1);
         end
 
-        // reset from power-up, rst_n low since time zero
-        repeat (3) @(posedge clk);
-        #(CHECK_AT);
+        // reset from power-up, on an edge so that every register sees it
+        #(1.0);
+        rst_n = 1'b0;
+        repeat (3) begin
+            @(posedge clk);
+            #(CHECK_AT);
+            check_known();
+        end
 
         row = 0;
         run_start = -1;
