@@ -43,9 +43,28 @@ def test_full_scale_wraps_exactly_at_128():
     assert decimator.WIDTH == 22
 
 
+def signed_word_3(value, r=128, width=22):
+    """Word 3 of a +-1 Hogenauer filter in a two's complement register of the given width."""
+    modulus = 1 << width
+    sums, delays = [0, 0, 0], [0, 0, 0]
+    word = None
+    for n in range(1, 3 * r + 1):
+        carry = value
+        for stage in range(3):
+            sums[stage] = (sums[stage] + carry) % modulus
+            carry = sums[stage]
+        if n % r == 0:
+            word = sums[-1]
+            for stage in range(3):
+                word, delays[stage] = (word - delays[stage]) % modulus, word
+    return word - modulus if word >= modulus // 2 else word
+
+
 def test_a_signed_form_of_the_same_width_folds_full_scale():
-    # the +-1 word R^3 = 2^21 is the register's own negative end
-    assert (1 << 21) % decimator.MODULUS - decimator.MODULUS == -(1 << 21)
+    # +R^3 is one past the register's top, so all ones would read as all zeros
+    assert signed_word_3(-1) == -(1 << 21)
+    assert signed_word_3(+1) == -(1 << 21)
+    assert signed_word_3(+1, width=23) == 1 << 21
     assert decimator.pcm_word(1 << 21, 2) == FULL
     assert decimator.pcm_word(0, 2) == -FULL
 
