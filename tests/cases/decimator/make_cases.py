@@ -62,12 +62,16 @@ def cases():
                         + running(2, np.zeros(640, dtype=np.int64)))
 
 
-def main():
+def case_text(rows):
+    outputs = decimator.simulate(rows)
+    lines = [f"{r} {ready} {rate} {bit} {valid} {pcm % (1 << 24):06x}\n"
+             for (r, ready, rate, bit), (valid, pcm) in zip(rows, outputs)]
+    return HEADER + "".join(lines)
+
+
+def main(folder=HERE):
     for name, rows in cases():
-        outputs = decimator.simulate(rows)
-        lines = [f"{r} {ready} {rate} {bit} {valid} {pcm % (1 << 24):06x}\n"
-                 for (r, ready, rate, bit), (valid, pcm) in zip(rows, outputs)]
-        (HERE / f"{name}.txt").write_text(HEADER + "".join(lines))
+        (Path(folder) / f"{name}.txt").write_text(case_text(rows))
 
 
 if __name__ == "__main__":
