@@ -19,6 +19,7 @@ module decimator (
     logic             fresh;
     logic             last;
     logic             deliver;
+    logic             delivered;
     logic [1:0]       rate_in;
     logic [1:0]       rate_run;
     logic [6:0]       phase;
@@ -91,7 +92,7 @@ module decimator (
             words <= '0;
             rate_run <= RESET_RATE;
             dirty <= 1'b0;
-            valid <= 1'b0;
+            delivered <= 1'b0;
         end else if (!ready) begin
             {sum1, sum2, sum3} <= '0;
             {delay1, delay2, delay3} <= '0;
@@ -99,7 +100,7 @@ module decimator (
             words <= '0;
             rate_run <= rate_in;
             dirty <= 1'b0;
-            valid <= 1'b0;
+            delivered <= 1'b0;
         end else begin
             {sum1, sum2, sum3} <= {next1, next2, next3};
             rate_run <= rate_in;
@@ -108,16 +109,20 @@ module decimator (
                 {delay1, delay2, delay3} <= {next3, comb1, comb2};
                 phase <= '0;
                 words <= (words_base == 2'd3) ? 2'd3 : words_base + 2'd1;
-                valid <= deliver;
+                delivered <= deliver;
             end else begin
                 if (fresh)
                     {delay1, delay2, delay3} <= '0;
                 phase <= phase_base + 7'd1;
                 words <= words_base;
-                valid <= 1'b0;
+                delivered <= 1'b0;
             end
         end
     end
+
+    // READY falls with EN at any time, so at a rise that ends a word the registers can take it
+    // apart. valid is qualified by dirty to avoid holding it high with the clock stopped
+    assign valid = delivered & dirty;
 
     // output word, held while the filter is stopped
     always_ff @(posedge filter_clk or negedge rst_n) begin
