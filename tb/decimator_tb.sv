@@ -78,7 +78,7 @@ module decimator_tb;
         int row;
         int character;
         int fields;
-        int rst_in, ready_in, rate_in, dout_in, valid_expected;
+        logic [31:0] rst_in, ready_in, rate_in, dout_in, valid_expected;
         logic [23:0] pcm_expected;
         int run_start;
         int first_word_seen;
@@ -121,9 +121,8 @@ module decimator_tb;
                 $display("FAIL: %s row %0d has %0d fields", case_file, row + 1, fields);
                 $fatal(1);
             end
-            if ($isunknown({rst_in, ready_in, rate_in, dout_in, valid_expected, pcm_expected})
-                || rst_in > 1 || ready_in > 1 || rate_in > 3 || dout_in > 1 || valid_expected > 1
-                || rst_in < 0 || ready_in < 0 || rate_in < 0 || dout_in < 0 || valid_expected < 0) begin
+            if ((^{rst_in, ready_in, rate_in, dout_in, valid_expected, pcm_expected}) === 1'bx
+                || rst_in > 1 || ready_in > 1 || rate_in > 3 || dout_in > 1 || valid_expected > 1) begin
                 $display("FAIL: %s row %0d is not a row of 0 or 1 inputs, a rate and a word",
                          case_file, row + 1);
                 $fatal(1);
