@@ -6,12 +6,13 @@ FCLK = 5.12e6
 
 # converting cycles, in ns after CLK fall and after CLK rise (start, stop, spacing)
 # In the dc runs at ss the comparator's done rises by 3.7 ns after the fall, p1 ends by 10.3 ns
-# and p2 starts by 15.3 ns, each at least 3 ns inside the end of its window. A decision slows by
-# about 0.2 ns for each factor of e less input, so 1 uV at the comparator still decides inside
-# the fine spacing. A wake run at ff and x = 0 stopped in a decision with 0.5 ns between corners.
+# and p2 starts from 14.5 to 15.3 ns. A decision slows by about 0.2 ns for each factor of e less
+# input, so 1 uV at the comparator still decides inside the fine spacing. A wake run at ff and
+# x = 0 stopped in a decision with 0.5 ns between corners, and a dc run at ss stopped at the start
+# of p2 14.5 ns after the fall, 0.5 ns past a corner with the next 1 ns away.
 DECISION = (1.5, 7.0, 0.25)
-DECISION_TAIL = (7.5, 14.0, 0.5)
-AFTER_DECISION = (15.0, 24.0, 1.0)
+DECISION_TAIL = (7.5, 17.5, 0.5)
+AFTER_DECISION = (18.0, 24.0, 1.0)
 AFTER_RISE = (0.5, 9.0, 1.0)
 # the comparator's latch is gated off under hold, so no cycle before READY decides
 RUN_FIRST = 65
@@ -36,7 +37,7 @@ def margins(events):
     return {
         "decision": DECISION[1] - events["decision_latest_ns"],
         "p1_end": DECISION_TAIL[1] - events["p1_end_latest_ns"],
-        "p2_start": AFTER_DECISION[1] - events["p2_start_latest_ns"],
+        "p2_start": DECISION_TAIL[1] - events["p2_start_latest_ns"],
         "hold_p1_end": events["hold_p1_end_earliest_ns"] - TIME_OUT[0],
         "hold_p2_start": TIME_OUT[1] - events["hold_p2_start_latest_ns"],
     }

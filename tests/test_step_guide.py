@@ -35,8 +35,8 @@ def test_converting_cycle_windows():
     run = subcircuit("step_guide_run")
     times = source_times(run, "vguide")
     assert len(in_window(times, 1.5, 7.0)) == 23
-    assert len(in_window(times, 7.5, 14.0)) == 14
-    assert len(in_window(times, 15.0, 24.0)) == 10
+    assert len(in_window(times, 7.5, 17.5)) == 21
+    assert len(in_window(times, 18.0, 24.0)) == 7
     assert in_window(times, 24.5, 97.0) == []
     assert len(in_window(times, PERIOD / 2 + 0.5, PERIOD / 2 + 9.0)) == 9
     assert times[-1] == round(PERIOD, 4)
@@ -75,7 +75,7 @@ def test_margins_from_the_window_ends():
     margins = step_guide.margins(events)
     assert margins["decision"] == pytest.approx(step_guide.DECISION[1] - 7.2)
     assert margins["p1_end"] == pytest.approx(step_guide.DECISION_TAIL[1] - 10.2)
-    assert margins["p2_start"] == pytest.approx(step_guide.AFTER_DECISION[1] - 16.5)
+    assert margins["p2_start"] == pytest.approx(step_guide.DECISION_TAIL[1] - 16.5)
     assert margins["hold_p1_end"] == pytest.approx(15.0 - step_guide.TIME_OUT[0])
     assert margins["hold_p2_start"] == pytest.approx(step_guide.TIME_OUT[1] - 47.5)
 
