@@ -8,12 +8,13 @@ FCLK = 5.12e6
 # In the dc runs at ss the comparator's done rises by 3.7 ns after the fall, p1 ends by 10.3 ns
 # and p2 starts from 14.5 to 15.3 ns. A decision slows by about 0.2 ns for each factor of e less
 # input, so 1 uV at the comparator still decides inside the fine spacing. A wake run at ff and
-# x = 0 stopped in a decision with 0.5 ns between corners, and a dc run at ss stopped at the start
-# of p2 14.5 ns after the fall, 0.5 ns past a corner with the next 1 ns away.
+# x = 0 stopped in a decision with 0.5 ns between corners. With 1 ns between corners a dc run at
+# ss stopped at the start of p2 14.5 ns after the fall, and two at ff at the start of p1 2.1 ns
+# after the rise, each edge 0.5 ns or more past a corner, where the step had grown to 0.3 ns.
 DECISION = (1.5, 7.0, 0.25)
 DECISION_TAIL = (7.5, 17.5, 0.5)
 AFTER_DECISION = (18.0, 24.0, 1.0)
-AFTER_RISE = (0.5, 9.0, 1.0)
+AFTER_RISE = (0.5, 9.0, 0.5)
 # the comparator's latch is gated off under hold, so no cycle before READY decides
 RUN_FIRST = 65
 

@@ -38,7 +38,7 @@ def test_converting_cycle_windows():
     assert len(in_window(times, 7.5, 17.5)) == 21
     assert len(in_window(times, 18.0, 24.0)) == 7
     assert in_window(times, 24.5, 97.0) == []
-    assert len(in_window(times, PERIOD / 2 + 0.5, PERIOD / 2 + 9.0)) == 9
+    assert len(in_window(times, PERIOD / 2 + 0.5, PERIOD / 2 + 9.0)) == 18
     assert times[-1] == round(PERIOD, 4)
     assert "r=0 td={first}" in run
 
@@ -56,7 +56,7 @@ def test_hold_windows_end_after_their_cycles():
     last = step_guide.HOLD_CYCLES - 1
     assert len(in_window(times, 12.0, 50.0)) == 39
     assert in_window(times, 0.5, 11.5) == []
-    assert len(in_window(times, PERIOD / 2 + 0.5, PERIOD / 2 + 9.0)) == 9
+    assert len(in_window(times, PERIOD / 2 + 0.5, PERIOD / 2 + 9.0)) == 18
     assert len(in_window(times, last * PERIOD + 12.0, last * PERIOD + 50.0)) == 39
     assert in_window(times, last * PERIOD + PERIOD / 2 + 9.5, step_guide.HOLD_CYCLES * PERIOD - 1) == []
 
