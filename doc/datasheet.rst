@@ -60,7 +60,7 @@ Pins
      - High to wake, low to sleep
    * - RST_N
      - input
-     - Asynchronous reset of the sequencer, active low
+     - Asynchronous reset of the sequencer, active low. It must be held low from power-up until VDD is within its range (1.08 to 1.32 V)
    * - DOUT
      - output
      - Bitstream, valid while READY is high, changes at the end of each p1
@@ -346,18 +346,24 @@ Sequencer
 RST_N low or EN low clears the state and the synchroniser at once, and the release is
 synchronised. The state register is clocked through the kit's clock gate (sg13g2_lgcp_1),
 which is enabled by the synchronised EN until RUN, so no clock reaches the counter in SLEEP
-or in RUN.
+or in RUN. RUN is decoded from the run flag and the wake flag together, so that no state of
+the flops holds READY high while the bias is off.
+
+RST_N must be held low from power-up until VDD is within its range (1.08 to 1.32 V), because
+the flops power up in an arbitrary state, from which READY can rise fewer than 66 CLK rises
+after EN.
 
 The sequencer is synthesised and routed by the kit's stock OpenROAD flow (``make flow``,
 ``flow/run.sh``) into a block of 95.04 um by 98.28 um with a core of 59.52 um by 60.48 um.
 It holds 10 flip-flops, the clock gate, 10 other logic cells, 39 clock buffers and 9 port and
-repair buffers, 1023 um2 in all. The flow times the slow (1.08 V, 125 C) and fast (1.32 V,
+repair buffers, 1029 um2 in all. The flow times the slow (1.08 V, 125 C) and fast (1.32 V,
 -40 C) libraries in one session with derates of 5 % early and late, and the constraints put a
 clock on the gate's output and one on each ripple register (``flow/sequencer.sdc``). The kit's
 DRC deck runs without its global density rules, which apply to the finished chip after fill,
 and the flow's own lvs target is not run because it fails as installed. The transistor
-netlist that the sleep and wake benches simulate, ``circuits/sequencer.spice``, is the same
-RTL synthesised by Yosys onto the kit's cells (``make synth``), 376 transistors.
+netlist that the sleep bench simulates, ``circuits/sequencer.spice``, is the same RTL
+synthesised by Yosys onto the kit's cells (``make synth``), 380 transistors. The dc and wake
+benches take the RTL itself in co-simulation behind kit cells.
 
 Sleep and wake
 --------------
@@ -382,6 +388,123 @@ full, against 10 us. READY rises 13.2 us after EN, on the 66th CLK rise.
 The wake waveform above is the run from empty floating capacitors at tt. The outputs swing
 between the reset level and the integrating level on every cycle of hold, because the phases
 keep running, and the integration starts when READY rises.
+
+Decimator
+---------
+
+The decimator turns the macro's bitstream into 24-bit PCM words. It is a sinc-cubed filter in
+Hogenauer form, with three integrators at the 5.12 MHz bit rate and three combs at the word
+rate, and it decimates by R = 32, 64 or 128. A DC input x reads as x * 2^22 at every rate,
+because the filter's gain R^3 is a power of two and is taken out by a shift. It sits after the
+macro on the chip and is clocked by the macro's CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 66
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - The macro's CLK, 5.12 MHz
+   * - rst_n
+     - input
+     - 1
+     - Asynchronous reset, active low, released on clk
+   * - ready
+     - input
+     - 1
+     - The macro's READY. Low clears the filter
+   * - dout
+     - input
+     - 1
+     - The macro's DOUT. 1 counts as +1 and 0 as -1
+   * - rate
+     - input
+     - 2
+     - 0, 1 and 2 select R = 32, 64 and 128, and 3 behaves as 2
+   * - pcm
+     - output
+     - 24
+     - Two's complement word, x * 2^22 for a DC input x
+   * - valid
+     - output
+     - 1
+     - High for one CLK cycle with each new word
+
+Operation
+~~~~~~~~~
+
+DOUT and READY are taken at each CLK rise. Bit 1 is the one taken at the first rise at which
+READY is high, and word k is the filter's output after bit kR. pcm and valid change at the
+rise that takes bit kR. Word 3 is the first word delivered, because it is the first whose
+window of 3R - 2 bits lies wholly after READY. Words 1 and 2 never reach pcm.
+
+The filter's clock passes a clock gate. READY opens it, and it stays open for the one rise
+after READY is taken low, which clears the filter. While READY is low, valid is low, pcm holds
+its last word and the filter's clock is stopped. A change of rate taken while READY is high
+starts a new run, with that rise's bit as bit 1 at the new rate, so valid stays low until word
+3 at the new rate. A change between 2 and 3 is not a change of rate. rst_n clears the filter,
+pcm and valid at once.
+
+The integrators count ones, so that a word of the combs lies in [0, R^3], and their 22 bits
+(1 + 3 log2 128) hold it without folding full scale onto its negative end. The output is that
+word shifted left by 23 - 3 log2 R, less 2^22.
+
+Characteristics
+~~~~~~~~~~~~~~~
+
+The response, the SNDR and the time to the first word are from the decimator's model
+(``make decimator-plot``), with the ideal loop model and its noise off. The SNDR is that of a
+-6 dBFS sine at 4.77 kHz over 2^16 bits. The time to the first word counts READY on the 66th
+CLK rise after EN and word 3 on the 3R-th rise after it, as the RTL testbench measures (96,
+192 and 384 rises), with EN just after a rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - R = 32
+     - R = 64
+     - R = 128
+   * - Output rate
+     - 160 kS/s
+     - 80 kS/s
+     - 40 kS/s
+   * - Passband droop at 20 kHz
+     - -0.67 dB
+     - -2.74 dB
+     - -11.77 dB
+   * - Rejection of the first alias band (least over fs/R +- 20 kHz)
+     - 51.3 dB
+     - 31.4 dB
+     - 11.8 dB
+   * - EN to the first word
+     - 31.64 us
+     - 50.39 us
+     - 87.89 us
+   * - In-band SNDR at the decimated output
+     - 79.5 dB
+     - 77.5 dB
+     - 73.4 dB
+   * - In-band SNDR of the same bitstream through an ideal 20 kHz filter
+     - 80.0 dB
+     - 80.0 dB
+     - 80.0 dB
+
+At R = 128 the first alias band starts at the passband's edge, so its rejection there equals
+the droop, and the noise that folds from 20 to 60 kHz costs 6.6 dB of SNDR. R = 32 costs
+0.5 dB and leaves the droop under 0.7 dB.
+
+.. figure:: decimator_spectrum.png
+
+   Spectrum of the decimated -6 dBFS sine at R = 32, 160 kS/s, from the loop model's
+   bitstream through the decimator's model, Hann window over 2048 words. The dashed line is
+   the 20 kHz band edge.
 
 Layout
 ------

@@ -861,3 +861,73 @@ costs about four timepoints in every converted cycle. The hold window opened at 
 time-out at ff ends p1 at about 15 ns, and it now opens at 12 ns. ``make timestep-case`` reached
 3 us with the new hold window in 54 CPU-seconds, beside other runs.
 
+The first clean-clone ``.ci/run`` with these windows stopped its dc run at ss and x = 0.25 with
+'timestep too small' at 17.98 us, 14.5 ns after a CLK fall. p1 had ended at 10.0 ns in that
+cycle, and p2 had just begun to rise, 0.5 ns after the corner at 14 ns with the next at 15 ns,
+so the step had grown to 0.25 ns and its successor crossed the edge of p2's 200 fF drivers. The
+runs before had started p2 at 15.15 to 15.31 ns, just after a corner. At ss p2 starts anywhere
+from about 14.5 ns on, with the decision and the end of p1, so the 0.5 ns spacing now runs to
+17.5 ns, 2.2 ns past the latest start seen, and the margin of p2's start is taken against that
+end. That adds four corners, about 16 timepoints, to every converted cycle.
+
+Sequencer power-up state
+------------------------
+READY, hold and the clock gate were decoded from the run flag alone (READY was run and EN, the
+gate was en_sync and not run). The flops power up at random, the datasheet set no condition on
+RST_N at power-up, and a runt on EN or RST_N can clear some flops and leave others. A state with
+run set and the wake flag clear therefore held READY high with bias_en low, and it lasted,
+because the closed gate never clocked the wake flag. The testbench held EN and RST_N low from
+time zero and never entered such a state.
+
+RUN is now decoded from run and the wake flag together, for READY, hold and the gate. From run
+set and the wake flag clear the gate stays open, and the first gated edge sets the wake flag and
+enters RUN. READY then rises with bias_en on the same edge, and from a state with the wake flag
+set and the counter part-way it rises fewer than 66 CLK rises after EN. The datasheet therefore
+asks that RST_N be held low until VDD is within its range. From such a state the wake flag can
+also change on an edge that clocks run, which the false hold path of the constraints (entry on
+the hold of run against the ripple) assumes never happens after a clear. Either value that run
+takes there is safe, because READY needs both flags.
+
+The testbench now starts the ten flops in each of their 1024 states with EN and RST_N high, in
+the RTL and in the netlist. Every state reaches RUN by the 66th CLK rise, READY is never high
+while bias_en is low, and a clean start that follows gives READY on the 66th CLK rise. In the
+netlist the kit's flip-flop primitive shares its clock and data nets with the cell's ports, so
+forcing them would move the neighbouring cells too. The testbench instead clocks every flop to 1
+through forced nets, from the far end of the ripple, and then clears the flops that start at 0
+through their own primitive's reset input. The synthesis names each flop after its output for
+this. The netlist grew from 376 to 380 transistors. In ``make flow`` the routed block holds 69
+cells and 1029 um2, with 0 violations, 58.12 ns of setup slack and 0.12 ns of hold slack.
+
+Area of the decimator's flow
+----------------------------
+The decimator's first flow run used the flow's own speed-oriented mapping. It routed without a
+violation, with 47.79 ns of setup slack and 0.13 ns of hold slack, but it took 2136 cells
+besides fillers and 28,294 um2, 70 % of the core, where a plain area mapping of the same RTL
+gave about 1090 cells. The longest register-to-register path took 11.2 ns of the 195.3 ns
+period, so the speed was not needed. The decimator's config now sets ABC_AREA, which gave
+1827 cells and 23,052 um2, 57 % of the core, on the same RTL, with 50.79 ns of setup slack
+and 0.14 ns of hold slack.
+
+Synthesised netlist of the flow
+-------------------------------
+The first decimator-flow run stopped after a clean flow, because the testbench looked for the
+synthesised netlist as 1_synth.v. The flow as installed writes it as 1_2_yosys.v and keeps
+only an odb as 1_synth. The target now takes 1_2_yosys.v, and a missing netlist still stops it.
+
+Filter clock at power-up in the testbench
+-----------------------------------------
+The first run of the filter-clock check failed at the first CLK rise of every case. rst_n was
+declared low from time zero, so no edge reached the asynchronous resets, and the registers
+stayed unknown until the first edge of the gated clock. The clock gate then passed an unknown
+enable and its output went from 0 to x. The testbench now drives rst_n low on an edge 1 ns
+after time zero, and counts unknown outputs from the first CLK rise of that reset.
+
+Garbled rows in the decimator's testbench
+-----------------------------------------
+A first check that refused a case row with an unknown field, written with $isunknown over the
+row's integer fields, passed every good row on the RTL and then refused a good row right after
+the first mismatch under the planted fault, which ended that case's run without its result
+lines. The cause inside Icarus 13 was not isolated. The fields are now four-state vectors and
+the check is a reduction of all of them compared with x, which accepts every good row, refuses
+an x, a field out of range or a short row, and lets the planted fault run to its count of
+942 failures.

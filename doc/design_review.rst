@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, by reviewers
-who worked concrete cases through it, and the first whole transistor circuit was reviewed
-again (cases V1 to V7). The table keeps each fault they found, its fix, and the bench or test
-that answers it here, with its result. Case S1 comes from a second reading of the plan and the
+who worked concrete cases through it. The first whole transistor circuit was reviewed again
+(cases V1 to V7), then the signed-off circuit (W1 to W6) and the landing that cut its CPU (X1
+to X3). The table keeps each fault they found, its fix, and the bench or test that answers it
+here, with its result. Case S1 comes from a second reading of the plan and the
 specification.
 
 Figures are transistor runs at the corner named. "The sign-off run" is ``signoff run
@@ -131,3 +132,28 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - Device comments repeated on every device, and the VCM pin did nothing. Reasons stand above a device only where its size needs one; the VCM pin and vcm ports are removed, with the pin table updated.
      - reading
      - Done in the circuit files and README.
+   * - W1
+     - serious
+     - model_diff_pct fits the loop to the same run's integrator states and runs it from that run's own start, so it shows that the difference equations describe the run, not that the block-run model of sndr_model predicts the transistors. The fix is the model of row 1, with its parameters from block runs at the corner, run from the state at READY at the input applied at the pins.
+     - not run yet
+     - Not built. The figure is still the fitted loop's (listed in signoff/pending as model_agreement_method).
+   * - W2
+     - serious
+     - The opamp half is a PMOS pair with an I x R reference on its second input, a plain NMOS mirror and a common-source output stage, where the specification names a low-voltage mirror input and a folded output branch. Its second input, mirror half and reference add noise and current without signal gm, and its summing node follows the bias.
+     - not run yet
+     - Not built (signoff/pending, opamp_half_topology).
+   * - W3
+     - serious
+     - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
+     - dc runs at x = +-0.75 at ss and at ff with 1.08 V, outside CI
+     - Not run yet (signoff/pending, wide_dc). The fix belongs to the new opamp half of W2.
+   * - W4
+     - serious
+     - The settle, stability, comparator, comparator_offset, phases and model benches feed ideal bias currents at every corner, while the bias block gives about 6.5 uA at ss and 15 uA at ff, so rows 3 and 4, stability and the model's block runs at ss and ff are not the macro's. Every block bench is to take its currents from the bias block.
+     - not run yet
+     - Not built (signoff/pending, block_bench_bias).
+   * - W5
+     - serious
+     - A sequencer state with run = 1 and the wake flag 0, entered at power-up without RST_N low or through a runt on EN or RST_N, held READY high with the bias off, and the clock gate, closed by run, never set the wake flag. READY, hold and the clock gate are decoded from run and the wake flag together, and RST_N must be held low until VDD is within 1.08 to 1.32 V.
+     - logic bench, the ten flops started in each of their 1024 states with EN and RST_N high, then a clean start, on the RTL and the synthesised netlist; make flow
+     - No failure and no unknown output on RTL or netlist. Every state reaches RUN by the 66th CLK rise, READY is never high while bias_en is low, and READY rises on the 66th CLK rise after the clean start. The same testbench on the previous decode gives 17408 failures in each view, all from the 256 states with run = 1 and the wake flag 0. From a state with the wake flag set and the counter part-way, READY still comes early with the bias on, which the condition on RST_N covers.

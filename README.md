@@ -30,6 +30,10 @@ external to the opamps. The loop coefficients are a1 = b1 = 0.25 and a2 = b2 = 0
   comparator ─► FF1 (end of p1) ─► DOUT, DAC2 latch (open in p2) ─► DAC2
                  └─► FF2 (start of p1) ─► DAC1
  EN, RST_N ─► sequencer ─► bias_en, hold, clk_en, READY ─► bias, phase generator, integrators
+
+ on the chip, after the macro:
+ DOUT, READY, CLK ──► decimator ──► pcm[23:0], valid
+ rate[1:0], rst_n ──┘  clock gate ─► 3 integrators at CLK ─► 3 combs at CLK / R ─► shift
 ```
 
 ## Results
@@ -147,7 +151,11 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make synth` | synthesises the sequencer onto the kit's standard cells and regenerates `circuits/sequencer.spice` |
-| `make logic-bench` | the sequencer's self-checking testbench on the RTL and on the synthesised netlist |
+| `make logic-bench` | the sequencer's self-checking testbench on the RTL and on the synthesised netlist, including a start from each of the 1024 states of its flops |
+| `make decimator-bench` | the decimator's testbench and reset test on the RTL |
+| `make decimator-flow` | the decimator through the kit's OpenROAD flow, then its testbench on the synthesised and routed netlists |
+| `make decimator-plot` | the decimator's datasheet figures from the model, and `doc/decimator_spectrum.png` |
+| `make decimator-cases` | the decimator testbench's cases from the decimator and loop models |
 | `make flow` | the sequencer through the kit's OpenROAD flow, in `build/flow`, printing the flow rows' figures |
 | `make l3` | a dc run from power-up against one that starts after a sleep entered with a large state |
 | `make timestep-case` | the first 3 us of the dc run at ss and 0.25 of full scale, the first case that stopped with 'timestep too small' |
@@ -218,30 +226,125 @@ integration at the reset level plus the summing-node level, outside the output r
 | RUN | 1 | 1 | 0 | 1 | EN low |
 
 READY rises on the 66th CLK rise after the EN edge. RST_N low or EN low clears the state and
-the synchroniser at once, with a synchronised release. The wake flag, the 6-stage ripple counter
-and the run flag are clocked through the kit's clock gate (sg13g2_lgcp_1), which is enabled by
-the synchronised EN until RUN, so the gated clock stops in RUN. The netlist has 376
-transistors.
+the synchroniser at once, with a synchronised release. RUN is decoded from the run flag and
+the wake flag together, and READY is RUN with EN high, so that no state of the flops can hold
+READY high while bias_en is low (design notes, sequencer power-up state). RST_N must be held
+low from power-up until VDD is within its range. The wake flag, the 6-stage ripple counter and
+the run flag are clocked through the kit's clock gate (sg13g2_lgcp_1), which is enabled by the
+synchronised EN until RUN, so the gated clock stops in RUN. The netlist has 380 transistors.
 
 `make flow` (`flow/run.sh`) takes `rtl/sequencer.sv` through the kit's stock OpenROAD flow
 scripts for ihp-sg13g2, with the flow's own synthesis, and routes it into a block of 95.04 um
 by 98.28 um whose core is 59.52 um by 60.48 um. The routed block holds 69 cells besides its
 fillers: 10 flip-flops, the clock gate, 10 other logic cells, 39 clock buffers and 9 port and
-repair buffers, two of them hold delay cells, 1023 um2 in all, or 28 % of the core. The flow times the
+repair buffers, two of them hold delay cells, 1029 um2 in all, or 29 % of the core. The flow times the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries in one session, with derates of 5 %
 early and late on cells and wires and the parasitics extracted from the routed layout.
 
 | Figure | Value |
 |---|---|
 | Router and kit DRC violations | 0 |
-| Worst setup slack | 58.16 ns (bound of half a period on EN and RST_N to READY) |
+| Worst setup slack | 58.12 ns (bound of half a period on EN and RST_N to READY) |
 | Worst hold slack | 0.12 ns, fast corner |
-| Flow time | 92 s of wall time, 128 CPU-seconds, on 2 threads |
+| Flow time | 77 s of wall time, 87 CPU-seconds, on 2 threads |
 
 The constraints are `flow/sequencer.sdc`: CLK at 195.3 ns, a clock on the gate's output, one
 on each ripple register, and EN and RST_N as asynchronous inputs. The kit's DRC deck runs
 without its global density rules, which belong to the finished chip (design notes, density
 rules on the sequencer block). The flow's own lvs target fails as installed and is not run.
+
+## Decimator
+
+`rtl/decimator.sv` is a sinc-cubed decimator in Hogenauer form that sits after the macro on the
+chip. It takes DOUT and READY at each CLK rise and returns 24-bit PCM words at 160, 80 or 40
+kS/s (R = 32, 64 or 128). A DC input x reads as x * 2^22 at every rate. The three integrators
+run at the bit rate and the three combs at the word rate, in 22-bit wrap-around arithmetic. The
+integrators count ones, so that a word lies in [0, R^3] and the register never folds the two
+ends of the range together, and the output is that word shifted left by 23 - 3 log2 R with 2^22
+taken off. The filter's clock passes the kit's clock gate (sg13g2_lgcp_1), instanced by hand as
+in the sequencer and read by synthesis as a black box from the Liberty. READY opens the gate,
+and the gate stays open for one rise after READY falls, which clears the filter. The clock is
+stopped from then on until READY rises again. READY falls with EN at any time, so valid is
+taken from the register that delivers a word and from the run flag together, to avoid a valid
+held high with the clock stopped if the registers take READY apart at the end of a word.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | the macro's CLK, 5.12 MHz |
+| rst_n | input | 1 | asynchronous reset, active low, released on clk |
+| ready | input | 1 | the macro's READY, low clears the filter |
+| dout | input | 1 | the macro's DOUT, 1 counts as +1 and 0 as -1 |
+| rate | input | 2 | R = 32, 64 and 128 for 0, 1 and 2, and 3 behaves as 2 |
+| pcm | output | 24 | two's complement, x * 2^22 for a DC input x, held while no word is delivered |
+| valid | output | 1 | high for one CLK cycle with each new word |
+
+Bit 1 is the one taken at the first rise at which READY is high, and word k is the filter's
+output after bit kR. pcm and valid change at the rise that takes bit kR. Word 3 is the first
+delivered, since its window is the first that lies wholly after READY. A change of rate that is
+taken while READY is high starts a new run in the same way, with that rise's bit as bit 1. A
+change between 2 and 3 is no change. While READY is low, valid is low and pcm holds its last
+word.
+
+The Python model `model/decimator.py` holds the same arithmetic and the rise-by-rise behaviour,
+and writes the testbench's cases (`tests/cases/decimator/make_cases.py`, `make
+decimator-cases`). `tb/decimator_tb.sv` compares every rise's valid and pcm with the model's,
+counts unknown outputs from the power-up reset on, and checks on the RTL that the filter's
+clock rises exactly when it should. Its cases are the loop model's -6 dBFS sine at each rate,
+DC inputs of 0, +0.25 and -0.25 of full scale, READY falling in the middle of a word and rising
+again, rate changes while running, rst_n in the middle of a word, and full scale both ways at
+R = 128.
+
+### Results
+
+The figures below are from `signoff sim signoff/modulator.toml decimator` and `signoff sim
+signoff/modulator.toml decimator_flow` on these sources. The model figures come from `make
+decimator-plot` (`scripts/decimator_figures.py`), with the ideal loop model and its noise off.
+
+| Specification row | Limit | Value | Source | Status |
+|---|---|---|---|---|
+| decimator_bench (decimator bench, 10 cases) | 0 | 0 | RTL | met |
+| decimator_reset (decimator bench) | 0 | 0 | RTL | met |
+| decimator_gate_bench (decimator_flow bench, 10 cases on each netlist) | 0 | 0 | synthesised and routed netlists | met |
+| decimator_gate_reset (decimator_flow bench) | 0 | 0 | synthesised and routed netlists | met |
+| decimator_flow_violations, decimator_flow_setup_slack, decimator_flow_hold_slack (decimator_flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 50.60 ns, 0.12 ns | routed netlist | met |
+
+| Figure | R = 32 | R = 64 | R = 128 | Source |
+|---|---|---|---|---|
+| SNDR of the -6 dBFS sine at the decimated output | 79.5 dB | 77.5 dB | 73.4 dB | model |
+| SNDR of the same bitstream through an ideal 20 kHz filter | 80.0 dB | 80.0 dB | 80.0 dB | model |
+| Cost of aliasing and droop | 0.5 dB | 2.5 dB | 6.6 dB | model |
+| First word, CLK rises after the rise that takes bit 1 | 96 | 192 | 384 | RTL, decimator bench |
+
+### Flow
+
+`make decimator-flow` (`flow/run.sh decimator`) takes `rtl/decimator.sv` through the kit's
+stock OpenROAD flow with `flow/decimator.mk` and `flow/decimator.sdc`, in
+`build/flow_decimator`, and then runs the testbench on the flow's synthesised netlist
+(`1_2_yosys.v`) and routed netlist (`6_final.v`) with the kit's cell models. The kit's cell
+models carry no delays, so these runs check the netlists' function, and their timing is left to
+the flow's own analysis. The block is 237.12 um by 238.14 um, with a core of 201.6 um by 200.34
+um. The flow maps for area (ABC_AREA), times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+libraries in one session with derates of 5 % early and late, and extracts the parasitics from
+the routed layout. `make flow` still runs the sequencer alone, with the same figures as before
+(0 violations, 58.16 ns and 0.12 ns).
+
+| Figure | Value |
+|---|---|
+| Router and kit DRC violations | 0 |
+| Worst setup slack | 50.60 ns, slow corner, DOUT (at 0.7 of a period) to pcm |
+| Worst hold slack | 0.12 ns, fast corner, READY to the phase counter |
+| Cells besides fillers | 1883: 167 flip-flops, the clock gate, 1540 other logic cells, 41 clock buffers, 21 clock inverters and 113 port and repair buffers |
+| Cell area | 23,021 um2, 57 % of the core |
+| Worst register-to-register path | 9.04 ns at the slow corner with the derate, so the registers would close at 110.6 MHz |
+| Flow time | 209 s of wall time, 280 CPU-seconds, on 2 threads |
+
+The constraints are CLK at 195.3 ns, DOUT at 0.7 of a period after the rise (the end of p1 is
+at most 0.64), and READY, rate and rst_n at 0.3 of a period as synchronous inputs. The clock
+reaches the filter through the gate, so no clock of its own is declared there.
+
+`make demo` also prints the words that the decimator's model makes of the dc run's
+bitstream at R = 32, from word 3 on, and their mean against x * 2^22. The 256 bits of a dc run
+give six such words.
 
 ## CPU
 
