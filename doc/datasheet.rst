@@ -523,15 +523,23 @@ not drawn yet.
 Unmet and not built
 -------------------
 
-Every binding row of the specification is met in the sign-off run. The list of what is
-not met, ``signoff/pending``, holds two items of the plan, neither of them a row. The first is
-the CPU time of the whole-modulator runs. A dc run takes about 24 CPU-minutes against the 4 of the
-plan, so the sign-off run needs an 8-core machine to finish within CI's two hours (design
-notes, CPU of the whole-modulator runs, five recorded attempts).
+Every binding row of the specification is met in the sign-off run. The list of what is not
+met or not built, ``signoff/pending``, holds no row of the specification. Its items are:
 
-The second is the plan's sine test on transistors at
-typical (8192 cycles), which has not been built, because at the present cost it would take
-about 10 CPU-hours.
+- The CPU time of the whole-modulator runs. A clean-clone ``.ci/run`` takes «CPU» CPU-minutes
+  against the 200 that a 2-core machine allows within CI's two hours, and a dc run about «DC»
+  CPU-minutes against the 4 of the plan (design notes, CPU of the whole-modulator runs).
+- The plan's sine test on transistors at typical (8192 cycles) is not built, because at the
+  present cost it would take about 10 CPU-hours.
+- The opamp half as the specification names it, with a low-voltage mirror input and a folded
+  output branch, is not built (design review, W2).
+- The block benches are not fed from the bias block. The settle, stability, comparator and model benches
+  still take ideal bias currents at every corner, so their ss and ff figures are not the
+  macro's own (design review, W4).
+- model_agreement compares the transistors with a loop fitted to the same run, not with the
+  block-run model of sndr_model (design review, W1).
+- The integrators' output range at x = +-0.75 at ss and at ff with 1.08 V has not been run
+  (design review, W3).
 
 The two stretch rows of the model are missed. The in-band input noise is 53 to 61 uV against
 35 uV, and the model SNDR 69.1 to 70.3 dB against 74 dB. What is left of the noise comes from

@@ -437,11 +437,11 @@ and the wake windows from two cycles after EN rises again.
      - 29.0
      - 30.5
      - 28.4
-   * - first 20 us, present guide
+   * - first 20 us, guide of attempt 5
      - 25.2
      - 25.1
      - 25.2
-   * - whole run (63.6 us), present guide
+   * - whole run (63.6 us), guide of attempt 5
      - 23.2
      - 22.6
      - 22.1
@@ -523,7 +523,7 @@ to stop, and each candidate was counted for them at ss, tt and ff.
     p1 gate fed by a ramp needs either the inverters after the ramps back or finer hold windows
     before it can be.
 
-.. list-table:: Windows of the present timestep guide, after each CLK fall unless marked
+.. list-table:: Windows of the guide of attempts 9 to 12, after each CLK fall unless marked
    :header-rows: 1
 
    * - Window
@@ -545,13 +545,13 @@ to stop, and each candidate was counted for them at ss, tt and ff.
      - the 11 cycles from two cycles after EN
      - 1 ns
 
-Whole runs with the present guide, the tolerance of 2e-3 and the redrawn first integrator, made
+Whole runs with that guide, the tolerance of 2e-3 and the redrawn first integrator, made
 with ``signoff sim signoff/modulator.toml BENCH --corner C`` three to five at a time beside
 other work on the 8-core machine, so that their CPU figures are not those of the sign-off run.
 Three of them were made with the decision's corners 0.5 ns apart from 1.5 ns on, before the wake
 run at ff stopped, and the sleep and timestep runs never reach the converted cycles:
 
-.. list-table:: Whole-modulator runs with the present guide
+.. list-table:: Whole-modulator runs with the guide of attempts 9 to 12
    :header-rows: 1
 
    * - Run
@@ -582,9 +582,9 @@ run at ff stopped, and the sleep and timestep runs never reach the converted cyc
 ``make cpu-probe`` (the dc deck at tt and x = 0.25 for 20 us) gave 12.85 CPU-seconds per
 microsecond in the wake, 14.14 in the converted cycles, 282.5 accepted timepoints and 1111
 Newton iterations a converted cycle, with six other runs on the machine. That probe was made
-with the decision's corners 0.5 ns apart. With the 0.25 ns spacing of the present guide the same
-probe gives 328 accepted timepoints and 1218 iterations a converted cycle, on the sources of that
-landing and on the present ones alike (entry on the timestep guide windows).
+with the decision's corners 0.5 ns apart. With the 0.25 ns spacing that landed, the same probe
+gives 328 accepted timepoints and 1218 iterations a converted cycle, on the sources of that
+landing and with the hold window of 12 ns alike (entry on the timestep guide windows).
 
 Sequencer floorplan too narrow for the grid
 -------------------------------------------
@@ -869,6 +869,40 @@ runs before had started p2 at 15.15 to 15.31 ns, just after a corner. At ss p2 s
 from about 14.5 ns on, with the decision and the end of p1, so the 0.5 ns spacing now runs to
 17.5 ns, 2.2 ns past the latest start seen, and the margin of p2's start is taken against that
 end. That adds four corners, about 16 timepoints, to every converted cycle.
+
+The next clean-clone run, with the finer spacing up to 17.5 ns, stopped two dc runs at ff
+(x = -0.25 at 21.19 us and x = 0 at 19.44 us), each 2.1 to 2.2 ns after a CLK rise. p2 had
+fallen by 1.2 ns after the rise, and p1 was about to rise, 0.6 ns past the corner at 1.5 ns with
+the next at 2.5 ns, after a step of 0.29 ns. It is the failure of the start of p2 at ss, on the
+other phase. The window after the CLK rise now has its corners 0.5 ns apart, in the converted
+and the hold cycles alike, which adds nine corners, about 36 timepoints, to every cycle. The hold
+window from 12 ns to 50 ns keeps 1 ns. Its edges (the time-out's end of p1 and the start of p2)
+repeat from one hold cycle to the next, and no run has stopped there.
+
+.. list-table:: Windows of the present timestep guide, after each CLK fall unless marked
+   :header-rows: 1
+
+   * - Window
+     - Cycles
+     - Spacing
+   * - 1.5 to 7 ns
+     - from the 65th cycle on
+     - 0.25 ns
+   * - 7.5 to 17.5 ns, and 0.5 to 9 ns after CLK rise
+     - from the 65th cycle on
+     - 0.5 ns
+   * - 18 to 24 ns
+     - from the 65th cycle on
+     - 1 ns
+   * - 12 to 50 ns
+     - the 74 cycles of each wake and hold
+     - 1 ns
+   * - 0.5 to 9 ns after CLK rise
+     - the 74 cycles of each wake and hold
+     - 0.5 ns
+   * - 15 to 97.5 ns, and 0 to 9 ns after CLK rise
+     - the 11 cycles from two cycles after EN
+     - 1 ns
 
 Sequencer power-up state
 ------------------------

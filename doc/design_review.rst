@@ -157,3 +157,23 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - A sequencer state with run = 1 and the wake flag 0, entered at power-up without RST_N low or through a runt on EN or RST_N, held READY high with the bias off, and the clock gate, closed by run, never set the wake flag. READY, hold and the clock gate are decoded from run and the wake flag together, and RST_N must be held low until VDD is within 1.08 to 1.32 V.
      - logic bench, the ten flops started in each of their 1024 states with EN and RST_N high, then a clean start, on the RTL and the synthesised netlist; make flow
      - No failure and no unknown output on RTL or netlist. Every state reaches RUN by the 66th CLK rise, READY is never high while bias_en is low, and READY rises on the 66th CLK rise after the clean start. The same testbench on the previous decode gives 17408 failures in each view, all from the 256 states with run = 1 and the wake flag 0. From a state with the wake flag set and the counter part-way, READY still comes early with the bias on, which the condition on RST_N covers.
+   * - W6
+     - serious
+     - The whole of ``make test`` cost 478 to 540 CPU-minutes, so a 2-core machine would need four hours against CI's two. The fix is to be in the circuit, the decks and the simulator settings, never in fewer or shorter runs, for the whole sign-off within 200 CPU-minutes.
+     - CPU table in the README, from a clean-clone ``.ci/run``; ``make cpu-probe``
+     - Not met: «W6».
+   * - X1
+     - serious
+     - The README's results, the datasheet, the CPU table and the pending list gave figures of the run before the first integrator was redrawn, while saying they came from the sign-off run of the sources. Every figure is now taken from one sign-off run of these sources, which each table names.
+     - reading against the report of that run
+     - The README, the datasheet, the CPU table and signoff/pending give the figures of the clean-clone ``.ci/run`` of these sources «X1».
+   * - X2
+     - serious
+     - The comment beside the tolerance of 2e-3 said that it kept the bits and figures, on the evidence of 33 bits of cut runs, while it landed with a new guide and a redrawn integrator. The tolerance is now judged alone, and the comment says what it moves.
+     - whole dc runs at x = 0.25, tt and ss, at 5e-4, 1e-3 and 2e-3, the circuit and guide of that landing (design notes, tolerance of the whole-modulator runs)
+     - 160, 160 and 159 ones at tt and 160 at every tolerance at ss. Each tolerance puts the bits in another order after 18 to 84 cycles, the run at 2e-3 no sooner or further from the run at 5e-4 than the run at 1e-3, with the running count within one and the power within 0.01 %. The decks keep 2e-3, which takes 11 % less CPU than 1e-3.
+   * - X3
+     - serious
+     - The guide's windows were set from event times read off single runs, with no margin stated and no check when the circuit moves them. The dc bench now measures the decision, the end of p1 and the start of p2 after each CLK fall and the time-out under hold, and the rows step_guide_margin, step_guide_margin_tt and step_guide_margin_mismatch hold each inside its window's end by 1 ns in every dc run. The hold window opens at 12 ns, and the half-nanosecond corners reach 17.5 ns after the CLK fall and 9 ns after the CLK rise.
+     - every dc run of the sign-off run; ``make timestep-case``; the guide's tests
+     - «X3»
