@@ -28,9 +28,10 @@ def cpu_seconds(stat_text, ticks=None):
     return (utime + stime + cutime + cstime) / ticks
 
 
-def run_kind(command_line):
-    """(configuration, bench) of a run from the path of its deck, or None outside a sign-off run."""
-    match = RUN_PATH.search(command_line)
+def run_kind(command_line, cwd=""):
+    """(configuration, bench) of a run from the path of its deck, or from the folder that it ran
+    in when a command bench starts ngspice on a relative deck; None outside a sign-off run."""
+    match = RUN_PATH.search(command_line) or RUN_PATH.search(cwd.rstrip("/") + "/")
     if not match:
         return None
     bench = match.group("bench")
@@ -48,7 +49,8 @@ def snapshot(proc=Path("/proc")):
             command_line = (entry / "cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace")
             if "ngspice" not in command_line.split(" ", 1)[0]:
                 continue
-            seen[entry.name] = (command_line, cpu_seconds((entry / "stat").read_text()))
+            cwd = os.readlink(entry / "cwd")
+            seen[entry.name] = (command_line, cwd, cpu_seconds((entry / "stat").read_text()))
         except (OSError, ValueError):
             continue
     return seen
@@ -57,8 +59,8 @@ def snapshot(proc=Path("/proc")):
 def watch(pid, out):
     runs = {}
     while Path(f"/proc/{pid}").exists():
-        for process, (command_line, seconds) in snapshot().items():
-            runs[process] = {"command": command_line, "cpu_s": seconds}
+        for process, (command_line, cwd, seconds) in snapshot().items():
+            runs[process] = {"command": command_line, "cwd": cwd, "cpu_s": seconds}
         time.sleep(1)
     Path(out).write_text(json.dumps(runs, indent=1))
 
@@ -67,7 +69,7 @@ def summary(runs):
     totals = defaultdict(float)
     counts = defaultdict(int)
     for run in runs.values():
-        kind = run_kind(run["command"])
+        kind = run_kind(run["command"], run.get("cwd", ""))
         if kind is None:
             kind = ("outside", "ngspice")
         totals[kind] += run["cpu_s"]

@@ -36,16 +36,28 @@ def test_run_kind_from_the_deck_path():
     assert cpu_by_bench.run_kind("ngspice -b /tmp/scratch/deck.sp") is None
 
 
+def test_run_kind_from_the_folder_of_a_relative_deck():
+    folder = "/tmp/clone/build/signoff/modulator/spec/wake/ss/case_a"
+    assert cpu_by_bench.run_kind("ngspice -b deck.sp", folder) == ("modulator", "wake")
+    folder = "/tmp/clone/build/signoff/modulator/faults/model_slip/run/spec/model/tt/opamp"
+    assert cpu_by_bench.run_kind("ngspice -b deck.sp", folder) == ("modulator", "model (fault)")
+    assert cpu_by_bench.run_kind("ngspice -b deck.sp", "/tmp/scratch") is None
+    # the deck's own path wins over the folder
+    line = "ngspice -b /w/build/signoff/modulator/spec/dc/tt_vin_dc_0/run.sp"
+    assert cpu_by_bench.run_kind(line, folder) == ("modulator", "dc")
+
+
 def test_summary_sums_by_configuration_and_bench():
     runs = {
         "1": {"command": "ngspice -b /w/build/signoff/modulator/spec/dc/tt_vin_dc_0/run.sp", "cpu_s": 600.0},
         "2": {"command": "ngspice -b /w/build/signoff/modulator/spec/dc/ss_vin_dc_0/run.sp", "cpu_s": 300.0},
         "3": {"command": "ngspice -b /w/build/signoff/modulator/spec/wake/tt/a.sp", "cpu_s": 120.0},
         "4": {"command": "ngspice -b /w/other.sp", "cpu_s": 6.0},
+        "5": {"command": "ngspice -b deck.sp", "cwd": "/w/build/signoff/modulator/spec/wake/ff", "cpu_s": 60.0},
     }
     rows = cpu_by_bench.summary(runs)
     assert rows[("modulator", "dc")] == (2, pytest.approx(15.0))
-    assert rows[("modulator", "wake")] == (1, pytest.approx(2.0))
+    assert rows[("modulator", "wake")] == (2, pytest.approx(3.0))
     assert rows[("outside", "ngspice")] == (1, pytest.approx(0.1))
 
 
