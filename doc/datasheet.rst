@@ -93,20 +93,20 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
    * - Model SNDR, -6 dBFS, 20 kHz (sndr_model)
      - 68 dB min
      - 69.5 dB
-     - 70.3 dB
-     - 69.1 dB
+     - 70.5 dB
+     - 69.2 dB
      - model
    * - DC ones-density error, x = 0, +-0.25 (dc_density)
      - 2 % FS max
      - 0.75 %
-     - 0.73 %
+     - 0.75 %
      - 0.75 %
      - schematic, extracted first integrator
    * - First integrator settling to 0.1 % (int1_settling)
      - 80 ns max
-     - 59.0 ns
-     - 55.0 ns
-     - 59.7 ns
+     - 59.2 ns
+     - 56.3 ns
+     - 61.4 ns
      - extracted
    * - Comparator resolution, 1 mV (comparator_resolve)
      - 20 ns max
@@ -124,7 +124,7 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - 10 uA max, ff
      -
      -
-     - 3.19 uA
+     - 3.22 uA
      - schematic, sequencer netlist
    * - Wake time (wake_time)
      - 10 us max
@@ -140,20 +140,20 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - schematic, extracted first integrator
    * - Model against transistors, x = 0, +-0.25 (model_agreement)
      - 1 % FS max
-     - 0 %
-     - 0 %
      - 0.39 %
+     - 0 %
+     - 0 %
      - model and transistors
    * - DC error with mismatch, 8 seeds, x = 0 (dc_density_mismatch)
      - 2 % FS max, tt
-     - 1.11 %
+     - 0.75 %
      -
      -
      - schematic, extracted first integrator
    * - Least phase margin, 8 loops (stability)
      - 45 deg min
-     - 68.1 deg
-     - 75.3 deg
+     - 68.2 deg
+     - 75.5 deg
      - 61.5 deg
      - schematic
    * - Bias start-up (bias_startup)
@@ -170,21 +170,21 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - RTL and gate netlist
    * - Sequencer routing violations, setup and hold slack (flow rows)
      - 0, 0 ns min, 0 ns min
-     - 0, 58.16 ns, 0.12 ns
+     - 0, 58.12 ns, 0.12 ns
      -
      -
      - OpenROAD flow, slow and fast libraries
    * - Model SNDR (sndr_model_stretch, stretch)
      - 74 dB min
      - 69.5 dB
-     - 70.3 dB
-     - 69.1 dB
+     - 70.5 dB
+     - 69.2 dB
      - model, missed
    * - In-band input noise (noise_stretch, stretch)
      - 35 uV max
      - 56.6 uV
-     - 53.0 uV
-     - 61.0 uV
+     - 53.1 uV
+     - 61.1 uV
      - model, .noise estimate, missed
    * - Comparator offset, 30 samples (comparator_offset, stretch)
      - not bound
@@ -194,17 +194,17 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - schematic
    * - First integrator area (int1_area, stretch)
      - not bound
-     - 121,260 um2
+     - 118,312 um2
      -
      -
      - layout
 
-Every figure is from the sign-off run except the flow rows, which the same run takes from
-``make flow``. The eight mismatch samples gave 128 to 131 ones at x = 0, and the ff active
-power is at 1.32 V, where the row does not apply.
+Every figure is from the sign-off run of a clean-clone ``.ci/run`` of these sources except the
+flow rows, which the same run takes from ``make flow``. The eight mismatch samples gave 127 to
+130 ones at x = 0, and the ff active power is at 1.32 V, where the row does not apply.
 
 Each dc figure is the worst over the inputs of its row. The ones counted over the 256 cycles
-after READY at tt are 82, 98, 113, 129, 144, 160 and 175 for x = -0.375, -0.25, -0.125, 0,
+after READY at tt are 82, 98, 113, 128, 144, 160 and 175 for x = -0.375, -0.25, -0.125, 0,
 0.125, 0.25 and 0.375, where the ideal counts are 80, 96, 112, 128, 144, 160 and 176. The
 benches apply the input through 1 kohm per side and print the input measured at the pins,
 -0.1247 V differential at x = -0.25 (tt).
@@ -234,25 +234,25 @@ closed loop. The model bench runs these blocks and then a -6 dBFS sine over 2^16
      - ss
      - ff
    * - Least open-loop gain, first and second integrator halves
-     - 345, 434
-     - 381, 475
-     - 293, 393
+     - 360, 445
+     - 394, 489
+     - 308, 403
    * - Rin divider, share of the step left on Cs1
-     - 0.0217
-     - 0.0317
-     - 0.0183
+     - 0.0214
+     - 0.0309
+     - 0.0182
    * - Shortest p2 with a decided 1 mV bit
      - 88.7 ns
      - 86.7 ns
      - 89.2 ns
    * - In-band input noise (estimate)
      - 56.6 uV
-     - 53.0 uV
-     - 61.0 uV
+     - 53.1 uV
+     - 61.1 uV
    * - SNDR at -6 dBFS
      - 69.5 dB
-     - 70.3 dB
-     - 69.1 dB
+     - 70.5 dB
+     - 69.2 dB
 
 .. image:: spectrum.png
 
@@ -284,7 +284,7 @@ share it, so its noise and the kicks of their tails are common mode.
 The settling waveform above is the extracted first integrator in the settle bench at tt
 (``signoff run signoff/integrator1.toml``), stepped by the input from its reset level, with
 the second integrator as load. The figure is the last time either side leaves 0.1 % of its
-step, 60.9 ns at tt against 80 ns.
+step, 59.2 ns at tt against 80 ns.
 
 Phases
 ~~~~~~
@@ -370,7 +370,7 @@ Sleep and wake
 
 EN low turns the bias off, forces p1 high and p2 and the comparator's latch low at once, and
 holds both integrators in reset. The supply current in sleep at ff, 1.32 V and 85 C is
-3.19 uA with CLK running at the pin and 2.58 uA with CLK held low (sleep bench, sign-off run,
+3.22 uA with CLK running at the pin and 2.60 uA with CLK held low (sleep bench, sign-off run,
 schematic with the sequencer's transistor netlist), against 10 uA.
 
 After EN rises, the bias starts, the phases run and the integrators stay in reset under hold,
@@ -516,8 +516,10 @@ capacitor array in the middle holds Cs1, Ci1, the floating and the common-mode c
 both sides as 46 cap_cmim units of 1 pF in common-centroid order inside a ring of dummies, and
 the two sides are drawn mirrored about its axis. The sign-off run of its own configuration
 (``signoff run signoff/integrator1.toml``) finds no DRC error and an LVS match, and reports a
-bounding box of 435 um by 279 um (int1_area 121,260 um2, not bound). The extraction puts
-116 fF of wiring on each summing node and 234 fF on each opamp output. The other blocks are
+bounding box of 424 um by 279 um (int1_area 118,312 um2, not bound). The extraction
+(``signoff extract signoff/integrator1.toml integrator1``) holds 145 MOS instances, one for
+each drawn finger, and puts 113.5 fF of wiring on each summing node, 70 fF of it to ground,
+and 228 fF on each opamp output. The other blocks are
 not drawn yet.
 
 Unmet and not built
@@ -526,8 +528,8 @@ Unmet and not built
 Every binding row of the specification is met in the sign-off run. The list of what is not
 met or not built, ``signoff/pending``, holds no row of the specification. Its items are:
 
-- The CPU time of the whole-modulator runs. A clean-clone ``.ci/run`` takes «CPU» CPU-minutes
-  against the 200 that a 2-core machine allows within CI's two hours, and a dc run about «DC»
+- The CPU time of the whole-modulator runs. A clean-clone ``.ci/run`` took 440 CPU-minutes
+  against the 200 that a 2-core machine allows within CI's two hours, and a dc run 17.3 to 19.0
   CPU-minutes against the 4 of the plan (design notes, CPU of the whole-modulator runs).
 - The plan's sine test on transistors at typical (8192 cycles) is not built, because at the
   present cost it would take about 10 CPU-hours.
@@ -542,7 +544,7 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   (design review, W3).
 
 The two stretch rows of the model are missed. The in-band input noise is 53 to 61 uV against
-35 uV, and the model SNDR 69.1 to 70.3 dB against 74 dB. What is left of the noise comes from
+35 uV, and the model SNDR 69.2 to 70.5 dB against 74 dB. What is left of the noise comes from
 the input pair and the mirror of the first integrator's opamp halves, weighed three times by
 the common-mode capacitors on each summing node. Only the first integrator is drawn.
 

@@ -467,7 +467,7 @@ guide, took 3.9 CPU-seconds per microsecond in a scratch run. That is the budget
 before the phase generator, bias, sequencer and references that a transistor row must keep,
 and before the short steps that the kit's MOS model needs across logic edges. The budget is
 therefore out of reach with the kit's models as they are and every locked run kept, and it
-stays in the pending list with the figure of attempt 5.
+stays in the pending list, now with the figures of the entry's last table below.
 
 Newton iterations of the whole-modulator runs
 ---------------------------------------------
@@ -585,6 +585,50 @@ Newton iterations a converted cycle, with six other runs on the machine. That pr
 with the decision's corners 0.5 ns apart. With the 0.25 ns spacing that landed, the same probe
 gives 328 accepted timepoints and 1218 iterations a converted cycle, on the sources of that
 landing and with the hold window of 12 ns alike (entry on the timestep guide windows).
+
+The guide was then made finer where two clean-clone runs had stopped (entry on the timestep
+guide windows), and with it every whole-modulator run of a clean-clone ``.ci/run`` completed:
+440.1 CPU-minutes in all (437.2 user and 2.9 system) in 60.7 minutes on the 8-core machine,
+both configurations at SIGNOFF PASS. The 21 dc runs took 378.7 CPU-minutes (17.3 to 19.0
+each), the six wake runs 39.4, the sleep run 2.0, and everything else 20. Each count is
+within one of the sign-off run before this work: at tt 82, 98, 113, 128, 144, 160 and 175
+ones, at ss 98, 129 and 160, at ff 98, 129 and 159, and 127 to 130 over the mismatch samples.
+``make cpu-probe`` on three states of the sources, run side by side beside the end of that
+run, gives what each step did to the cost of a cycle:
+
+.. list-table:: make cpu-probe at tt, x = 0.25, the three run at once on the same machine
+   :header-rows: 1
+
+   * - Sources
+     - Wake, CPU-s per us
+     - Conversion, CPU-s per us
+     - Timepoints per converted cycle
+     - Newton iterations per converted cycle
+   * - guide of attempt 5, tolerance 1e-3, 179 MOS instances in the extraction
+     - 21.92
+     - 17.37
+     - 386.2
+     - 1491
+   * - guide of attempts 9 to 11, tolerance 2e-3, 145 MOS instances
+     - 12.93
+     - 13.33
+     - 328.4
+     - 1218
+   * - the present guide, with 0.5 ns corners to 17.5 ns and after the CLK rise
+     - 14.34
+     - 15.24
+     - 382.2
+     - 1350
+
+The same probe of the middle row's sources gave 20.85 and 23.51 CPU-seconds per microsecond on
+another machine of the same kind a day earlier, so the whole runs of different days (478 and
+540, 398 and 334 CPU-minutes) compare only roughly. The finer corners cost 14 % of the
+conversion against the middle row, and they are what lets every run complete at every corner.
+Twelve attempts leave a dc run at four to five times its 4 CPU-minutes and the whole run at
+2.2 times the 200 CPU-minutes of a 2-core machine. The nearest saving is the leaner phase
+generator of attempt 12 (334 CPU-minutes for the whole run with the earlier guide) once its
+p1 gate takes the ramps through inverters again, and the pending list names 330 CPU-minutes as
+the next target.
 
 Sequencer floorplan too narrow for the grid
 -------------------------------------------
@@ -878,6 +922,13 @@ other phase. The window after the CLK rise now has its corners 0.5 ns apart, in 
 and the hold cycles alike, which adds nine corners, about 36 timepoints, to every cycle. The hold
 window from 12 ns to 50 ns keeps 1 ns. Its edges (the time-out's end of p1 and the start of p2)
 repeat from one hold cycle to the next, and no run has stopped there.
+
+The third clean-clone run, with the windows below, completed every dc, wake and sleep run. The
+least margin of a measured event inside its window's end was 1.91 ns, at ss and x = 0, where
+p2 started by 15.59 ns against 17.5 ns. At tt and ff the least was 3.36 and 3.40 ns, over the
+other inputs at tt 3.58 ns and over the mismatch samples 3.26 ns. The comparator's done rose
+by 3.99 ns at the latest (ss), and under hold p1 ended from 15.40, 24.51 and 40.27 ns at ff, tt
+and ss.
 
 .. list-table:: Windows of the present timestep guide, after each CLK fall unless marked
    :header-rows: 1

@@ -26,7 +26,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The input charge taken by Cs1 in reset lands on the floating capacitor and moves the first reset level. Cf1 is 8 pF and Cf2 5 pF per side.
      - dc bench prints the reset level of each side at the end of its reset phase
-     - Reset levels at the end of the last converted reset phase, from the dc runs of the sign-off run at inputs 0 and +-0.25 of full scale: first integrator 0.833 to 0.989 V, second 0.872 to 0.986 V over tt, ss and ff. The first integrator's two sides differ by 46 to 77 mV, with the input and the last bits, which is the charge of this finding. At ss the lowest level, 0.833 V, is 13 mV above the plan's highest integrating output (0.82 V), short of the 50 mV that the plan's Levels table asks; every ss conversion meets its row, and no run has printed an output at the top of its planned swing.
+     - Reset levels at the end of the last converted reset phase, from the dc runs of the sign-off run at inputs 0 and +-0.25 of full scale: first integrator 0.832 to 0.988 V, second 0.872 to 0.987 V over tt, ss and ff. The first integrator's two sides differ by 45 to 76 mV, with the input and the last bits, which is the charge of this finding. At ss the lowest level, 0.832 V, is 12 mV above the plan's highest integrating output (0.82 V), short of the 50 mV that the plan's Levels table asks; every ss conversion meets its row, and no run has printed an output at the top of its planned swing.
    * - R2
      - serious
      - A bias-referenced hold time spreads 2:1 over corners and shortens p2. p1 ends at the comparator's done plus 3 ns, with a 30 ns time-out.
@@ -71,7 +71,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - A reset level of Vvg + 0.8 V leaves too little headroom at 1.08 V. Summing nodes held near 0.1 V, reset level about 0.92 V.
      - stability bench in the reset loops at ss; dc bench printing the reset levels
-     - Reset-loop phase margin at ss 85.8 deg (single run). Reset levels 0.833 to 0.989 V in the dc runs of the sign-off run, which leave 0.17 V or more below VDD at every corner (R1 for the margin above the outputs). The summing nodes sit at 0.10 to 0.12 V in the opamp runs; the dc benches do not print them.
+     - Reset-loop phase margin at ss 85.8 deg (single run). Reset levels 0.832 to 0.988 V in the dc runs of the sign-off run, which leave 0.17 V or more below VDD at every corner (R1 for the margin above the outputs). The summing nodes sit at 0.10 to 0.12 V in the opamp runs; the dc benches do not print them.
    * - B1
      - serious
      - A1 settling was budgeted as linear only, with a 0.7 V step. The A1 pair takes about 600 uA.
@@ -81,17 +81,17 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - The CPU budget did not count the runs. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 24 to 34 CPU-minutes for each dc run, and 641 and 718 CPU-minutes in two runs of the whole of make test, nearly all of it the sign-off run (README, CPU). Listed in signoff/pending.
+     - Not met: 17.3 to 19.0 CPU-minutes for each dc run, and 440 CPU-minutes for the whole of a clean-clone ``.ci/run`` (README, CPU). Listed in signoff/pending.
    * - B3
      - moderate
      - The ideal loop misses by one count at +-0.25 and +-0.375 FS, and the error budget must hold 2 % with that. Per-input budget of 1.39 %.
      - dc bench at the four dc_transfer_tt inputs
-     - Met in the sign-off run at tt: 0.36, 0.03, 0.72 and 0.33 % of full scale at -0.125, +0.125, -0.375 and +0.375, inside the per-input budget of 1.39 %.
+     - Met in the sign-off run at tt: 0.36, 0.00, 0.72 and 0.33 % of full scale at -0.125, +0.125, -0.375 and +0.375, inside the per-input budget of 1.39 %.
    * - B4
      - moderate
      - One count of divergence is 0.39 %, so an ideal model cannot hold 1 %. The model takes its parameters from block runs.
      - model_agreement
-     - The dc bench fits the model to each run's own integrator states and start state. Sign-off run: the same count in 18 of the 21 dc runs and one count apart (0.39 %) in three, met at every corner and input.
+     - The dc bench fits the model to each run's own integrator states and start state. Sign-off run: the same count in 19 of the 21 dc runs and one count apart (0.39 %) in two (tt at x = 0 and the sixth mismatch sample), met at every corner and input.
    * - S1
      - moderate
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
@@ -111,12 +111,12 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - Every whole-modulator transient stopped with 'timestep too small'. The node voltages become NaN in the kit's PSP junction model when a Newton iteration across a logic edge runs away, and ngspice retries from that iterate (design notes, timestep too small in the whole modulator). The benches include a timestep guide whose breakpoints keep steps short where the logic switches, and the dc and wake benches take the sequencer as a co-simulation of its RTL.
      - ``make timestep-case`` (the first 3 us of the old ss case); every dc, wake and sleep run of the sign-off run
-     - make timestep-case reaches 3 us in 83 CPU-seconds. In the sign-off run all 21 dc runs, the six wake runs and the sleep run complete at tt, ss and ff.
+     - make timestep-case reaches 3 us in 57 CPU-seconds. In the sign-off run all 21 dc runs, the six wake runs and the sleep run complete at tt, ss and ff.
    * - V3
      - serious
      - The whole modulator cost about 15 CPU-seconds per simulated microsecond. Each dc run within 4 CPU-minutes, the whole sign-off within 120.
      - CPU table in the README
-     - Not met: 23 to 32 CPU-seconds per simulated microsecond with the first guide, the co-simulated sequencer and the extracted first integrator, 24 to 34 CPU-minutes for a dc run in the sign-off run. With the present guide, single dc runs at x = 0.25 took 22.1 to 23.2 CPU-seconds per microsecond and 16 to 17 % fewer timepoints (design notes, CPU of the whole-modulator runs), and the whole of ``.ci/run`` on a clean clone took 540 CPU-minutes and 80 minutes on 8 cores. Listed in signoff/pending.
+     - Not met: 16.3 to 17.9 CPU-seconds per simulated microsecond, 17.3 to 19.0 CPU-minutes for a dc run in the sign-off run, and 440 CPU-minutes and 60.7 minutes on 8 cores for the whole of ``.ci/run`` on a clean clone (README, CPU; design notes, CPU of the whole-modulator runs). Listed in signoff/pending.
    * - V4
      - moderate
      - The wake window ended at the figure. The wake deck now runs 22.5 us after EN. A bias current's final value is its mean over the last 2 us; a reset level is judged under hold against the mean of its last eight samples before READY.
@@ -161,12 +161,12 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The whole of ``make test`` cost 478 to 540 CPU-minutes, so a 2-core machine would need four hours against CI's two. The fix is to be in the circuit, the decks and the simulator settings, never in fewer or shorter runs, for the whole sign-off within 200 CPU-minutes.
      - CPU table in the README, from a clean-clone ``.ci/run``; ``make cpu-probe``
-     - Not met: «W6».
+     - Not met. A clean-clone ``.ci/run`` of these sources took 440 CPU-minutes and 60.7 minutes on 8 cores, 378.7 of them in the 21 dc runs (17.3 to 19.0 each) and 39.4 in the six wake runs; every run completed and both configurations gave SIGNOFF PASS. ``make cpu-probe`` side by side: 21.9 and 17.4 CPU-seconds per microsecond in wake and conversion before, 12.9 and 13.3 with the guide of attempts 9 to 11, the tolerance of 2e-3 and 145 fingers, and 14.3 and 15.2 with the finer corners that keep every run complete (README, CPU). Twelve attempts are recorded (design notes, CPU of the whole-modulator runs); signoff/pending holds dc_cpu_budget with a new target of 330 CPU-minutes.
    * - X1
      - serious
      - The README's results, the datasheet, the CPU table and the pending list gave figures of the run before the first integrator was redrawn, while saying they came from the sign-off run of the sources. Every figure is now taken from one sign-off run of these sources, which each table names.
      - reading against the report of that run
-     - The README, the datasheet, the CPU table and signoff/pending give the figures of the clean-clone ``.ci/run`` of these sources «X1».
+     - The README, the datasheet, the CPU table and signoff/pending give the figures of the clean-clone ``.ci/run`` of these sources, in which both configurations gave SIGNOFF PASS, and each table names its run. The figures of separate runs (the model bench's and the first integrator's CPU, the probes, ``make timestep-case``, the extraction's wiring) name their command.
    * - X2
      - serious
      - The comment beside the tolerance of 2e-3 said that it kept the bits and figures, on the evidence of 33 bits of cut runs, while it landed with a new guide and a redrawn integrator. The tolerance is now judged alone, and the comment says what it moves.
@@ -176,4 +176,4 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The guide's windows were set from event times read off single runs, with no margin stated and no check when the circuit moves them. The dc bench now measures the decision, the end of p1 and the start of p2 after each CLK fall and the time-out under hold, and the rows step_guide_margin, step_guide_margin_tt and step_guide_margin_mismatch hold each inside its window's end by 1 ns in every dc run. The hold window opens at 12 ns, and the half-nanosecond corners reach 17.5 ns after the CLK fall and 9 ns after the CLK rise.
      - every dc run of the sign-off run; ``make timestep-case``; the guide's tests
-     - «X3»
+     - Every dc run of the clean-clone ``.ci/run`` completed. The least margin is 1.91 ns at ss (x = 0, the start of p2 against 17.5 ns), 3.36 ns at tt and 3.40 ns at ff, 3.58 ns over the other inputs at tt and 3.26 ns over the mismatch samples; the latest decision is 3.99 ns after the CLK fall at ss. Under hold p1 ends by the time-out from 15.40, 24.51 and 40.27 ns at ff, tt and ss. ``make timestep-case`` reaches 3 us in 57 CPU-seconds.

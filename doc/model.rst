@@ -124,7 +124,8 @@ Figures
 ``sndr_db`` is the in-band SNDR of a -6 dBFS sine over 2^16 cycles, at a prime bin near a quarter
 of the 20 kHz band, with a Hann window and seed 1. The ideal loop gives 80.0 dB. The figures
 below come from the model with its parameters from schematic block runs (the first integrator
-extracted), in the sign-off run ``signoff run signoff/modulator.toml``.
+extracted), in the sign-off run ``signoff run signoff/modulator.toml`` of a clean-clone
+``.ci/run`` of these sources.
 
 .. list-table::
    :header-rows: 1
@@ -134,45 +135,45 @@ extracted), in the sign-off run ``signoff run signoff/modulator.toml``.
      - ss
      - ff
    * - sndr_db (sndr_model, at least 68 dB)
-     - 69.47
-     - 70.29
-     - 69.07
+     - 69.46
+     - 70.48
+     - 69.24
    * - noise_uvrms (noise_stretch, at most 35 uV)
      - 56.6
-     - 53.0
-     - 61.0
+     - 53.1
+     - 61.1
    * - A1, least over the output range
-     - 345 (50.8 dB)
-     - 381 (51.6 dB)
-     - 293 (49.3 dB)
+     - 360 (51.1 dB)
+     - 394 (51.9 dB)
+     - 308 (49.8 dB)
    * - A2, least over the output range
-     - 434 (52.7 dB)
-     - 475 (53.5 dB)
-     - 393 (51.9 dB)
+     - 445 (53.0 dB)
+     - 489 (53.8 dB)
+     - 403 (52.1 dB)
    * - one 1 pF cap_cmim unit
      - 1.003 pF
      - 1.102 pF
      - 0.903 pF
    * - Rin divider k
-     - 0.0217
-     - 0.0317
-     - 0.0183
+     - 0.0214
+     - 0.0309
+     - 0.0182
    * - shortest decided p2
      - 88.7 ns
      - 86.7 ns
      - 89.2 ns
    * - settling error e at its end
-     - 1.4e-5
-     - -9.7e-6
-     - 3.5e-6
+     - 1.3e-6
+     - 1.7e-6
+     - 4.1e-6
    * - Cf term c
      - 0.0628
      - 0.0628
      - 0.0628
    * - first reset level r1
-     - -0.0045
-     - -0.0028
-     - -0.0235
+     - -0.0050
+     - -0.0030
+     - -0.0241
    * - comparator offset t
      - 3.7e-5
      - 3.7e-5
@@ -182,7 +183,7 @@ The opamp noise dominates, and the common-mode capacitors triple its weight at t
 With each half's own reference the opamps left about 68 uV in band at tt, against the 15 uV
 that the plan's budget assumed, and sndr_model was missed at ff (67.5 dB). With the two halves
 of each integrator joined at their reference, the reference's noise is common mode, and the
-figures above meet sndr_model at every corner by 1.1 dB or more. noise_stretch and
+figures above meet sndr_model at every corner by 1.2 dB or more. noise_stretch and
 sndr_model_stretch are missed at every corner.
 
 Model agreement
@@ -201,8 +202,8 @@ out. The model starts from the states sampled in the cycle in which READY rises,
 held under hold, and runs 256 steps with noise off. ``model_diff_pct`` is
 ``100 |d_model - d_transistor|``.
 
-In the sign-off run the model gave the transistors' count in 18 of the 21 dc runs, and one
-count more or less (0.39 %) at ff with x = 0 and in two of the eight mismatch samples at tt,
+In the sign-off run the model gave the transistors' count in 19 of the 21 dc runs, and one
+count more or less (0.39 %) at tt with x = 0 and in one of the eight mismatch samples at tt,
 against the 1 % of model_agreement. Before that, a single run at tt and x = 0.25 gave 160 ones
 on both sides, with a fit of a1 = 0.2438 (0.25 less the 2.2 % divider), b2 = 0.488,
 a2 = 0.499 and c = 0.0627, where the capacitor sizes give 0.0628. Its bits follow the

@@ -43,41 +43,45 @@ The complete list of unmet rows and unbuilt parts, with their reasons, is `signo
 The datasheet, with the operation of the macro and its plots, is `doc/datasheet.rst`.
 
 The figures below are from the sign-off run `signoff run signoff/modulator.toml` of these
-sources, as `make test` runs it, on the 8-core machine that runs CI. Both configurations gave
-SIGNOFF PASS. In that run the first integrator is simulated as extracted from its drawn
+sources, as `make test` runs it within a `.ci/run` on a clean clone, on the 8-core machine that
+runs CI. Both configurations gave SIGNOFF PASS in that run. In it the first integrator is
+simulated as extracted from its drawn
 layout, and every other block is schematic. The integrator's own configuration, `signoff run
 signoff/integrator1.toml`, gives the same settle figures. The model rows come from the Python
 model of the loop (`doc/model.rst`) with its parameters from block runs at the corner.
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.3 dB | 69.1 dB | met |
-| dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.73 % | 0.75 % | met |
-| int1_settling (settle bench, extracted) | 80 ns | 59.0 ns | 55.0 ns | 59.7 ns | met |
+| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.5 dB | 69.2 dB | met |
+| dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.75 % | 0.75 % | met |
+| int1_settling (settle bench, extracted) | 80 ns | 59.2 ns | 56.3 ns | 61.4 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 4.11 ns | 3.61 ns | met |
 | active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
-| sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.19 uA | met |
+| sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.22 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
 | dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
-| model_agreement (dc bench, model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0 % | 0 % | 0.39 % | met |
-| dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 1.11 % (worst of 8) | | | met |
-| stability (stability bench, 8 loops) | 45 deg | 68.1 deg | 75.3 deg | 61.5 deg | met |
+| model_agreement (dc bench, model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0.39 % | 0 % | 0 % | met |
+| dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 0.75 % (worst of 8) | | | met |
+| stability (stability bench, 8 loops) | 45 deg | 68.2 deg | 75.5 deg | 61.5 deg | met |
 | bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
-| flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.16 ns, 0.12 ns | | | met |
-| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.3 dB | 69.1 dB | missed |
-| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.6 uV | 53.0 uV | 61.0 uV | missed |
+| flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.12 ns, 0.12 ns | | | met |
+| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.5 dB | 69.2 dB | missed |
+| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.6 uV | 53.1 uV | 61.1 uV | missed |
 | comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
-| int1_area (stretch, drawn first integrator) | none | 121,260 um2 | | | reported |
+| int1_area (stretch, drawn first integrator) | none | 118,312 um2 | | | reported |
+| step_guide_margin (project row, dc bench, x = -0.25, 0, +0.25) | 1 ns | 3.36 ns | 1.91 ns | 3.40 ns | met |
+| step_guide_margin_tt, step_guide_margin_mismatch (project rows, the other dc runs) | 1 ns | 3.58 ns, 3.26 ns | | | met |
 
 Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
 applied at the pins, -0.1247 V differential at x = -0.25, and count the ones in 256 cycles
-after READY: at tt 82, 98, 113, 129, 144, 160 and 175 ones for x = -0.375, -0.25, -0.125, 0,
+after READY: at tt 82, 98, 113, 128, 144, 160 and 175 ones for x = -0.375, -0.25, -0.125, 0,
 0.125, 0.25 and 0.375, where the ideal counts are 80, 96, 112, 128, 144, 160 and 176. The
-eight mismatch samples at x = 0 gave 128 to 131 ones. At the end of the last converted p1 the
-reset levels lie between 0.841 V (ss) and 0.989 V (ff). The power at ff is at 1.32 V, where
-the row does not apply. The model agrees with the transistors on the count in 18 of the 21 dc
-runs and is one count off in the other three.
+eight mismatch samples at x = 0 gave 127 to 130 ones. At x = -0.25, 0 and +0.25 the runs at ss
+gave 98, 129 and 160 ones and those at ff 98, 129 and 159. At the end of the last converted p1 the reset
+levels lie between 0.832 V (ss) and 0.988 V (ff). The power at ff is at 1.32 V, where
+the row does not apply. The model agrees with the transistors on the count in 19 of the 21 dc
+runs and is one count off in the other two.
 
 The model's in-band noise is an estimate from .noise, since ngspice has no periodic noise
 analysis. The opamp halves' noise dominates it, and the reference of each half's second input
@@ -85,7 +89,7 @@ made 43 % of that noise until the two halves of each integrator were joined at t
 (design notes, model SNDR at ff), which raised the model SNDR at ff from 67.5 dB to 69.1 dB.
 
 The least phase margin is that of the first integrator's integrating loop at every corner.
-The extraction of the first integrator puts 234 fF of wiring on each opamp output and 116 fF
+The extraction of the first integrator puts 228 fF of wiring on each opamp output and 113.5 fF
 on each summing node, where the schematic's estimates are 80 fF and 40 fF. The phase
 generator, which gates no row, gave a latest end of p1 of 24.4, 27.1 and 22.9 ns after CLK
 fall in its time-out cycles and a shortest p2 of 71.3, 68.1 and 72.8 ns at tt, ss and ff
@@ -131,7 +135,7 @@ that the kit's MOS model covers (design notes, fingers of the first integrator).
 ## Running it
 
 The modulator at typical, converting a DC input of 0.25 of full scale, with its bitstream and
-ones-density (24 to 34 CPU-minutes in the sign-off runs):
+ones-density (17 to 19 CPU-minutes for each dc run in the sign-off run):
 
     make demo VIN=0.25
 
@@ -326,7 +330,7 @@ the flow's own analysis. The block is 237.12 um by 238.14 um, with a core of 201
 um. The flow maps for area (ABC_AREA), times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 libraries in one session with derates of 5 % early and late, and extracts the parasitics from
 the routed layout. `make flow` still runs the sequencer alone, with the same figures as before
-(0 violations, 58.16 ns and 0.12 ns).
+(0 violations, 58.12 ns and 0.12 ns).
 
 | Figure | Value |
 |---|---|
@@ -348,40 +352,69 @@ give six such words.
 
 ## CPU
 
-Measured on the 8-core machine that runs CI, one ngspice thread per run. The whole
-modulator is simulated for 63.6 us in a dc run: 0.3 us before EN, 66 cycles of wake and 258
-cycles of conversion.
+Measured on the 8-core machine that runs CI, one ngspice thread per run. A dc run simulates
+the whole modulator for 63.6 us: 0.3 us before EN, 66 cycles of wake and 258 cycles of
+conversion.
 
-| Run | CPU |
+The whole `.ci/run` of these sources on a clean clone, with an empty HOME, took 440.1
+CPU-minutes (437.2 user and 2.9 system, from `time`) in 60.7 minutes of wall time, and both
+configurations gave SIGNOFF PASS. `scripts/cpu_by_bench.py watch` sampled every ngspice
+process of that run from /proc:
+
+| Part of that run | Runs | CPU-minutes |
+|---|---|---|
+| dc bench: 13 inputs and corners and 8 mismatch samples | 21 | 378.7, 17.3 to 19.0 each (16.3 to 17.9 CPU-seconds per simulated microsecond) |
+| wake bench: two starting charges at tt, ss and ff | 6 | 39.4, 6.4 to 6.8 each |
+| sleep bench at ff | 1 | 2.0 |
+| model bench at tt, ss and ff: block runs and the 2^16-cycle model sine | 3 | 1.3 |
+| the first integrator's configuration: DRC, LVS, extraction, settle bench at three corners, layout fault | 1 | 1.4 |
+| the rest: packages, layout, co-simulation image, pytest, the other block benches, both flows and the logic and decimator benches, the modulator's four faults | | 17.3 |
+
+The watcher of that run read each run's deck path. The wake bench starts ngspice on a relative
+deck in its own folder, so its six runs were taken as the six that started between the sleep
+run and the stability runs; the watcher now reads each run's folder as well. The model bench
+and the first integrator's configuration were timed with `time` in separate runs of the same
+sources (`signoff sim signoff/modulator.toml model`, `signoff run
+signoff/integrator1.toml`), and the rest is the difference.
+
+`make cpu-probe` at three states of the sources, run side by side on the same machine beside
+the end of that sign-off run (the dc deck at tt and x = 0.25 for 20 us):
+
+| Sources | Wake, CPU-s per us | Conversion, CPU-s per us | Timepoints per converted cycle | Newton iterations per converted cycle | Whole `.ci/run` on a clean clone |
+|---|---|---|---|---|---|
+| before: the guide of attempt 5, a relative tolerance of 1e-3, the first integrator extracted in 179 MOS instances | 21.92 | 17.37 | 386.2 | 1491 | 478 and 540 CPU-minutes |
+| the guide of attempts 9 to 11, 2e-3, 145 MOS instances | 12.93 | 13.33 | 328.4 | 1218 | 398 CPU-minutes |
+| these sources: the same with 0.5 ns corners through the start of p2 and after the CLK rise | 14.34 | 15.24 | 382.2 | 1350 | 440 CPU-minutes |
+
+What made each difference (design notes, CPU of the whole-modulator runs and timestep guide
+windows):
+
+- Wake, 21.9 to 12.9: no decision windows before READY, since the comparator's latch is held
+  off under hold, and corners under hold only around the time-out (attempt 9), with the
+  tolerance and the fingers below.
+- Conversion, 17.4 to 13.3: the relative tolerance of 2e-3 instead of 1e-3, 16 % fewer Newton
+  iterations (attempt 10), and the first integrator drawn in 145 fingers instead of 179
+  (attempt 11), since every iteration evaluates every PSP instance.
+- Back up to 14.3 and 15.2: corners 0.5 ns apart up to 17.5 ns after the CLK fall and through
+  the 9 ns after the CLK rise, after two clean-clone runs stopped with 'timestep too small' at
+  the start of p2 at ss and the start of p1 at ff. That adds 54 timepoints and 132 iterations
+  to a converted cycle, and it is what lets every run complete.
+
+The whole-run figures of the three rows come from different days. The probe of the middle row
+gave 20.9 and 23.5 CPU-seconds per microsecond on another machine of the same kind, 60 % more
+than here, so only the side-by-side probes compare the sources.
+
+| Other runs | CPU |
 |---|---|
-| `.ci/run` as a whole with the present guide, model and flow benches and four faults, on clean clones | 540 and 478 CPU-minutes, 80 and 67 minutes of wall time, in two runs whose simulations are the same |
-| one dc run in that run, 8 to 11 runs sharing the 8 cores | 20 to 28 minutes of wall time |
-| one wake run in that run | 11 to 12 minutes of wall time |
-| `.ci/run` as a whole with the first timestep guide, nearly all of it `signoff run signoff/modulator.toml` with every run complete | 641 and 718 CPU-minutes, 92 and 101 minutes of wall time, in two runs on clean clones whose simulations are the same |
-| one dc run, whole modulator, sign-off run with the first timestep guide | 24 to 34 CPU-minutes, 23 to 32 CPU-seconds per simulated microsecond |
-| one dc run at x = 0.25 with the present guide, `signoff sim signoff/modulator.toml dc --corner C --at vin_dc=0.25 --samples 0` at ss, tt and ff, three at a time | 24.5, 24.0 and 23.5 CPU-minutes, 23.2, 22.6 and 22.1 CPU-seconds per simulated microsecond |
-| one wake run (one of two starting charges, about 22.8 us), sign-off run with the first guide | 13 to 15 CPU-minutes in the two runs |
-| the two wake runs at ss with the present guide, `signoff sim signoff/modulator.toml wake --corner ss`, beside one other run | 15.5 CPU-minutes for both, 7.8 each |
-| before: whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
+| a leaner phase generator, flip-flops and latch (102 MOS instances instead of 144), clean-clone `.ci/run` (attempt 12, not kept) | 334 CPU-minutes, in a run whose dc run at tt and x = 0.375 stopped with 'timestep too small' |
+| whole modulator with the transistor sequencer, no timestep guide, schematic first integrator, tt | about 15 CPU-seconds per simulated microsecond, every run stopping with 'timestep too small' |
 | the integrators, comparator and flip-flops with ideal phases, bias and references (scratch) | 3.9 CPU-seconds per microsecond |
-| `make timestep-case` (first 3 us at ss) | 100 CPU-seconds with the present guide, 160 with the first one in the same session |
-| `make flow`, the sequencer through the OpenROAD flow on 2 threads | 128 CPU-seconds, 92 s of wall time |
-| model bench, block runs and the 2^16-cycle model sine, one corner | 32 CPU-seconds at tt, 31 to 32 under its fault at tt and ss |
-| first integrator's sign-off run, `signoff run signoff/integrator1.toml -j 2` (DRC, LVS, extraction, settle bench at three corners, layout fault) | about 2 CPU-minutes, 1.1 minutes of wall time |
+| `make timestep-case` (first 3 us at ss), beside the end of the sign-off run | reached 3 us in 57 CPU-seconds |
+| `make flow` and `make decimator-flow` on 2 threads (their sections above) | 87 and 280 CPU-seconds |
+| pytest, 292 tests | 12 CPU-seconds |
 
-What changed the cost: the timestep guide roughly doubles the timepoints of a free run, since
-ngspice lands on each of its corners and restarts there with short steps, and it is what lets
-every run complete (design notes, timestep too small in the whole modulator). The present
-guide keeps its corners to the windows where the logic switches at some corner, and a dc run
-takes 16 to 17 % fewer timepoints with it than with the first (design notes, CPU of the
-whole-modulator runs). The
-co-simulated sequencer removes 376 transistors from every Newton iteration and about halves
-the cost of the wake period, and the option xtrtol = 7 keeps ngspice from tightening its
-truncation error test for it. The extracted first integrator adds devices, because the
-extraction splits each multi-finger device into separate ones, and its wiring capacitances.
-
-The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run are not
-met: a dc run costs about six times its budget. The item is in `signoff/pending`. On a 2-core
-machine the sign-off run would take about 4.5 hours of wall time, past CI's 120 minutes. On
-the 8-core machine the last two clean-clone runs left 40 and 53 minutes of CI's limit, and the same
-simulations took 12 % longer in one earlier run than in another.
+The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run, and
+the 200 CPU-minutes within which a 2-core machine would finish CI's two hours, are not met: a
+dc run costs four to five times its budget, and the dc runs are 86 % of the whole. The item is
+in `signoff/pending` with its new target. On a 2-core machine the run would take about 3.7
+hours of wall time. On the 8-core machine it left 59 minutes of CI's limit.
