@@ -372,10 +372,14 @@ process of that run from /proc:
 
 The watcher of that run read each run's deck path. The wake bench starts ngspice on a relative
 deck in its own folder, so its six runs were taken as the six that started between the sleep
-run and the stability runs; the watcher now reads each run's folder as well. The model bench
-and the first integrator's configuration were timed with `time` in separate runs of the same
-sources (`signoff sim signoff/modulator.toml model`, `signoff run
-signoff/integrator1.toml`), and the rest is the difference.
+run and the stability runs. The model bench and the first integrator's configuration were
+timed with `time` in separate runs of the same sources (`signoff sim signoff/modulator.toml
+model`, `signoff run signoff/integrator1.toml`), and the rest is the difference. The watcher
+now reads each run's folder as well, and a second clean-clone `.ci/run` of the same
+simulations, with these records added, took 421.3 CPU-minutes (418.7 user and 2.7 system) in
+58.6 minutes, with the same counts and margins: 362.6 in the dc runs, 37.5 in the six wake runs
+read by their folders, 2.1 in the sleep run and 1.3 in the model bench with 0.9 more under its
+fault. The two runs differ by 4 % on the same simulations.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of that sign-off run (the dc deck at tt and x = 0.25 for 20 us):
