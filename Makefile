@@ -6,7 +6,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 INTEGRATOR1_GDS := build/gds/integrator1.gds
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case cpu-probe clean
+.PHONY: test pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case cpu-probe wide-dc clean
 
 test: pytest signoff
 
@@ -61,6 +61,15 @@ timestep-case: layout cosim
 # CPU of the dc deck at typical, 20 us: wake and converted cycles; a benchmark, not a timed test
 cpu-probe: layout cosim
 	signoff sim $(SIGNOFF_CONFIG) cpu_probe --corner tt --at vin_dc=0.25 --samples 0 --out build/signoff/cpu_probe
+
+# the integrators' output range at x = +-0.75, at ss and at ff with 1.08 V, outside CI: each
+# output's extremes over the 256 converted cycles against its reset level and VSS
+WIDE_DC_INPUTS = vin_dc=-0.75,0.75
+wide-dc: layout cosim
+	signoff sim $(SIGNOFF_CONFIG) dc --corner ss --at $(WIDE_DC_INPUTS) --samples 0 -j 2 --out build/wide_dc/ss
+	signoff sim $(SIGNOFF_CONFIG) dc --corner ff --at $(WIDE_DC_INPUTS) --at vdd=1.08 --samples 0 -j 2 --out build/wide_dc/ff_1v08
+	python3 scripts/wide_dc.py build/wide_dc/ss/spec/dc/*/ build/wide_dc/ff_1v08/spec/dc/*/ > build/wide_dc/extremes.txt
+	cat build/wide_dc/extremes.txt
 
 # each block's shortest bench at the crossings of the specification's ranges, once, outside CI
 CROSSING_BENCHES = settle stability comparator startup phases

@@ -165,6 +165,7 @@ Other targets:
 | `make timestep-case` | the first 3 us of the dc run at ss and 0.25 of full scale, the first case that stopped with 'timestep too small' |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/crossings.rst` |
 | `make cpu-probe` | the dc deck at typical for 20 us, printing CPU-seconds per simulated microsecond in wake and in conversion, and the timepoints and Newton iterations of a converted cycle |
+| `make wide-dc` | dc runs at x = -0.75 and +0.75 at ss and at ff with 1.08 V, outside CI, printing each integrator output's lowest and highest value over the 256 converted cycles against its reset level |
 | `make layout-png` | the layout picture in `doc/` |
 | `make datasheet-plots` | the datasheet's plots in `doc/`, from the run folders that `make test` leaves in `build/signoff` |
 
