@@ -540,8 +540,10 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   macro's own (design review, W4).
 - model_agreement compares the transistors with a loop fitted to the same run, not with the
   block-run model of sndr_model (design review, W1).
-- The integrators' output range at x = +-0.75 at ss and at ff with 1.08 V has not been run
-  (design review, W3).
+- At x = +-0.75 the integrators' outputs leave the plan's levels: at ss they fall to 0.12 V,
+  below the 0.15 V floor, and at ff with 1.08 V the second integrator's output rises to 64 mV
+  below VDD at the start of its reset (``make wide-dc``; design review, W3). The counts there
+  are 36 and 222 at ss and 37 and 220 at ff with 1.08 V, where the ideal is 32 and 224.
 
 The two stretch rows of the model are missed. The in-band input noise is 53 to 61 uV against
 35 uV, and the model SNDR 69.2 to 70.5 dB against 74 dB. What is left of the noise comes from

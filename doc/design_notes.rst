@@ -955,6 +955,73 @@ and ss.
      - the 11 cycles from two cycles after EN
      - 1 ns
 
+Output range at x = +-0.75
+--------------------------
+No bench looked at the integrators' outputs beyond a quarter of full scale. ``make wide-dc``
+runs the dc deck at x = -0.75 and +0.75 at ss (1.08 V, -40 C) and at ff with the supply at
+1.08 V (85 C), and ``scripts/wide_dc.py`` prints each output's lowest and highest value over
+the 256 converted cycles beside the reset level that the run measured at the end of the last
+reset phase. The four runs were made with the sources of the clean-clone run of the CPU entry,
+two at a time, each to the end.
+
+.. list-table:: make wide-dc, extremes over the 256 converted cycles, V
+   :header-rows: 1
+
+   * - Run
+     - A1 lowest
+     - A1 highest
+     - A1 reset levels
+     - A2 lowest
+     - A2 highest
+     - A2 reset levels
+     - Ones (ideal)
+   * - ss, x = -0.75
+     - 0.123
+     - 0.964
+     - 0.864, 0.880
+     - 0.132
+     - 0.955
+     - 0.882, 0.892
+     - 36 (32)
+   * - ss, x = +0.75
+     - 0.124
+     - 0.964
+     - 0.880, 0.864
+     - 0.129
+     - 0.956
+     - 0.864, 0.911
+     - 222 (224)
+   * - ff at 1.08 V, x = -0.75
+     - 0.247
+     - 1.001
+     - 0.928, 0.945
+     - 0.306
+     - 1.008
+     - 0.942, 0.958
+     - 37 (32)
+   * - ff at 1.08 V, x = +0.75
+     - 0.244
+     - 1.000
+     - 0.945, 0.928
+     - 0.297
+     - 1.016
+     - 0.956, 0.944
+     - 220 (224)
+
+At ss the first integrator's lowest output comes at the end of p2, just before its reset, and
+lies below the plan's 0.15 V floor in 83 of the 256 cycles at x = -0.75, and the second
+integrator's in 12.
+The output common mode follows the summing node (design review, W3), so the range sits low at
+ss and high at ff. Each output's highest value is the overshoot at the start of its reset,
+about 0.1 V above the reset level at ss and 60 mV above it at ff. At ff with 1.08 V it reaches
+1.016 V, 64 mV below VDD, where the plan keeps 0.12 V for the output PMOS. The runs still
+convert, with the model (fitted to each run) agreeing on every count, and the density errors
+(1.46 and 0.70 % at ss, 1.79 and 1.40 % at ff with 1.08 V) are those of the loop, not of a
+clipped output. The guide's margins stayed above 1 ns (1.41 ns at ss, the start of p2; 1.52 ns
+at ff with 1.08 V, where the time-out under hold ends p1 from 13.5 ns). Nothing here is
+mended: the level of the output range is the opamp half's, and it moves with the new opamp of
+the specification.
+
 Sequencer power-up state
 ------------------------
 READY, hold and the clock gate were decoded from the run flag alone (READY was run and EN, the
