@@ -528,7 +528,7 @@ Unmet and not built
 Every binding row of the specification is met in the sign-off run. The list of what is not
 met or not built, ``signoff/pending``, holds no row of the specification. Its items are:
 
-- The CPU time of the whole-modulator runs. A clean-clone ``.ci/run`` took 440 CPU-minutes
+- The CPU time of the whole-modulator runs. Clean-clone ``.ci/run`` runs took 415 to 440 CPU-minutes
   against the 200 that a 2-core machine allows within CI's two hours, and a dc run 17.3 to 19.0
   CPU-minutes against the 4 of the plan (design notes, CPU of the whole-modulator runs).
 - The plan's sine test on transistors at typical (8192 cycles) is not built, because at the
@@ -542,7 +542,8 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   block-run model of sndr_model (design review, W1).
 - At x = +-0.75 the integrators' outputs leave the plan's levels: at ss they fall to 0.12 V,
   below the 0.15 V floor, and at ff with 1.08 V the second integrator's output rises to 64 mV
-  below VDD at the start of its reset (``make wide-dc``; design review, W3). The counts there
+  below VDD at the start of its reset (``make wide-dc``, transistors with the extracted first
+  integrator; design review, W3). The counts there
   are 36 and 222 at ss and 37 and 220 at ff with 1.08 V, where the ideal is 32 and 224.
 
 The two stretch rows of the model are missed. The in-band input noise is 53 to 61 uV against

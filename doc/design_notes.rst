@@ -588,7 +588,8 @@ landing and with the hold window of 12 ns alike (entry on the timestep guide win
 
 The guide was then made finer where two clean-clone runs had stopped (entry on the timestep
 guide windows), and with it every whole-modulator run of a clean-clone ``.ci/run`` completed:
-440.1 CPU-minutes in all (437.2 user and 2.9 system) in 60.7 minutes on the 8-core machine,
+440.1 CPU-minutes in all (437.2 user and 2.9 system) in 60.7 minutes on the 8-core machine
+(two later clean-clone runs of the same simulations took 421.3 and 414.8 CPU-minutes),
 both configurations at SIGNOFF PASS. The 21 dc runs took 378.7 CPU-minutes (17.3 to 19.0
 each), the six wake runs 39.4, the sleep run 2.0, and everything else 20. Each count is
 within one of the sign-off run before this work: at tt 82, 98, 113, 128, 144, 160 and 175
@@ -961,7 +962,9 @@ No bench looked at the integrators' outputs beyond a quarter of full scale. ``ma
 runs the dc deck at x = -0.75 and +0.75 at ss (1.08 V, -40 C) and at ff with the supply at
 1.08 V (85 C), and ``scripts/wide_dc.py`` prints each output's lowest and highest value over
 the 256 converted cycles beside the reset level that the run measured at the end of the last
-reset phase. The four runs were made with the sources of the clean-clone run of the CPU entry,
+reset phase. Each run is the whole modulator on transistors, the first integrator extracted
+from its layout and every other block schematic, as in the sign-off dc runs. The four runs
+were made with the sources of the clean-clone run of the CPU entry,
 two at a time, each to the end.
 
 .. list-table:: make wide-dc, extremes over the 256 converted cycles, V

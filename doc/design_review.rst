@@ -146,7 +146,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
      - dc runs at x = +-0.75 at ss and at ff with 1.08 V, outside CI
-     - ``make wide-dc``: all four runs complete. At ss the first integrator's outputs fall to 0.123 V at the end of p2 (below 0.15 V in 83 of the 256 cycles at x = -0.75) and the second's to 0.129 V (12 cycles), and the first integrator's reset start overshoots to 0.964 V against reset levels of 0.864 to 0.880 V. At ff with 1.08 V the lowest outputs are 0.244 V and 0.297 V, and the second integrator's reset start reaches 1.016 V, 64 mV below VDD, against the plan's 0.12 V of headroom. Ones 36 and 222 at ss and 37 and 220 at ff with 1.08 V (ideal 32 and 224), the model agreeing on each count. Listed in signoff/pending (wide_dc); the fix belongs to the new opamp half of W2, and the model's gain over this range is not done yet.
+     - ``make wide-dc`` (transistors, extracted first integrator, other blocks schematic): all four runs complete. At ss the first integrator's outputs fall to 0.123 V at the end of p2 (below 0.15 V in 83 of the 256 cycles at x = -0.75) and the second's to 0.129 V (12 cycles), and the first integrator's reset start overshoots to 0.964 V against reset levels of 0.864 to 0.880 V. At ff with 1.08 V the lowest outputs are 0.244 V and 0.297 V, and the second integrator's reset start reaches 1.016 V, 64 mV below VDD, against the plan's 0.12 V of headroom. Ones 36 and 222 at ss and 37 and 220 at ff with 1.08 V (ideal 32 and 224), the model agreeing on each count. Listed in signoff/pending (wide_dc); the fix belongs to the new opamp half of W2, and the model's gain over this range is not done yet.
    * - W4
      - serious
      - The settle, stability, comparator, comparator_offset, phases and model benches feed ideal bias currents at every corner, while the bias block gives about 6.5 uA at ss and 15 uA at ff, so rows 3 and 4, stability and the model's block runs at ss and ff are not the macro's. Every block bench is to take its currents from the bias block.

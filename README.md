@@ -380,7 +380,9 @@ now reads each run's folder as well, and a second clean-clone `.ci/run` of the s
 simulations, with these records added, took 421.3 CPU-minutes (418.7 user and 2.7 system) in
 58.6 minutes, with the same counts and margins: 362.6 in the dc runs, 37.5 in the six wake runs
 read by their folders, 2.1 in the sleep run and 1.3 in the model bench with 0.9 more under its
-fault. The two runs differ by 4 % on the same simulations.
+fault. A third clean-clone run, of the last sources with `make wide-dc` and its tests added,
+took 414.8 CPU-minutes (412.1 user and 2.7 system) in 58.0 minutes, again with the same counts.
+The three runs differ by 6 % on the same simulations.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of that sign-off run (the dc deck at tt and x = 0.25 for 20 us):
