@@ -9,12 +9,13 @@ comparator resolution with 1 mV at both ends of the second integrator range
 vss vss 0 0
 vdda vdd 0 {vdd}
 vpd pd 0 pwl(0 0 260n 0 261n {vdd})
+vben ben 0 pwl(0 {vdd} 260n {vdd} 261n 0)
 
 * latch edge through a kit buffer, high for 30 ns of each period like the time-out
 vlatch lsrc 0 pulse(0 {vdd} {tlatch} 1n 1n 30n {tperiod})
 
 * four cases: common mode 0.2 V and 0.9 V, differential +1 mV and -1 mV
-.subckt case lsrc vdd vss pd vcm=0.55 vdf=1m ibon=10u
+.subckt case lsrc vdd vss pd ben vcm=0.55 vdf=1m
 vdut vddut 0 {vdd}
 vp sp 0 {vcm+vdf/2}
 vn sn 0 {vcm-vdf/2}
@@ -25,8 +26,8 @@ xwp inp vss cparasitic c=50f
 xwn inn vss cparasitic c=50f
 xlb latch lsrc vdd vss sg13g2_buf_4
 xwl latch vss cparasitic c=30f
-* the bias block stops sinking in power-down
-ibc ibias vss pwl(0 {ibon} 260n {ibon} 261n 0)
+* the bias block, stopped in power-down as in the macro
+xbias ben vdd vdd ibias pbias vdd vss bias
 xdut inp inn outp outn done latch ibias pd vddut vss comparator
 * wire loads and the real loads on the outputs
 xwop outp vss cparasitic c=20f
@@ -34,20 +35,19 @@ xwon outn vss cparasitic c=20f
 xwd done vss cparasitic c=30f
 xff1 outp q qb vss vdd vdd vss feedback_ff
 xphase vss vss done p1 p1b p2 p2b plat pbias vdd vss phase_gen
-ibp pbias vss 10u
 .ends case
 
-xhp lsrc vdd vss pd case vcm=0.9 vdf=1m
-xhn lsrc vdd vss pd case vcm=0.9 vdf=-1m
-xlp lsrc vdd vss pd case vcm=0.2 vdf=1m
-xln lsrc vdd vss pd case vcm=0.2 vdf=-1m
+xhp lsrc vdd vss pd ben case vcm=0.9 vdf=1m
+xhn lsrc vdd vss pd ben case vcm=0.9 vdf=-1m
+xlp lsrc vdd vss pd ben case vcm=0.2 vdf=1m
+xln lsrc vdd vss pd ben case vcm=0.2 vdf=-1m
 
 * input node current with the inputs at the ends of the range, 0.95 V and 0.15 V
-xext lsrc vdd vss pd case vcm=0.55 vdf=0.8
+xext lsrc vdd vss pd ben case vcm=0.55 vdf=0.8
 
-* held in power-down from the start, for the static current
+* held in power-down from the start with its bias block off, for the static current
 vpdh pdh 0 {vdd}
-xoff lsrc vdd vss pdh case vcm=0.9 vdf=0 ibon=0
+xoff lsrc vdd vss pdh vss case vcm=0.9 vdf=0
 
 .control
 set num_threads=1

@@ -22,7 +22,9 @@ xwp inp vss cparasitic c=50f
 xwn inn vss cparasitic c=50f
 
 * comparator with its flip-flop load; done only sets p1's end, so a wire stands in
-ibc ibias vss 10u
+* bias from the macro's own bias block at the corner, as in the macro; unused outputs sink from vdd
+vben ben 0 {vdd}
+xbias ben vdd vdd ibias vdd vdd vss bias
 xdut inp inn outp outn done latch ibias pd vdd vss comparator
 xwop outp vss cparasitic c=20f
 xwon outn vss cparasitic c=20f

@@ -24,9 +24,12 @@ xwclk clk vss cparasitic c=30f
 vensrc ensrc 0 pwl(0 0 440n 0 441n {vdd} 2500n {vdd} 2501n 0)
 xen clk_en ensrc vdd vss sg13g2_buf_4
 
-* bias currents; the phase generator's stops near the end
-ibc ibc vss 10u
-ibp ibp vss pwl(0 10u 2800n 10u 2801n 0)
+* bias currents from the macro's bias block; the phase generator's line stops near the end, as
+* the block's would in power-down, and a second block keeps the comparator's running
+vben ben 0 pwl(0 {vdd} 2800n {vdd} 2801n 0)
+xbias ben vdd vdd vdd ibp vdd vss bias
+vbenc benc 0 {vdd}
+xbiasc benc vdd vdd ibc vdd vdd vss bias
 
 * second integrator outputs through 1 kohm, a new differential each cycle
 vdiff dsrc 0 pwl(0 0 401n 0 411n 20m 791n 20m 801n -20m 987n -20m 997n 5m

@@ -11,13 +11,21 @@ vcm vcm 0 {vcmi}
 vpd pd 0 0
 von on 0 {vdd}
 voff off 0 0
-* the first integrator's line: 8u/0.5u diode at 40 uA; the second's: 16u/0.5u at 40 uA
+* each integrator's line as in the integrator: the bias block's output into its input diode, the
+* 4x copy, the nmos mirror and the line diode (8u/0.5u at 40 uA in the first, 16u/0.5u in the second)
+vben ben 0 {vdd}
+xbias ben ia1 ia2 ibc vdd vdd 0 bias
+xdb1 ia1 ia1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbm1 nb1 ia1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbn11 nb1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn21 line1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 line1 line1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-il1 line1 0 40u
+xdb2 ia2 ia2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbm2 nb2 ia2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbn12 nb2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn22 line2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
-il2 line2 0 40u
 vsa2 sa2 0 0.1
-ic ibc 0 10u
 
 * first integrator, integrating (p2): Ci, Cs1 on dac1, common-mode capacitors, Cs2 into the
 * second summing node

@@ -92,9 +92,9 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - Source
    * - Model SNDR, -6 dBFS, 20 kHz (sndr_model)
      - 68 dB min
-     - 69.5 dB
-     - 70.5 dB
-     - 69.2 dB
+     - 69.9 dB
+     - 70.9 dB
+     - 68.7 dB
      - model
    * - DC ones-density error, x = 0, +-0.25 (dc_density)
      - 2 % FS max
@@ -105,14 +105,14 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
    * - First integrator settling to 0.1 % (int1_settling)
      - 80 ns max
      - 59.2 ns
-     - 56.3 ns
-     - 61.4 ns
+     - 77.9 ns
+     - 69.0 ns
      - extracted
    * - Comparator resolution, 1 mV (comparator_resolve)
      - 20 ns max
      - 3.65 ns
-     - 4.11 ns
-     - 3.61 ns
+     - 5.69 ns
+     - 3.11 ns
      - schematic
    * - Active supply power (active_power)
      - 1.7 mW max, tt
@@ -152,9 +152,9 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - schematic, extracted first integrator
    * - Least phase margin, 8 loops (stability)
      - 45 deg min
-     - 68.2 deg
-     - 75.5 deg
-     - 61.5 deg
+     - 68.0 deg
+     - 71.1 deg
+     - 64.2 deg
      - schematic
    * - Bias start-up (bias_startup)
      - 5 us max
@@ -176,19 +176,19 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - OpenROAD flow, slow and fast libraries
    * - Model SNDR (sndr_model_stretch, stretch)
      - 74 dB min
-     - 69.5 dB
-     - 70.5 dB
-     - 69.2 dB
+     - 69.9 dB
+     - 70.9 dB
+     - 68.7 dB
      - model, missed
    * - In-band input noise (noise_stretch, stretch)
      - 35 uV max
-     - 56.6 uV
-     - 53.1 uV
-     - 61.1 uV
+     - 56.4 uV
+     - 47.2 uV
+     - 65.2 uV
      - model, .noise estimate, missed
    * - Comparator offset, 30 samples (comparator_offset, stretch)
      - not bound
-     - -36.8 to +41.9 mV, 3 sigma
+     - -39.0 to +37.1 mV, 3 sigma
      -
      -
      - schematic
@@ -243,16 +243,16 @@ closed loop. The model bench runs these blocks and then a -6 dBFS sine over 2^16
      - 0.0182
    * - Shortest p2 with a decided 1 mV bit
      - 88.7 ns
-     - 86.7 ns
-     - 89.2 ns
+     - 83.2 ns
+     - 91.1 ns
    * - In-band input noise (estimate)
-     - 56.6 uV
-     - 53.1 uV
-     - 61.1 uV
+     - 56.4 uV
+     - 47.2 uV
+     - 65.2 uV
    * - SNDR at -6 dBFS
-     - 69.5 dB
-     - 70.5 dB
-     - 69.2 dB
+     - 69.9 dB
+     - 70.9 dB
+     - 68.7 dB
 
 .. image:: spectrum.png
 
@@ -297,7 +297,7 @@ Phases
      - First integrator
      - Second integrator
      - Comparator and flip-flops
-   * - p1, from CLK rise plus a gap to the comparator's done plus 3 ns, at the latest CLK fall plus 30 ns
+   * - p1, from CLK rise plus a gap to the comparator's done plus 2 to 7 ns, at the latest at the time-out, CLK fall plus 15 to 41 ns
      - reset, Cs1 samples the input
      - integrates Cs2 and DAC2, whose latch holds the bit of the previous p1
      - FF2 takes FF1 at the start of p1, the latch fires at CLK fall, FF1 takes the new bit at the end of p1
@@ -308,8 +308,11 @@ Phases
 
 The end of p1 is self-timed by the comparator, so p2 is as long as the decision allows. In
 the phases bench (``signoff sim signoff/modulator.toml phases``, schematic), p1 ends at the
-latest 24.4, 27.1 and 22.9 ns after CLK fall and the shortest p2 is 71.3, 68.1 and 72.8 ns
-at tt, ss and ff.
+latest 24.4, 40.4 and 15.3 ns after CLK fall, at the time-out, and the shortest p2 is 71.2,
+53.4 and 81.1 ns at tt, ss and ff, with the phase generator and the comparator fed from the
+macro's bias block at the corner. The time-out is timed by a ramp on the bias block's current,
+so it comes latest at ss, where that current is lowest. p1 ends 3.6, 6.4 and 2.4 ns after the
+comparator's done.
 
 Sequencer
 ~~~~~~~~~
@@ -535,9 +538,6 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   present cost it would take about 10 CPU-hours.
 - The opamp half as the specification names it, with a low-voltage mirror input and a folded
   output branch, is not built (design review, W2).
-- The block benches are not fed from the bias block. The settle, stability, comparator and model benches
-  still take ideal bias currents at every corner, so their ss and ff figures are not the
-  macro's own (design review, W4).
 - model_agreement compares the transistors with a loop fitted to the same run, not with the
   block-run model of sndr_model (design review, W1).
 - At x = +-0.75 the integrators' outputs leave the plan's levels: at ss they fall to 0.12 V,
@@ -546,8 +546,8 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   integrator; design review, W3). The counts there
   are 36 and 222 at ss and 37 and 220 at ff with 1.08 V, where the ideal is 32 and 224.
 
-The two stretch rows of the model are missed. The in-band input noise is 53 to 61 uV against
-35 uV, and the model SNDR 69.2 to 70.5 dB against 74 dB. What is left of the noise comes from
+The two stretch rows of the model are missed. The in-band input noise is 47 to 65 uV against
+35 uV, and the model SNDR 68.7 to 70.9 dB against 74 dB. What is left of the noise comes from
 the input pair and the mirror of the first integrator's opamp halves, weighed three times by
 the common-mode capacitors on each summing node. Only the first integrator is drawn.
 

@@ -150,8 +150,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - W4
      - serious
      - The settle, stability, comparator, comparator_offset, phases and model benches feed ideal bias currents at every corner, while the bias block gives about 6.5 uA at ss and 15 uA at ff, so rows 3 and 4, stability and the model's block runs at ss and ff are not the macro's. Every block bench is to take its currents from the bias block.
-     - not run yet
-     - Not built (signoff/pending, block_bench_bias).
+     - settle (also in the first integrator's configuration), stability, comparator, comparator_offset, phases and model benches at tt, ss and ff on the bias block, ``signoff sim`` of each, then the sign-off run
+     - Every block bench instantiates the bias block at the corner, with the integrators' lines built as in the integrators. All rows met: int1_settling 59.2 / 77.9 / 69.0 ns, comparator_resolve 3.65 / 5.69 / 3.11 ns, stability 68.0 / 71.1 / 64.2 deg, sndr_model 69.9 / 70.9 / 68.7 dB at tt / ss / ff (design notes, block benches on the bias block). The phases bench at ss puts the time-out 40.4 ns after CLK fall and the shortest p2 at 53.4 ns; the datasheet's phase bounds now give these. The opamp run's dc loop had a second solution at ss on the bias block, mended in the bench.
    * - W5
      - serious
      - A sequencer state with run = 1 and the wake flag 0, entered at power-up without RST_N low or through a runt on EN or RST_N, held READY high with the bias off, and the clock gate, closed by run, never set the wake flag. READY, hold and the clock gate are decoded from run and the wake flag together, and RST_N must be held low until VDD is within 1.08 to 1.32 V.

@@ -4,7 +4,8 @@ Loop model
 The model in ``model/`` runs the difference equations of the architecture's loop, one step per
 clock cycle, with the states in units of the 0.5 V differential reference. Every departure from
 the ideal loop is a field of ``loop.Parameters``, and the model bench fills each field from a
-block run at the corner. The model serves the long records that the transistors cannot run in
+block run at the corner. Each block run takes its bias currents from the macro's bias block at
+the same corner, through the same mirrors and lines as in the macro. The model serves the long records that the transistors cannot run in
 CI (the 2^16-cycle sine of sndr_model) and the DC comparison of model_agreement.
 
 Equations
@@ -135,21 +136,21 @@ extracted), in the sign-off run ``signoff run signoff/modulator.toml`` of a clea
      - ss
      - ff
    * - sndr_db (sndr_model, at least 68 dB)
-     - 69.46
-     - 70.48
-     - 69.24
+     - 69.90
+     - 70.86
+     - 68.65
    * - noise_uvrms (noise_stretch, at most 35 uV)
-     - 56.6
-     - 53.1
-     - 61.1
+     - 56.4
+     - 47.2
+     - 65.2
    * - A1, least over the output range
-     - 360 (51.1 dB)
-     - 394 (51.9 dB)
-     - 308 (49.8 dB)
+     - 362 (51.2 dB)
+     - 424 (52.6 dB)
+     - 250 (48.0 dB)
    * - A2, least over the output range
-     - 445 (53.0 dB)
-     - 489 (53.8 dB)
-     - 403 (52.1 dB)
+     - 444 (52.9 dB)
+     - 514 (54.2 dB)
+     - 381 (51.6 dB)
    * - one 1 pF cap_cmim unit
      - 1.003 pF
      - 1.102 pF
@@ -160,20 +161,20 @@ extracted), in the sign-off run ``signoff run signoff/modulator.toml`` of a clea
      - 0.0182
    * - shortest decided p2
      - 88.7 ns
-     - 86.7 ns
-     - 89.2 ns
+     - 83.2 ns
+     - 91.1 ns
    * - settling error e at its end
-     - 1.3e-6
-     - 1.7e-6
-     - 4.1e-6
+     - 4.2e-6
+     - 6.8e-5
+     - 4.8e-6
    * - Cf term c
      - 0.0628
      - 0.0628
      - 0.0628
    * - first reset level r1
-     - -0.0050
-     - -0.0030
-     - -0.0241
+     - -0.0049
+     - -0.0044
+     - -0.0170
    * - comparator offset t
      - 3.7e-5
      - 3.7e-5
@@ -183,7 +184,8 @@ The opamp noise dominates, and the common-mode capacitors triple its weight at t
 With each half's own reference the opamps left about 68 uV in band at tt, against the 15 uV
 that the plan's budget assumed, and sndr_model was missed at ff (67.5 dB). With the two halves
 of each integrator joined at their reference, the reference's noise is common mode, and the
-figures above meet sndr_model at every corner by 1.2 dB or more. noise_stretch and
+figures above meet sndr_model at every corner, by 0.65 dB at ff, where the bias block's larger
+current lowers the first opamp's gain to 250. noise_stretch and
 sndr_model_stretch are missed at every corner.
 
 Model agreement

@@ -36,3 +36,63 @@ def test_waveform_time_resolves_the_steps_after_a_breakpoint(deck):
     # 11 digits printed femtosecond steps at 36 us as the same time; 15 resolve 1e-19 s at 64 us
     digits = wrdata_digits((BENCHES / deck).read_text())
     assert all(d is not None and d >= 15 for d in digits)
+
+
+CIRCUITS = BENCHES.parent / "circuits"
+LINE_DEVICES = ("xdb", "xbm", "xbn1", "xbn2", "xbd")
+
+
+def devices(text):
+    """Instance name to (model, sizes) of each MOS line of a netlist or deck."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and any(f.startswith("sg13_lv_") for f in fields):
+            model = next(f for f in fields if f.startswith("sg13_lv_"))
+            sizes = tuple(sorted(f for f in fields if "=" in f))
+            found[fields[0].lower()] = (model, sizes)
+    return found
+
+
+def bench_line(text, integrator):
+    """The sizes of a bench's copy of an integrator's line, in the order of LINE_DEVICES."""
+    names = [f"xdb{integrator}", f"xbm{integrator}", f"xbn1{integrator}", f"xbn2{integrator}",
+             f"xl{integrator}"]
+    found = devices(text)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise KeyError(f"no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def circuit_line(integrator):
+    found = devices((CIRCUITS / f"integrator{integrator}.spice").read_text())
+    return [found[name] for name in LINE_DEVICES]
+
+
+def test_bench_line_reads_a_known_case():
+    text = ("xdb1 a a vdd vdd sg13_lv_pmos w=2u l=0.5u\nxbm1 b a vdd vdd sg13_lv_pmos w=8u l=0.5u\n"
+            "xbn11 b b 0 0 sg13_lv_nmos w=4u l=1u\nxbn21 c b 0 0 sg13_lv_nmos w=4u l=1u\n"
+            "xl1 c c vdd vdd sg13_lv_pmos w=8u l=0.5u\n")
+    assert bench_line(text, 1)[1] == ("sg13_lv_pmos", ("l=0.5u", "w=8u"))
+    with pytest.raises(KeyError):
+        bench_line(text.replace("xbm1", "xbmx"), 1)
+
+
+@pytest.mark.parametrize("deck", ["stability.sp", "model/opamp.sp", "model/noise.sp"])
+@pytest.mark.parametrize("integrator", [1, 2])
+def test_bench_lines_copy_the_integrators(deck, integrator):
+    # the opamp benches build each line from the bias block as the integrator does
+    text = (BENCHES / deck).read_text()
+    assert re.search(r"^xbias \S+ ia1 ia2 ", text, flags=re.MULTILINE)
+    assert bench_line(text, integrator) == circuit_line(integrator)
+
+
+@pytest.mark.parametrize("deck", ["settle.sp", "comparator.sp", "comparator_offset.sp", "phases.sp",
+                                  "stability.sp", "model/opamp.sp", "model/noise.sp", "model/phases.sp",
+                                  "model/settle.sp"])
+def test_block_benches_take_the_bias_block(deck):
+    netlist = (BENCHES / deck).read_text().split(".control")[0]
+    assert re.search(r"^xbias\w* .* bias$", netlist, flags=re.MULTILINE)
+    # no ideal current source feeds a bias port
+    assert not re.search(r"^i\w+ ", netlist, flags=re.MULTILINE)

@@ -1,17 +1,28 @@
 input-referred noise of the opamp halves of both integrators, outputs at mid range
 * Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
 * 1 F, so that the loop is open at every frequency of the ac run.
+* The loop's error amplifier has a gain of 1000 and stops at +-0.5 V, so that the dc solution
+* cannot sit with the output at a rail and the gate driven far outside the supply.
 * KLU breaks .noise, so this deck takes the sparse solver.
 .options sparse
 .param level=0.55
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-* the first integrator's line: 8u/0.5u diode at 40 uA; the second's: 16u/0.5u at 40 uA
+* each integrator's line as in the integrator: the bias block's output into its input diode, the
+* 4x copy, the nmos mirror and the line diode (8u/0.5u at 40 uA in the first, 16u/0.5u in the second)
+vben ben 0 {vdd}
+xbias ben ia1 ia2 vdd vdd vdd 0 bias
+xdb1 ia1 ia1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbm1 nb1 ia1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbn11 nb1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn21 line1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 line1 line1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-il1 line1 0 40u
+xdb2 ia2 ia2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbm2 nb2 ia2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbn12 nb2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn22 line2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
-il2 line2 0 40u
 
 * each integrator's pair of halves, joined at their reference as in the integrator, with the ac
 * source at the p half's input and the noise taken across both outputs
@@ -21,12 +32,12 @@ xa1n g1n o1n ref1 line1 pd vdd 0 opamp_half
 xlo1p o1p 0 cap_cmim w=31.6u l=31.6u
 xlo1n o1n 0 cap_cmim w=31.6u l=31.6u
 vlev lev 0 {level}
-e1p f1p 0 o1p lev 1000
+b1p f1p 0 v = 0.5*tanh(2000*(v(o1p) - v(lev)))
 vtrip1p f1p s1p -0.1
 r1p s1p b1p 1g
 c1p b1p 0 1
 vac1 g1p b1p dc 0 ac 1
-e1n f1n 0 o1n lev 1000
+b1n f1n 0 v = 0.5*tanh(2000*(v(o1n) - v(lev)))
 vtrip1n f1n s1n -0.1
 r1n s1n b1n 1g
 c1n b1n 0 1
@@ -37,12 +48,12 @@ xa2p g2p o2p ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xa2n g2n o2n ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xlo2p o2p 0 cap_cmim w=25.8u l=25.8u
 xlo2n o2n 0 cap_cmim w=25.8u l=25.8u
-e2p f2p 0 o2p lev 1000
+b2p f2p 0 v = 0.5*tanh(2000*(v(o2p) - v(lev)))
 vtrip2p f2p s2p -0.1
 r2p s2p b2p 1g
 c2p b2p 0 1
 vac2 g2p b2p dc 0 ac 1
-e2n f2n 0 o2n lev 1000
+b2n f2n 0 v = 0.5*tanh(2000*(v(o2n) - v(lev)))
 vtrip2n f2n s2n -0.1
 r2n s2n b2n 1g
 c2n b2n 0 1

@@ -1,20 +1,31 @@
 opamp halves of both integrators, open-loop gain over the output range and its frequency response
 * Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
 * 1 F, so that the loop is open at every frequency of the ac run.
+* The loop's error amplifier has a gain of 1000 and stops at +-0.5 V, so that the dc solution
+* cannot sit with the output at a rail and the gate driven far outside the supply.
 .param level=0.55
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-* the first integrator's line: 8u/0.5u diode at 40 uA; the second's: 16u/0.5u at 40 uA
+* each integrator's line as in the integrator: the bias block's output into its input diode, the
+* 4x copy, the nmos mirror and the line diode (8u/0.5u at 40 uA in the first, 16u/0.5u in the second)
+vben ben 0 {vdd}
+xbias ben ia1 ia2 vdd vdd vdd 0 bias
+xdb1 ia1 ia1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbm1 nb1 ia1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xbn11 nb1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn21 line1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 line1 line1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
-il1 line1 0 40u
+xdb2 ia2 ia2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbm2 nb2 ia2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbn12 nb2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn22 line2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
-il2 line2 0 40u
 
 * first integrator half, 1.5 pF of Cs2, common-mode capacitors and wiring
 xa1 g1 o1 ref1 line1 pd vdd 0 opamp_half
 xlo1 o1 0 cap_cmim w=31.6u l=31.6u
-e1 f1 0 o1 lev 1000
+b1 f1 0 v = 0.5*tanh(2000*(v(o1) - v(lev)))
 vlev lev 0 {level}
 vtrip1 f1 s1 -0.1
 r1 s1 b1 1g
@@ -24,7 +35,7 @@ vac1 g1 b1 dc 0 ac 1
 * second integrator half, 1 pF of Ci2 series Cs2 and the comparator
 xa2 g2 o2 ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xlo2 o2 0 cap_cmim w=25.8u l=25.8u
-e2 f2 0 o2 lev 1000
+b2 f2 0 v = 0.5*tanh(2000*(v(o2) - v(lev)))
 vtrip2 f2 s2 -0.1
 r2 s2 b2 1g
 c2 b2 0 1

@@ -13,8 +13,9 @@ xclk clk csrc vdd vss sg13g2_buf_4
 xwclk clk vss cparasitic c=30f
 ven ensrc 0 {vdd}
 xen clk_en ensrc vdd vss sg13g2_buf_4
-ibc ibc vss 10u
-ibp ibp vss 10u
+* bias from the macro's own bias block at the corner, as in the macro; unused outputs sink from vdd
+vben ben 0 {vdd}
+xbias ben vdd vdd ibc ibp vdd vss bias
 
 * second integrator outputs through 1 kohm, 1 mV apart
 vap ap 0 0.5505

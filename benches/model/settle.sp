@@ -32,8 +32,9 @@ vd1b d1b 0 0
 * dac2 alternates so that the second integrator stays in range as a load
 vd2 d2 0 pulse(0 {vdd} 90n 1n 1n {tck-2n} {2*tck})
 vd2b d2b 0 pulse({vdd} 0 90n 1n 1n {tck-2n} {2*tck})
-ib1 ib1 0 10u
-ib2 ib2 0 10u
+* bias from the macro's own bias block at the corner, as in the macro; unused outputs sink from vdd
+vben ben 0 {vdd}
+xbias ben ib1 ib2 vdd vdd vdd 0 bias
 
 xi1 inp inn o1p o1n vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ib1 pd vdd 0 integrator1
 xi2 o1p o1n o2p o2n vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ib2 pd vdd 0 integrator2
@@ -41,7 +42,7 @@ xi2 o1p o1n o2p o2n vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ib2 pd vdd 0 int
 .control
 set num_threads=1
 save v(p2) v(o1p) v(o1n) v(ip) v(in) v(vrefp) v(vrefn) v(xi1.ap) v(xi1.an)
-tran 0.1n 1.64u 0 2n uic
+tran 0.1n 1.64u 0 2n
 
 * divider at the end of the last walking p2
 meas tran twalk when v(p2)=0.6 fall=6

@@ -46,29 +46,30 @@ The figures below are from the sign-off run `signoff run signoff/modulator.toml`
 sources, as `make test` runs it within a `.ci/run` on a clean clone, on the 8-core machine that
 runs CI. Both configurations gave SIGNOFF PASS in that run. In it the first integrator is
 simulated as extracted from its drawn
-layout, and every other block is schematic. The integrator's own configuration, `signoff run
+layout, and every other block is schematic. Every block bench takes its bias currents from the
+macro's bias block at the corner, through the same mirrors and lines as in the macro. The integrator's own configuration, `signoff run
 signoff/integrator1.toml`, gives the same settle figures. The model rows come from the Python
 model of the loop (`doc/model.rst`) with its parameters from block runs at the corner.
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.5 dB | 69.2 dB | met |
+| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.9 dB | 70.9 dB | 68.7 dB | met |
 | dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.75 % | 0.75 % | met |
-| int1_settling (settle bench, extracted) | 80 ns | 59.2 ns | 56.3 ns | 61.4 ns | met |
-| comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 4.11 ns | 3.61 ns | met |
+| int1_settling (settle bench, extracted) | 80 ns | 59.2 ns | 77.9 ns | 69.0 ns | met |
+| comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 5.69 ns | 3.11 ns | met |
 | active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
 | sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.22 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
 | dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
 | model_agreement (dc bench, model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0.39 % | 0 % | 0 % | met |
 | dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 0.75 % (worst of 8) | | | met |
-| stability (stability bench, 8 loops) | 45 deg | 68.2 deg | 75.5 deg | 61.5 deg | met |
+| stability (stability bench, 8 loops) | 45 deg | 68.0 deg | 71.1 deg | 64.2 deg | met |
 | bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.12 ns, 0.12 ns | | | met |
-| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.5 dB | 69.2 dB | missed |
-| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.6 uV | 53.1 uV | 61.1 uV | missed |
-| comparator_offset (stretch, 30 samples at tt) | none | -36.8 to +41.9 mV, 3 sigma | | | reported |
+| sndr_model_stretch (stretch, model) | 74 dB | 69.9 dB | 70.9 dB | 68.7 dB | missed |
+| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.4 uV | 47.2 uV | 65.2 uV | missed |
+| comparator_offset (stretch, 30 samples at tt) | none | -39.0 to +37.1 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 118,312 um2 | | | reported |
 | step_guide_margin (project row, dc bench, x = -0.25, 0, +0.25) | 1 ns | 3.36 ns | 1.91 ns | 3.40 ns | met |
 | step_guide_margin_tt, step_guide_margin_mismatch (project rows, the other dc runs) | 1 ns | 3.58 ns, 3.26 ns | | | met |
