@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from model import blocks
+
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
@@ -42,23 +44,11 @@ CIRCUITS = BENCHES.parent / "circuits"
 LINE_DEVICES = ("xdb", "xbm", "xbn1", "xbn2", "xbd")
 
 
-def devices(text):
-    """Instance name to (model, sizes) of each MOS line of a netlist or deck."""
-    found = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x") and any(f.startswith("sg13_lv_") for f in fields):
-            model = next(f for f in fields if f.startswith("sg13_lv_"))
-            sizes = tuple(sorted(f for f in fields if "=" in f))
-            found[fields[0].lower()] = (model, sizes)
-    return found
-
-
-def bench_line(text, integrator):
-    """The sizes of a bench's copy of an integrator's line, in the order of LINE_DEVICES."""
+def bench_line(path, integrator):
+    """The model and sizes of a bench's copy of an integrator's line, in the order of LINE_DEVICES."""
     names = [f"xdb{integrator}", f"xbm{integrator}", f"xbn1{integrator}", f"xbn2{integrator}",
              f"xl{integrator}"]
-    found = devices(text)
+    found = blocks._instances(path)
     missing = [name for name in names if name not in found]
     if missing:
         raise KeyError(f"no {', '.join(missing)}")
@@ -66,17 +56,20 @@ def bench_line(text, integrator):
 
 
 def circuit_line(integrator):
-    found = devices((CIRCUITS / f"integrator{integrator}.spice").read_text())
+    found = blocks._instances(CIRCUITS / f"integrator{integrator}.spice")
     return [found[name] for name in LINE_DEVICES]
 
 
-def test_bench_line_reads_a_known_case():
+def test_bench_line_reads_a_known_case(tmp_path):
     text = ("xdb1 a a vdd vdd sg13_lv_pmos w=2u l=0.5u\nxbm1 b a vdd vdd sg13_lv_pmos w=8u l=0.5u\n"
             "xbn11 b b 0 0 sg13_lv_nmos w=4u l=1u\nxbn21 c b 0 0 sg13_lv_nmos w=4u l=1u\n"
             "xl1 c c vdd vdd sg13_lv_pmos w=8u l=0.5u\n")
-    assert bench_line(text, 1)[1] == ("sg13_lv_pmos", ("l=0.5u", "w=8u"))
+    deck = tmp_path / "line.sp"
+    deck.write_text(text)
+    assert bench_line(deck, 1)[1] == ("sg13_lv_pmos", {"w": "8u", "l": "0.5u"})
+    deck.write_text(text.replace("xbm1", "xbmx"))
     with pytest.raises(KeyError):
-        bench_line(text.replace("xbm1", "xbmx"), 1)
+        bench_line(deck, 1)
 
 
 @pytest.mark.parametrize("deck", ["stability.sp", "model/opamp.sp", "model/noise.sp"])
@@ -85,7 +78,7 @@ def test_bench_lines_copy_the_integrators(deck, integrator):
     # the opamp benches build each line from the bias block as the integrator does
     text = (BENCHES / deck).read_text()
     assert re.search(r"^xbias \S+ ia1 ia2 ", text, flags=re.MULTILINE)
-    assert bench_line(text, integrator) == circuit_line(integrator)
+    assert bench_line(BENCHES / deck, integrator) == circuit_line(integrator)
 
 
 @pytest.mark.parametrize("deck", ["settle.sp", "comparator.sp", "comparator_offset.sp", "phases.sp",

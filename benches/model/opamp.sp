@@ -8,7 +8,8 @@ opamp halves of both integrators, open-loop gain over the output range and its f
 vdd vdd 0 {vdd}
 vpd pd 0 0
 * each integrator's line as in the integrator: the bias block's output into its input diode, the
-* 4x copy, the nmos mirror and the line diode (8u/0.5u at 40 uA in the first, 16u/0.5u in the second)
+* 4x copy, the nmos mirror and the line diode (8u/0.5u in the first, 16u/0.5u in the second, each
+* at 4x the bias block's output: 40 uA at tt)
 vben ben 0 {vdd}
 xbias ben ia1 ia2 vdd vdd vdd 0 bias
 xdb1 ia1 ia1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

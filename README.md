@@ -383,7 +383,12 @@ simulations, with these records added, took 421.3 CPU-minutes (418.7 user and 2.
 read by their folders, 2.1 in the sleep run and 1.3 in the model bench with 0.9 more under its
 fault. A third clean-clone run, of the last sources with `make wide-dc` and its tests added,
 took 414.8 CPU-minutes (412.1 user and 2.7 system) in 58.0 minutes, again with the same counts.
-The three runs differ by 6 % on the same simulations.
+The three runs differ by 6 % on the same simulations. A fourth clean-clone `.ci/run`, of the
+sources whose block benches take their currents from the bias block, took 429.5 CPU-minutes
+(426.6 user and 2.9 system) in 59.7 minutes, with the same counts in every dc run: 367.5 in the 21
+dc runs, 35.3 in the six wake runs, 5.5 in the 30 comparator_offset samples, 3.7 in the
+comparator bench, 2.0 in the sleep run, 1.7 in the model bench under its fault, 1.2 in the
+startup bench, 1.1 in the settle bench and 0.2 in the stability bench, as the watcher read them.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of that sign-off run (the dc deck at tt and x = 0.25 for 20 us):
