@@ -1,17 +1,19 @@
 #!/usr/bin/env python3
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import block_runs  # noqa: E402
+import dc_bench  # noqa: E402
 
 # wake ends with READY near 13.2 us; the converted cycles are timed from 15 to 20 us
 MARKS = (("wake", "13.2u"), ("start", "15u"), ("end", "20u"))
 WAKE_US = 13.2
 CONVERSION_US = 5.0
-FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|Unable to open", re.M)
 
 # ngspice expands $ in its own commands, so the shell reads the simulator's CPU time from a script
 MARK_SCRIPT = """pid=$PPID
@@ -43,12 +45,8 @@ def control_text():
 
 
 def deck_text(header, netlist):
-    """The dc deck with signoff's header and netlist, the stand-in inlined and the probe's control."""
-    body = (ROOT / "benches" / "dc.sp").read_text().split("\n", 1)[1]
-    body = body.split(".control", 1)[0]
-    stand_in = (ROOT / "benches" / "sequencer_cosim.spice").read_text().replace("$ROOT", str(ROOT))
-    body = body.replace(".include benches/sequencer_cosim.spice\n", stand_in)
-    return f"* cpu probe of the dc deck\n.include {header}\n.include {netlist}\n{body}{control_text()}"
+    """The dc deck with signoff's header and netlist and the probe's control."""
+    return dc_bench.deck_text(header, netlist, "* cpu probe of the dc deck", control_text())
 
 
 def marks(stat_text, log_text):
@@ -94,14 +92,7 @@ def main():
     (run_dir / "deck.sp").write_text(deck_text(header, netlist))
     (run_dir / "cpu_mark.sh").write_text(MARK_SCRIPT)
     (run_dir / "cpu_marks.txt").unlink(missing_ok=True)
-    with open(run_dir / "probe.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run_dir, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (run_dir / "probe.log").read_text(errors="replace")
-    failure = FAILED.search(text)
-    if status != 0 or failure:
-        reason = failure.group(0) if failure else f"exit status {status}"
-        raise ProbeError(f"ngspice failed ({reason}); see {run_dir / 'probe.log'}")
+    text = block_runs.finish("cpu probe", block_runs.start(run_dir, "probe.log"), run_dir, "probe.log")
     stats = run_dir / "cpu_marks.txt"
     if not stats.exists():
         raise ProbeError("no CPU marks written")
@@ -112,6 +103,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, IndexError, ProbeError) as error:
+    except (OSError, ValueError, IndexError, ProbeError, block_runs.RunError) as error:
         print(f"cpu_probe: {error}", file=sys.stderr)
         sys.exit(1)

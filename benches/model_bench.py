@@ -1,40 +1,16 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model import blocks, loop  # noqa: E402
+import block_runs  # noqa: E402
 
-DECKS = ROOT / "benches" / "model"
-FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|Unable to open", re.M)
 SEED = 1
-
-
-class RunError(RuntimeError):
-    pass
-
-
-def simulate(name, deck, run_dir, header, netlist, extra=""):
-    """One block run in its own folder; its log, or RunError when ngspice fails."""
-    folder = run_dir / name
-    folder.mkdir(parents=True, exist_ok=True)
-    body = deck.read_text().split("\n", 1)[1]
-    (folder / "deck.sp").write_text(f"* model block run {name}\n.include {header}\n.include {netlist}\n"
-                                    f"{extra}{body}")
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
-    failure = FAILED.search(text)
-    if status != 0 or failure:
-        reason = failure.group(0) if failure else f"exit status {status}"
-        raise RunError(f"{name}: ngspice failed ({reason}); see {folder / 'run.log'}")
-    return text
 
 
 def main():
@@ -44,24 +20,15 @@ def main():
         temperature = float(os.environ["SIGNOFF_TEMP"])
         full_scale = float(os.environ["SIGNOFF_VREFP"]) - float(os.environ["SIGNOFF_VREFN"])
     except KeyError as missing:
-        raise RunError(f"{missing} is not set") from None
+        raise block_runs.RunError(f"{missing} is not set") from None
 
-    opamp = simulate("opamp", DECKS / "opamp.sp", run_dir, header, netlist)
-    simulate("noise", DECKS / "noise.sp", run_dir, header, netlist)
-    offset = simulate("offset", ROOT / "benches" / "comparator_offset.sp", run_dir, header, netlist)
-    phases = simulate("phases", DECKS / "phases.sp", run_dir, header, netlist)
-
-    # the settling error is taken at the end of the shortest p2 that the phases run gives
-    p2_ns = blocks.figure(phases, "p2_width_ns")
-    settle = simulate("settle", DECKS / "settle.sp", run_dir, header, netlist,
-                      f".param p2_window={p2_ns:.4f}n\n.include {ROOT / 'circuits' / 'integrator2.spice'}\n")
-
-    parameters = blocks.parameters(opamp, run_dir / "opamp" / "gain.txt", run_dir / "noise" / "noise_a1.txt",
-                                   run_dir / "noise" / "noise_a2.txt", settle, offset,
-                                   ROOT / "circuits", temperature, full_scale)
+    logs = block_runs.run(run_dir, header, netlist)
+    parameters = block_runs.parameters(logs, run_dir, full_scale, temperature)
     for name, value in vars(parameters).items():
         print(f"model_{name} = {value:.6g}")
-    print(f"p2_width_ns = {p2_ns:.4f}")
+    print(f"p2_width_ns = {blocks.figure(logs['phases'], 'p2_width_ns'):.4f}")
+    for name in ("out_cm1_v", "out_cm2_v"):
+        print(f"{name} = {blocks.figure(logs['settle'], name):.4f}")
 
     sndr, noise = loop.sine_figures(parameters, full_scale, seed=SEED)
     print(f"noise_uvrms = {noise:.3f}")
@@ -71,6 +38,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, RunError) as error:
+    except (OSError, ValueError, block_runs.RunError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

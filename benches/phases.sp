@@ -50,8 +50,8 @@ xff2 q1 q2 q2b p1 p1b vddff vss feedback_ff
 xlat q1 lq lqb p2 p2b vddff vss feedback_latch
 
 * second DAC plate of one side, 0.25 pF to the summing node
-xdp1 plate lq lqb p1 p1b vrefp vrefn vdd vss dac_branch
-xdp2 plate lqb lq p2 p2b vrefp vrefn vdd vss dac_branch
+xdp1 plate lqb p1 p1b vrefp vrefn vdd vss dac_branch
+xdp2 plate lq p2 p2b vrefp vrefn vdd vss dac_branch
 xcdac plate sum cap_cmim w=12.9u l=12.9u
 vsum sum 0 0.1
 

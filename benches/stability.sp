@@ -43,8 +43,8 @@ xrip ap ip vss rppd w=2u l=38.5u b=0
 xrin an in vss rppd w=2u l=38.5u b=0
 rsp ip vcm 1k
 rsn in vcm 1k
-xdp ap on off on off vrefp vrefn vdd vss dac_branch
-xdn an off on on off vrefp vrefn vdd vss dac_branch
+xdp ap off on off vrefp vrefn vdd vss dac_branch
+xdn an on on off vrefp vrefn vdd vss dac_branch
 xcop op cop cap_cmim w=25.8u l=25.8u
 xcxp on2 cxp cap_cmim w=25.8u l=25.8u
 xcon on2 con cap_cmim w=25.8u l=25.8u
@@ -115,8 +115,8 @@ xcsp vrefp sp cap_cmim w=18.3u l=18.3u
 xcsn vrefp sn cap_cmim w=18.3u l=18.3u
 xcdp dp sp cap_cmim w=12.9u l=12.9u
 xcdn dn sn cap_cmim w=12.9u l=12.9u
-xdap dp on off on off vrefp vrefn vdd vss dac_branch
-xdan dn off on on off vrefp vrefn vdd vss dac_branch
+xdap dp off on off vrefp vrefn vdd vss dac_branch
+xdan dn on on off vrefp vrefn vdd vss dac_branch
 xchp hp sp cap_cmim w=16.3u l=16.3u
 xchn hn sn cap_cmim w=16.3u l=16.3u
 xhp hp on vrefn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -154,8 +154,8 @@ xcsp vrefp sp cap_cmim w=18.3u l=18.3u
 xcsn vrefp sn cap_cmim w=18.3u l=18.3u
 xcdp dp sp cap_cmim w=12.9u l=12.9u
 xcdn dn sn cap_cmim w=12.9u l=12.9u
-xdap dp on off on off vrefp vrefn vdd vss dac_branch
-xdan dn off on on off vrefp vrefn vdd vss dac_branch
+xdap dp off on off vrefp vrefn vdd vss dac_branch
+xdan dn on on off vrefp vrefn vdd vss dac_branch
 xchp hp sp cap_cmim w=16.3u l=16.3u
 xchn hn sn cap_cmim w=16.3u l=16.3u
 xhp hp off vrefp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u

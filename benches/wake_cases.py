@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from rodeo_wake import bitstream, wake  # noqa: E402
+import block_runs  # noqa: E402
 
 # floating-capacitor voltage and EN time of each case; the second EN is half a period later
 CASES = {1: (0.0, "300n"), 2: (1.0, "397.66n")}
 CURRENTS = ("i_a1", "i_a2", "i_cmp", "i_ph")
-FAILED = re.compile(r"Timestep too small|simulation\(s\) aborted|^\s*Error\b|Unable to open", re.M)
 
 
 class CaseError(RuntimeError):
@@ -34,18 +33,12 @@ def start(case, run_dir, header, netlist):
     folder = run_dir / f"case{case}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text(case, header, netlist))
-    log = open(folder / "run.log", "w")
-    return subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    return block_runs.start(folder)
 
 
 def finish(case, process, run_dir):
     folder = run_dir / f"case{case}"
-    status = process.wait()
-    text = (folder / "run.log").read_text(errors="replace")
-    failure = FAILED.search(text)
-    if status != 0 or failure:
-        reason = failure.group(0) if failure else f"exit status {status}"
-        raise CaseError(f"case {case}: ngspice failed ({reason}); see {folder / 'run.log'}")
+    text = block_runs.finish(f"case {case}", process, folder)
     vdd = bitstream.read_figure(text, "vdd_v")
     return wake.wake_time(bitstream.read_waveform(folder / "wake.txt"), vdd, CURRENTS)
 
@@ -67,6 +60,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, ValueError, CaseError) as error:
+    except (OSError, ValueError, CaseError, block_runs.RunError) as error:
         print(f"wake_cases: {error}", file=sys.stderr)
         sys.exit(1)

@@ -15,8 +15,8 @@ xrinn inn an vss rppd w=2u l=38.5u b=0
 * Cs1 1 pF, shared by input and dac1 so that b1 equals a1
 xcsp ap sp cap_cmim w=25.8u l=25.8u
 xcsn an sn cap_cmim w=25.8u l=25.8u
-xdacp ap d1 d1b p2 p2b vrefp vrefn vdd vss dac_branch
-xdacn an d1b d1 p2 p2b vrefp vrefn vdd vss dac_branch
+xdacp ap d1b p2 p2b vrefp vrefn vdd vss dac_branch
+xdacn an d1 p2 p2b vrefp vrefn vdd vss dac_branch
 
 * opamp halves
 xap sp outp ref bline pd vdd vss opamp_half

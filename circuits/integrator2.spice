@@ -15,10 +15,10 @@ xcsn inn sn cap_cmim w=18.3u l=18.3u
 * dac2, 0.25 pF stepped by +-0.5 V at the start of p1, from the latch held in p1
 xcdp dp sp cap_cmim w=12.9u l=12.9u
 xcdn dn sn cap_cmim w=12.9u l=12.9u
-xdap1 dp d2 d2b p1 p1b vrefp vrefn vdd vss dac_branch
-xdap2 dp d2b d2 p2 p2b vrefp vrefn vdd vss dac_branch
-xdan1 dn d2b d2 p1 p1b vrefp vrefn vdd vss dac_branch
-xdan2 dn d2 d2b p2 p2b vrefp vrefn vdd vss dac_branch
+xdap1 dp d2b p1 p1b vrefp vrefn vdd vss dac_branch
+xdap2 dp d2 p2 p2b vrefp vrefn vdd vss dac_branch
+xdan1 dn d2 p1 p1b vrefp vrefn vdd vss dac_branch
+xdan2 dn d2b p2 p2b vrefp vrefn vdd vss dac_branch
 
 * opamp halves, reference resistor doubled for the halved current
 xap sp outp ref bline pd vdd vss opamp_half rl=38.5u

@@ -43,7 +43,9 @@ Parameters
 
 The model bench (``benches/model_bench.py``, bench ``model``) writes five decks into its run
 folder, each including the corner's header and netlist from signoff, and runs them one after the
-other. Capacitor values are the sizes in ``circuits/integrator1.spice`` and
+other (``benches/block_runs.py``): the comparator offset, the phases, the settle run, then the
+opamp and noise runs at the output common modes that the settle run gives. Capacitor values
+are the sizes in ``circuits/integrator1.spice`` and
 ``circuits/integrator2.spice`` times the value of one 1 pF cap_cmim unit measured at the corner.
 
 .. list-table::
@@ -62,8 +64,9 @@ other. Capacitor values are the sizes in ``circuits/integrator1.spice`` and
      - Rin divider, the share of (Vin - Vref) left on the Cs1 plate at the end of p2
      - settle run, ``rin_divider``
    * - A1, A2 (in p1, g1, p2, g2)
-     - least open-loop dc gain of each opamp half over outputs of 0.3, 0.55 and 0.8 V
-     - opamp run, ``a1_gain_db``, ``a2_gain_db``
+     - least open-loop dc gain of each opamp half over its integrator's output common mode and
+       0.3 V either side of it
+     - settle run, ``out_cm1_v``, ``out_cm2_v``, then opamp run, ``a1_gain_db``, ``a2_gain_db``
    * - Csum / Ci
      - Cs1 and both common-mode capacitors over Ci1; Cs2, Cdac2, Cdc and both common-mode
        capacitors over Ci2

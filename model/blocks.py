@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -160,12 +160,13 @@ def _on_grid(frequency, table_frequency, response):
 
 def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log, circuits,
                temperature_c, full_scale_v):
-    """Loop parameters from the text of each block run's log and the noise spectra."""
+    """Loop parameters from the text of each block run's log and the noise spectra.
+
+    Without the spectra (noise_a1 and noise_a2 None) the noise is left off."""
     unit_f = figure(opamp_log, "cap_unit_f")
     if not 0.5e-12 < unit_f < 2e-12:
         raise BlockRunError(f"cap_unit_f = {unit_f} is not near 1 pF")
     caps = capacitors(circuits, unit_f)
-    kt = loop.BOLTZMANN * (temperature_c + 273.15)
 
     # coefficients from the capacitor ratios
     a1 = b1 = caps.cs1 / caps.ci1
@@ -174,8 +175,44 @@ def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log
 
     gain1 = 10 ** (min(figures(opamp_log, "a1_gain_db")) / 20)
     gain2 = 10 ** (min(figures(opamp_log, "a2_gain_db")) / 20)
-    gain_frequency, response1, response2 = read_gains(gain_table)
+    c_sum1 = caps.cs1 + 2 * caps.ccm1
+    c_sum2 = caps.cs2 + caps.cdac2 + caps.cdc2 + 2 * caps.ccm2
+    beta1 = caps.ci1 / (caps.ci1 + c_sum1)
 
+    reset_p = figure(settle_log, "reset_level_p")
+    reset_n = figure(settle_log, "reset_level_n")
+    # an overshoot is counted as a loss of the same size
+    settling = abs(figure(settle_log, "settling_error"))
+    divider = figure(settle_log, "rin_divider")
+    if not 0 <= divider < 0.5:
+        raise BlockRunError(f"rin_divider = {divider} is out of range")
+
+    if figure(offset_log, "search_complete") != 1:
+        raise BlockRunError("the comparator offset search did not close")
+    offset = figure(offset_log, "offset_mv") * 1e-3 / full_scale_v
+
+    quiet = loop.Parameters(
+        a1=a1, b1=b1, a2=a2, b2=b2,
+        divider=divider, gain1=gain1, c_sum1_ratio=c_sum1 / caps.ci1, settling1=settling, beta1=beta1,
+        gain2=gain2, c_sum2_ratio=c_sum2 / caps.ci2,
+        cf_term=b2 * caps.cs1 / caps.cf1,
+        reset_level1=(reset_p - reset_n) / full_scale_v,
+        comparator_offset=offset,
+    )
+    if noise_a1 is None and noise_a2 is None:
+        return quiet
+    if noise_a1 is None or noise_a2 is None:
+        raise BlockRunError("one noise spectrum without the other")
+    noise1, noise2 = _noise(caps, gain_table, noise_a1, noise_a2, temperature_c, full_scale_v)
+    return replace(quiet, noise1=quiet.first_stage()[1] * b1 * noise1, noise2=noise2)
+
+
+def _noise(caps, gain_table, noise_a1, noise_a2, temperature_c, full_scale_v):
+    """Per-cycle rms noise at the first integrator's input and at the second's output, in units
+    of the reference."""
+    kt = loop.BOLTZMANN * (temperature_c + 273.15)
+    gain_frequency, response1, response2 = read_gains(gain_table)
+    b2 = caps.cs2 / caps.ci2
     c_sum1 = caps.cs1 + 2 * caps.ccm1
     c_sum2 = caps.cs2 + caps.cdac2 + caps.cdc2 + 2 * caps.ccm2
     beta1 = caps.ci1 / (caps.ci1 + c_sum1)
@@ -199,29 +236,4 @@ def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log
     charges2 = kt * (caps.cs2 + 2 * caps.cdac2 + 2 * caps.cdc2 + 2 * caps.ccm2) / caps.ci2 ** 2
     reset_level1_noise = kt / caps.cf1 * b2 ** 2
     output_variance2 = 2 * (opamp2 + charges2 + reset_level1_noise) / full_scale_v ** 2
-
-    reset_p = figure(settle_log, "reset_level_p")
-    reset_n = figure(settle_log, "reset_level_n")
-    # an overshoot is counted as a loss of the same size
-    settling = abs(figure(settle_log, "settling_error"))
-    divider = figure(settle_log, "rin_divider")
-    if not 0 <= divider < 0.5:
-        raise BlockRunError(f"rin_divider = {divider} is out of range")
-
-    if figure(offset_log, "search_complete") != 1:
-        raise BlockRunError("the comparator offset search did not close")
-    offset = figure(offset_log, "offset_mv") * 1e-3 / full_scale_v
-
-    first = loop.Parameters(a1=a1, b1=b1, divider=divider, gain1=gain1,
-                            c_sum1_ratio=c_sum1 / caps.ci1, settling1=settling, beta1=beta1)
-    gain_first = first.first_stage()[1]
-    return loop.Parameters(
-        a1=a1, b1=b1, a2=a2, b2=b2,
-        divider=divider, gain1=gain1, c_sum1_ratio=c_sum1 / caps.ci1, settling1=settling, beta1=beta1,
-        gain2=gain2, c_sum2_ratio=c_sum2 / caps.ci2,
-        cf_term=b2 * caps.cs1 / caps.cf1,
-        reset_level1=(reset_p - reset_n) / full_scale_v,
-        comparator_offset=offset,
-        noise1=gain_first * b1 * np.sqrt(input_variance),
-        noise2=np.sqrt(output_variance2),
-    )
+    return np.sqrt(input_variance), np.sqrt(output_variance2)

@@ -103,13 +103,35 @@ def run(parameters, x, cycles, start=State(), seed=None):
         states[n] = v1, v2
         y = decide(v2, p.comparator_offset)
         bits[n] = y
-
-        v2_next = (pole2 * v2 + gain2 * (p.b2 * v1 - p.a2 * y)
-                   + p.cf_term * (x[n] - y_last) - p.b2 * p.reset_level1 + p.offset2 + n2[n])
-        v1 = pole1 * v1 + gain1 * (p.b1 * x[n] - p.a1 * y) + p.offset1 + n1[n]
-        v2 = v2_next
+        v1, v2 = _update(p, (pole1, gain1), (pole2, gain2), v1, v2, x[n], y, y_last, n1[n], n2[n])
         y_last = y
     return bits, states
+
+
+def _update(p, first, second, v1, v2, x, y, y_last, n1=0.0, n2=0.0):
+    """Both states one cycle on, with the bit y fed back and y_last the bit before it."""
+    pole1, gain1 = first
+    pole2, gain2 = second
+    v2_next = (pole2 * v2 + gain2 * (p.b2 * v1 - p.a2 * y)
+               + p.cf_term * (x - y_last) - p.b2 * p.reset_level1 + p.offset2 + n2)
+    v1_next = pole1 * v1 + gain1 * (p.b1 * x - p.a1 * y) + p.offset1 + n1
+    return v1_next, v2_next
+
+
+def ready_state(parameters, x, held_bit=-1.0):
+    """State of the cycle in which READY rises, noise off.
+
+    Under hold both integrators sit at their reset levels (v1 at r1, v2 at zero) and the latch
+    holds its bit. Hold ends at the start of that cycle, whose updates still take the held bit,
+    so its decision is the first bit counted."""
+    p = parameters
+    v1, v2 = _update(p, p.first_stage(), p.second_stage(), p.reset_level1, 0.0, x, held_bit, held_bit)
+    return State(v1=v1, v2=v2, y=held_bit)
+
+
+def run_from_ready(parameters, x, cycles, held_bit=-1.0):
+    """Bits and states of a dc input from READY on, noise off: the model of a dc run."""
+    return run(with_noise_off(parameters), x, cycles, ready_state(parameters, x, held_bit))
 
 
 def run_dc(parameters, x, cycles, start=State()):

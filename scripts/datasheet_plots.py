@@ -69,7 +69,7 @@ def dc_points(dc_folder, corner):
         if "_sample_" in run.name:
             continue
         log = (run / "run.log").read_text()
-        post = (run / "post.log").read_text()
+        post = (run / "command.log").read_text()
         x = bitstream.read_figure(log, "vin_x")
         density = bitstream.read_figure(post, "density")
         model = bitstream.read_figure(post, "model_density")

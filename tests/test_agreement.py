@@ -11,6 +11,7 @@ from rodeo_wake import bitstream
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "dc_model"
+BLOCKS = ROOT / "tests" / "cases" / "model_ff"
 POST = ROOT / "benches" / "dc_post.py"
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
@@ -28,8 +29,12 @@ def printed(output):
 
 
 def copy_case(tmp_path):
+    """The model-made dc run, with the ff block runs as the run's own."""
     for path in CASE.iterdir():
         (tmp_path / path.name).write_bytes(path.read_bytes())
+    for name in ("opamp", "settle", "offset"):
+        (tmp_path / "blocks" / name).mkdir(parents=True)
+        (tmp_path / "blocks" / name / "run.log").write_bytes((BLOCKS / f"{name}.log").read_bytes())
     return tmp_path
 
 
@@ -39,12 +44,17 @@ def test_case_is_what_its_generator_writes(tmp_path):
         assert (tmp_path / name).read_text() == (CASE / name).read_text()
 
 
-def test_post_known_answer():
-    result = post(CASE)
+def test_post_known_answer(tmp_path):
+    result = post(copy_case(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
     assert figures["ones"] == 161
-    assert figures["model_diff_pct"] == 0
+    assert figures["power_mw"] == 1.5
+    # the block-run model of the ff runs at x = 0.25 gives 160, one count below the case
+    assert figures["model_gain1"] == pytest.approx(293.06, abs=0.01)
+    assert figures["model_ones"] == 160
+    assert figures["model_diff_pct"] == pytest.approx(100 / 256, abs=1e-4)
+    assert figures["fit_diff_pct"] == 0
     assert figures["fit_a1"] == pytest.approx(0.246, abs=1e-6)
     assert figures["fit_a2"] == pytest.approx(0.493, abs=1e-6)
     assert figures["fit_b2"] == pytest.approx(0.497, abs=1e-6)
@@ -124,6 +134,15 @@ def test_garbled_waveform_fails(tmp_path):
     text[500] = text[500].replace("e", "x", 1)
     (folder / "dc_wave.txt").write_text("\n".join(text) + "\n")
     assert post(folder).returncode != 0
+
+
+@pytest.mark.parametrize("name", ["opamp", "settle", "offset"])
+def test_missing_block_run_fails(tmp_path, name):
+    folder = copy_case(tmp_path)
+    (folder / "blocks" / name / "run.log").unlink()
+    result = post(folder)
+    assert result.returncode != 0
+    assert f"no block run {name}" in result.stderr
 
 
 def test_missing_reset_level_fails(tmp_path):

@@ -239,9 +239,9 @@ def test_post_prints_density(tmp_path):
     write_wrdata(tmp_path / "dc_wave.txt", wave)
     (tmp_path / "run.log").write_text("vdd_v = 1.2\nvin_x = -0.25\n")
     result = run_post(tmp_path)
-    # the density comes first; the model agreement then needs the integrator states
+    # the density comes first; the model agreement then needs the block runs
     assert result.returncode == 1
-    assert "no reset_level_1p" in result.stderr
+    assert "no block run" in result.stderr
     printed = figures(result.stdout)
     assert int(printed["ones"]) == 96
     assert float(printed["density"]) == 0.375
@@ -253,7 +253,7 @@ def test_post_takes_vdd_from_clock(tmp_path):
     write_wrdata(tmp_path / "dc_wave.txt", wave)
     (tmp_path / "run.log").write_text("vin_x = 0.25\n")
     result = run_post(tmp_path)
-    assert "no reset_level_1p" in result.stderr
+    assert "no block run" in result.stderr
     assert float(figures(result.stdout)["density_error_pct"]) == pytest.approx(25.0)
 
 

@@ -1,5 +1,4 @@
-import os
-import subprocess
+import re
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -22,6 +21,24 @@ def test_ideal_loop_misses_by_the_architecture_count(x, miss):
     bits, _ = loop.run_dc(loop.Parameters(), x, 256)
     ones = np.count_nonzero(bits > 0)
     assert abs(ones - 128 * (1 + x)) == miss
+
+
+@pytest.mark.parametrize("held_bit, v1", [(-1.0, 0.02 + 0.25 * 1.25), (1.0, 0.02 - 0.25 * 0.75)])
+def test_ready_state_takes_the_held_bit(held_bit, v1):
+    parameters = loop.Parameters(reset_level1=0.02, cf_term=0.06)
+    state = loop.ready_state(parameters, 0.25, held_bit)
+    assert state.v1 == pytest.approx(v1)
+    # the second integrator sees the first at its reset level, so only the dac and Cf terms remain
+    assert state.v2 == pytest.approx(-0.5 * held_bit + 0.06 * (0.25 - held_bit))
+    assert state.y == held_bit
+
+
+def test_run_from_ready_counts_the_first_decision():
+    parameters = loop.Parameters(reset_level1=0.02, cf_term=0.06)
+    bits, states = loop.run_from_ready(parameters, 0.25, 256)
+    assert np.allclose(states[0], [0.3325, 0.575])
+    assert bits[0] == 1
+    assert np.count_nonzero(bits > 0) == 160
 
 
 def test_states_are_taken_before_the_update():
@@ -263,23 +280,45 @@ def test_garbled_block_run_fails(tmp_path, name, old, new):
         block_parameters(tmp_path)
 
 
-def test_model_bench_fails_without_its_run_folder():
-    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model_bench.py")], env=env,
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "SIGNOFF_DIR" in result.stderr
-
-
-def test_model_bench_fails_when_ngspice_fails(tmp_path, monkeypatch):
+def test_block_run_fails_when_ngspice_fails(tmp_path, failing_ngspice):
     sys.path.insert(0, str(ROOT / "benches"))
-    import model_bench
-    fake = tmp_path / "bin"
-    fake.mkdir()
-    (fake / "ngspice").write_text("#!/bin/sh\necho 'Error: no such device'\n")
-    (fake / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    import block_runs
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.end\n")
-    with pytest.raises(model_bench.RunError):
-        model_bench.simulate("opamp", deck, tmp_path, "header.spice", "cells.spice")
+    with pytest.raises(block_runs.RunError):
+        block_runs.simulate("opamp", deck, tmp_path, "header.spice", "cells.spice")
+
+
+# the model of a dc run follows its block runs
+
+def ready_count(x, opamp=None, offset=None):
+    parameters = blocks.parameters(opamp or (BLOCKS / "opamp.log").read_text(), BLOCKS / "gain.txt", None, None,
+                                   (BLOCKS / "settle.log").read_text(),
+                                   offset or (BLOCKS / "offset.log").read_text(), CIRCUITS, None, 0.5)
+    bits, _ = loop.run_from_ready(parameters, x, 256)
+    return np.count_nonzero(bits > 0)
+
+
+@pytest.mark.parametrize("x", [-0.25, 0.0, 0.25])
+def test_halved_block_gain_moves_the_dc_count(x):
+    text = (BLOCKS / "opamp.log").read_text()
+    halved = re.sub(r"^(a[12]_gain_db = )(\S+)$",
+                    lambda match: f"{match.group(1)}{float(match.group(2)) - 20 * np.log10(2):.6f}",
+                    text, flags=re.M)
+    assert halved != text
+    assert ready_count(x, opamp=halved) != ready_count(x)
+
+
+def test_doubled_comparator_offset_moves_the_dc_count():
+    # 15 mV is about one sigma of the comparator offset runs
+    text = (BLOCKS / "offset.log").read_text()
+    single = re.sub(r"^offset_mv = \S+$", "offset_mv = 15", text, flags=re.M)
+    double = re.sub(r"^offset_mv = \S+$", "offset_mv = 30", text, flags=re.M)
+    assert ready_count(0.0, offset=single) != ready_count(0.0, offset=double)
+
+
+def test_noise_spectra_come_in_pairs():
+    with pytest.raises(blocks.BlockRunError):
+        blocks.parameters((BLOCKS / "opamp.log").read_text(), BLOCKS / "gain.txt", BLOCKS / "noise_a1.txt", None,
+                          (BLOCKS / "settle.log").read_text(), (BLOCKS / "offset.log").read_text(),
+                          CIRCUITS, 85, 0.5)

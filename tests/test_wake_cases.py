@@ -35,7 +35,7 @@ def test_deck_sets_each_case_and_inlines_the_stand_in():
 def test_failed_run_fails(tmp_path, log, status):
     (tmp_path / "case1").mkdir()
     (tmp_path / "case1" / "run.log").write_text(log)
-    with pytest.raises(wake_cases.CaseError):
+    with pytest.raises(wake_cases.block_runs.RunError):
         wake_cases.finish(1, Done(status), tmp_path)
 
 

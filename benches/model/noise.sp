@@ -1,11 +1,11 @@
-input-referred noise of the opamp halves of both integrators, outputs at mid range
+input-referred noise of the opamp halves of both integrators, outputs at their common modes
 * Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
 * 1 F, so that the loop is open at every frequency of the ac run.
 * The loop's error amplifier has a gain of 1000 and stops at +-0.5 V, so that the dc solution
 * cannot sit with the output at a rail and the gate driven far outside the supply.
 * KLU breaks .noise, so this deck takes the sparse solver.
 .options sparse
-.param level=0.55
+* cm1 and cm2, each integrator's output common mode at the corner, come from the settle run
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -32,13 +32,13 @@ xa1p g1p o1p ref1 line1 pd vdd 0 opamp_half
 xa1n g1n o1n ref1 line1 pd vdd 0 opamp_half
 xlo1p o1p 0 cap_cmim w=31.6u l=31.6u
 xlo1n o1n 0 cap_cmim w=31.6u l=31.6u
-vlev lev 0 {level}
-b1p f1p 0 v = 0.5*tanh(2000*(v(o1p) - v(lev)))
+vlev1 lev1 0 {cm1}
+b1p f1p 0 v = 0.5*tanh(2000*(v(o1p) - v(lev1)))
 vtrip1p f1p s1p -0.1
 r1p s1p b1p 1g
 c1p b1p 0 1
 vac1 g1p b1p dc 0 ac 1
-b1n f1n 0 v = 0.5*tanh(2000*(v(o1n) - v(lev)))
+b1n f1n 0 v = 0.5*tanh(2000*(v(o1n) - v(lev1)))
 vtrip1n f1n s1n -0.1
 r1n s1n b1n 1g
 c1n b1n 0 1
@@ -49,12 +49,13 @@ xa2p g2p o2p ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xa2n g2n o2n ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xlo2p o2p 0 cap_cmim w=25.8u l=25.8u
 xlo2n o2n 0 cap_cmim w=25.8u l=25.8u
-b2p f2p 0 v = 0.5*tanh(2000*(v(o2p) - v(lev)))
+vlev2 lev2 0 {cm2}
+b2p f2p 0 v = 0.5*tanh(2000*(v(o2p) - v(lev2)))
 vtrip2p f2p s2p -0.1
 r2p s2p b2p 1g
 c2p b2p 0 1
 vac2 g2p b2p dc 0 ac 1
-b2n f2n 0 v = 0.5*tanh(2000*(v(o2n) - v(lev)))
+b2n f2n 0 v = 0.5*tanh(2000*(v(o2n) - v(lev2)))
 vtrip2n f2n s2n -0.1
 r2n s2n b2n 1g
 c2n b2n 0 1

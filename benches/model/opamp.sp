@@ -1,9 +1,12 @@
-opamp halves of both integrators, open-loop gain over the output range and its frequency response
+opamp halves of both integrators, open-loop gain over each output range and its frequency response
 * Each half sits in a dc loop that puts its output at the level under test, through 1 Gohm onto
 * 1 F, so that the loop is open at every frequency of the ac run.
 * The loop's error amplifier has a gain of 1000 and stops at +-0.5 V, so that the dc solution
 * cannot sit with the output at a rail and the gate driven far outside the supply.
-.param level=0.55
+* cm1 and cm2, each integrator's output common mode at the corner, come from the settle run
+.param level1={cm1} level2={cm2}
+.csparam cm1v={cm1}
+.csparam cm2v={cm2}
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -26,8 +29,8 @@ xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7
 * first integrator half, 1.5 pF of Cs2, common-mode capacitors and wiring
 xa1 g1 o1 ref1 line1 pd vdd 0 opamp_half
 xlo1 o1 0 cap_cmim w=31.6u l=31.6u
-b1 f1 0 v = 0.5*tanh(2000*(v(o1) - v(lev)))
-vlev lev 0 {level}
+b1 f1 0 v = 0.5*tanh(2000*(v(o1) - v(lev1)))
+vlev1 lev1 0 {level1}
 vtrip1 f1 s1 -0.1
 r1 s1 b1 1g
 c1 b1 0 1
@@ -36,7 +39,8 @@ vac1 g1 b1 dc 0 ac 1
 * second integrator half, 1 pF of Ci2 series Cs2 and the comparator
 xa2 g2 o2 ref2 line2 pd vdd 0 opamp_half rl=38.5u
 xlo2 o2 0 cap_cmim w=25.8u l=25.8u
-b2 f2 0 v = 0.5*tanh(2000*(v(o2) - v(lev)))
+b2 f2 0 v = 0.5*tanh(2000*(v(o2) - v(lev2)))
+vlev2 lev2 0 {level2}
 vtrip2 f2 s2 -0.1
 r2 s2 b2 1g
 c2 b2 0 1
@@ -51,11 +55,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
-foreach lv 0.3 0.55 0.8
-  alterparam level=$lv
+* the common mode and 0.3 V either side of it
+foreach step -0.3 0 0.3
+  let l1 = cm1v + $step
+  let l2 = cm2v + $step
+  alterparam level1=$&l1
+  alterparam level2=$&l2
   reset
   op
-  echo "opamp_level_v = $lv"
+  echo "opamp_step_v = $step"
   echo "a1_out_v = $&v(o1)"
   echo "a2_out_v = $&v(o2)"
   ac dec 20 100 10g
@@ -65,7 +73,7 @@ foreach lv 0.3 0.55 0.8
   meas ac gain2_db find a2db at=1k
   echo "a1_gain_db = $&gain1_db"
   echo "a2_gain_db = $&gain2_db"
-  if $lv = 0.55
+  if $step = 0
     let a1_real = real(v(o1))
     let a1_imag = imag(v(o1))
     let a2_real = real(v(o2))

@@ -1,4 +1,4 @@
-first integrator under the second as load: settling error at the end of the shortest p2, Rin divider, reset levels
+first integrator under the second as load: settling error at the end of the shortest p2, Rin divider, reset levels, output common modes
 * The state is walked away from zero by the input for two cycles and then held while p2 replays
 * it each cycle. p2 is stretched to 110 ns, so its last nanosecond gives the settled value, and the
 * output at p2_window after the start of p2 gives the error at the end of the real phase.
@@ -41,7 +41,7 @@ xi2 o1p o1n o2p o2n vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ib2 pd vdd 0 int
 
 .control
 set num_threads=1
-save v(p2) v(o1p) v(o1n) v(ip) v(in) v(vrefp) v(vrefn) v(xi1.ap) v(xi1.an)
+save v(p1) v(p2) v(o1p) v(o1n) v(o2p) v(o2n) v(ip) v(in) v(vrefp) v(vrefn) v(xi1.ap) v(xi1.an)
 tran 0.1n 1.64u 0 2n
 
 * divider at the end of the last walking p2
@@ -73,5 +73,15 @@ echo "reset_level_n = $&vrn"
 let state = vfp - vfn
 echo "state_v = $&state"
 echo "settling_error = $&error"
+
+* common mode of each integrator's outputs at the end of its integrating phase
+let cm1 = (vfp + vfn)/2
+echo "out_cm1_v = $&cm1"
+meas tran tint2 when v(p1)=0.6 fall=8
+let tq = tint2 - 1n
+meas tran vqp find v(o2p) at=tq
+meas tran vqn find v(o2n) at=tq
+let cm2 = (vqp + vqn)/2
+echo "out_cm2_v = $&cm2"
 .endc
 .end

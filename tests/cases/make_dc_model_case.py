@@ -109,7 +109,7 @@ def main(folder=HERE / "dc_model"):
     ones = int(np.count_nonzero(bits[:CYCLES] > 0))
     (folder / "run.log").write_text(
         "* written by tests/cases/make_dc_model_case.py from the loop model\n"
-        f"vdd_v = {VDD}\nvin_x = {X}\n"
+        f"vdd_v = {VDD}\npower_mw = 1.5\nvin_diff_v = {X * FULL_SCALE}\nvin_x = {X}\n"
         f"reset_level_1p = {RESET_1[0]}\nreset_level_1n = {RESET_1[1]}\n"
         f"reset_level_2p = {RESET_2[0]}\nreset_level_2n = {RESET_2[1]}\n"
         f"* model ones over {CYCLES} cycles: {ones}\n")

@@ -204,7 +204,7 @@ cap_cmim and rppd.
 |---|---|---|
 | `opamp_half` | in out ref ibias pd vdd vss | One half of the pseudodifferential two-stage opamp. PMOS input pair whose second gate is held at an I x R reference near 0.1 V (ref, joined between the two halves of an integrator), NMOS mirror load, Miller-compensated NMOS second stage. |
 | `reset_network` | sump sumn outp outn p1 p1b p2 p2b hold holdb vrefp vrefn vdd vss | Two floating capacitors per side, one in the reset loop and one refreshed, also under hold, and the capacitive common-mode feedback of one integrator. |
-| `dac_branch` | plate bit bitb en enb vrefp vrefn vdd vss | Puts a plate on VREFP (PMOS pair) or VREFN (NMOS pair) while en is high, and releases it otherwise. |
+| `dac_branch` | plate bitb en enb vrefp vrefn vdd vss | Puts a plate on VREFP (PMOS pair, bitb low) or VREFN (NMOS pair, bitb high) while en is high, and releases it otherwise. |
 | `integrator1` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d1 d1b hold holdb ibias pd vdd vss | Rin, Cs1, Ci1 with their switches, DAC1, two opamp halves, reset network and bias line. |
 | `integrator2` | inp inn outp outn vrefp vrefn p1 p1b p2 p2b d2 d2b hold holdb ibias pd vdd vss | Cs2, Ci2, Cdac2 driven by two DAC branches, dc-shift capacitors, two opamp halves, reset network. |
 | `comparator` | inp inn outp outn done latch ibias pd vdd vss | Current-mode comparator with 100 kohm rppd inputs, 4:1 mirrors cut in their drains in reset, a latch whose reset lets go after the mirrors connect, and `done`. |
