@@ -6,9 +6,13 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 INTEGRATOR1_GDS := build/gds/integrator1.gds
 DC_RUN = build/signoff/modulator.sim.dc/spec/dc/tt_vin_dc_$(VIN)
 
-.PHONY: test pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case cpu-probe wide-dc clean
+.PHONY: test pending pytest signoff layout layout-png datasheet-plots demo l3 crossings timestep-case cpu-probe wide-dc clean
 
-test: pytest signoff
+test: pending pytest signoff
+
+# the rows not met and the parts not built yet, each with its reason
+pending:
+	@echo "signoff/pending:"; cat signoff/pending; echo
 
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests

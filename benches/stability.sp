@@ -226,7 +226,8 @@ foreach k 1 3 5 7 9 11 13 15
     let pm = pm - 360
   end
   meas ac a0 find tdb at=10k
-  echo "loop_$k: fu_mhz = $&fu a0_db = $&a0 pm = $&pm"
+  let fu_mhz = fu/1e6
+  echo "loop_$k: fu_mhz = $&fu_mhz a0_db = $&a0 pm = $&pm"
   if pm < worst
     let worst = pm
   end

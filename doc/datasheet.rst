@@ -92,9 +92,9 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - Source
    * - Model SNDR, -6 dBFS, 20 kHz (sndr_model)
      - 68 dB min
-     - 69.9 dB
-     - 70.9 dB
-     - 68.7 dB
+     - 69.5 dB
+     - 70.8 dB
+     - 68.8 dB
      - model
    * - DC ones-density error, x = 0, +-0.25 (dc_density)
      - 2 % FS max
@@ -140,10 +140,10 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - schematic, extracted first integrator
    * - Model against transistors, x = 0, +-0.25 (model_agreement)
      - 1 % FS max
+     - 0 %
      - 0.39 %
-     - 0 %
-     - 0 %
-     - model and transistors
+     - 0.39 %
+     - block-run model and transistors
    * - DC error with mismatch, 8 seeds, x = 0 (dc_density_mismatch)
      - 2 % FS max, tt
      - 0.75 %
@@ -176,15 +176,15 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - OpenROAD flow, slow and fast libraries
    * - Model SNDR (sndr_model_stretch, stretch)
      - 74 dB min
-     - 69.9 dB
-     - 70.9 dB
-     - 68.7 dB
+     - 69.5 dB
+     - 70.8 dB
+     - 68.8 dB
      - model, missed
    * - In-band input noise (noise_stretch, stretch)
      - 35 uV max
      - 56.4 uV
      - 47.2 uV
-     - 65.2 uV
+     - 65.3 uV
      - model, .noise estimate, missed
    * - Comparator offset, 30 samples (comparator_offset, stretch)
      - not bound
@@ -211,8 +211,9 @@ benches apply the input through 1 kohm per side and print the input measured at 
 
 .. image:: dc_transfer.png
 
-The filled markers are the transistor runs and the open ones the model, run by each dc run's
-post-processing from the same input and the state at READY (model agreement).
+The filled markers are the transistor runs and the open ones the model of sndr_model, with its
+parameters from the block runs that each dc run makes at its corner, run from the state at
+READY at the input measured at the pins (model agreement).
 
 Model
 ~~~~~
@@ -233,10 +234,14 @@ closed loop. The model bench runs these blocks and then a -6 dBFS sine over 2^16
      - tt
      - ss
      - ff
-   * - Least open-loop gain, first and second integrator halves
-     - 360, 445
-     - 394, 489
-     - 308, 403
+   * - Least open-loop gain, first and second integrator halves, over each integrator's output common mode and 0.3 V either side
+     - 275, 394
+     - 301, 411
+     - 259, 402
+   * - Output common mode, first and second integrator (settle run)
+     - 0.524 V, 0.528 V
+     - 0.461 V, 0.453 V
+     - 0.606 V, 0.626 V
    * - Rin divider, share of the step left on Cs1
      - 0.0214
      - 0.0309
@@ -248,11 +253,11 @@ closed loop. The model bench runs these blocks and then a -6 dBFS sine over 2^16
    * - In-band input noise (estimate)
      - 56.4 uV
      - 47.2 uV
-     - 65.2 uV
+     - 65.3 uV
    * - SNDR at -6 dBFS
-     - 69.9 dB
-     - 70.9 dB
-     - 68.7 dB
+     - 69.5 dB
+     - 70.8 dB
+     - 68.8 dB
 
 .. image:: spectrum.png
 
@@ -538,8 +543,6 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   present cost it would take about 10 CPU-hours.
 - The opamp half as the specification names it, with a low-voltage mirror input and a folded
   output branch, is not built (design review, W2).
-- model_agreement compares the transistors with a loop fitted to the same run, not with the
-  block-run model of sndr_model (design review, W1).
 - At x = +-0.75 the integrators' outputs leave the plan's levels: at ss they fall to 0.12 V,
   below the 0.15 V floor, and at ff with 1.08 V the second integrator's output rises to 64 mV
   below VDD at the start of its reset (``make wide-dc``, transistors with the extracted first
@@ -547,7 +550,7 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   are 36 and 222 at ss and 37 and 220 at ff with 1.08 V, where the ideal is 32 and 224.
 
 The two stretch rows of the model are missed. The in-band input noise is 47 to 65 uV against
-35 uV, and the model SNDR 68.7 to 70.9 dB against 74 dB. What is left of the noise comes from
+35 uV, and the model SNDR 68.8 to 70.8 dB against 74 dB. What is left of the noise comes from
 the input pair and the mirror of the first integrator's opamp halves, weighed three times by
 the common-mode capacitors on each summing node. Only the first integrator is drawn.
 

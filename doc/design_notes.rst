@@ -1161,3 +1161,51 @@ gate was not printed), a state that the PSP model without voltage limiting accep
 levels did not move ngspice off it. The loop's error amplifier is now a behavioural source of
 gain 1000 that stops at +-0.5 V, so no solution can drive the gate outside the supply, and the
 run gives 424 (52.6 dB) at ss, between its 0.3 V and 0.8 V figures.
+
+Model agreement from the block runs
+-----------------------------------
+model_diff_pct used to compare the transistors with a loop fitted by least squares to the same
+run's integrator states and started from that run's own sampled states. Such a figure shows
+that the difference equations describe the run, and would hold with block-run parameters wrong
+by a factor of 2. The dc bench is now a command bench (``benches/dc_bench.py``). It starts the
+whole-modulator run in the background and, beside it, the model bench's block runs at the same
+corner (comparator offset, phases, settle, opamp, without the noise run, since the dc model runs
+noise off), then runs the model of sndr_model from those parameters. The fit stays as a
+diagnostic, printed as ``fit_diff_pct``.
+
+The start state is the one that the circuit holds at READY. Reading the tt runs at x = 0 and
+0.25 cycle by cycle showed that hold ends 0.75 ns after the CLK rise of the cycle in which READY
+rises, and that in that cycle the first integrator integrates the held bit (v1 at the end of p2
+is 0.303 at x = 0, where the model's first update gives 0.239) and the second integrator takes
+its first charge. The model therefore starts from both integrators at their reset levels and
+the latch's held bit 0, applies that cycle's updates with the held bit, and counts its decision
+as the first bit. Under hold the first integrator's output moves with the Cs1 charge on the
+floating capacitor in the loop (0.062 at x = 0, 0.077 at x = 0.25), which the model leaves out,
+so its first states differ from the circuit's by that much.
+
+On the block runs of the ff case in ``tests/cases/model_ff``, a test halves both opamp gains
+in the opamp log, which moves the count by one at each of the three inputs of model_agreement. Doubling the comparator offset
+of those runs (0.018 mV) moves nothing, since the loop suppresses an offset at its comparator,
+so the test sets a 15 mV offset, about one sigma of the offset runs, and doubles it, which
+moves the count at x = 0.
+
+In the sign-off run the model gave the transistors' count in 15 of the 21 dc runs and was one
+count off in six, so model_agreement reads 0 % at tt and 0.39 % at ss and ff. Each dc run's
+block runs took 0.64 CPU-minutes, 13.5 in all.
+
+Opamp gain over each integrator's range
+---------------------------------------
+The model's opamp run placed both opamp halves at 0.3, 0.55 and 0.8 V at every corner. The
+settle run now prints each integrator's output common mode at the end of its integrating phase,
+0.524 and 0.528 V at tt, 0.461 and 0.453 V at ss and 0.606 and 0.626 V at ff, and the opamp run
+places each half at its own common mode and 0.3 V either side. The least gain of the first half
+is at the bottom of that range at every corner: 275, 301 and 259 at tt, ss and ff (362, 424 and
+250 at the fixed levels). sndr_model moved from 69.90, 70.86 and 68.65 dB to 69.53, 70.77 and
+68.81 dB in the sign-off run. The noise run takes the same common modes.
+
+DAC branch port
+---------------
+The ``bit`` port of ``dac_branch`` drove no device, since both series pairs switch on ``bitb``.
+It is removed from the subcircuit and from its instances in both integrators and in the
+stability and phases benches. The drawn first integrator never connected it, so its layout is
+unchanged and LVS still matches.

@@ -91,7 +91,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - One count of divergence is 0.39 %, so an ideal model cannot hold 1 %. The model takes its parameters from block runs.
      - model_agreement
-     - The dc bench fits the model to each run's own integrator states and start state. Sign-off run: the same count in 19 of the 21 dc runs and one count apart (0.39 %) in two (tt at x = 0 and the sixth mismatch sample), met at every corner and input.
+     - The dc bench runs the model of sndr_model from block runs at its corner (W1). Sign-off run: the same count in 15 of the 21 dc runs and one count apart (0.39 %) in six, met at every corner and input.
    * - S1
      - moderate
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
@@ -135,8 +135,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - W1
      - serious
      - model_diff_pct fits the loop to the same run's integrator states and runs it from that run's own start, so it shows that the difference equations describe the run, not that the block-run model of sndr_model predicts the transistors. The fix is the model of row 1, with its parameters from block runs at the corner, run from the state at READY at the input applied at the pins.
-     - not run yet
-     - Not built. The figure is still the fitted loop's (listed in signoff/pending as model_agreement_method).
+     - model_agreement at x = -0.25, 0 and +0.25 at tt, ss and ff in the sign-off run; tests that halve the block-run gains and double a comparator offset
+     - The dc bench is a command bench that runs the model's block runs (comparator offset, phases, settle, opamp) at its corner beside the whole-modulator run, and model_diff_pct compares the transistors with the model of sndr_model from those parameters, started from the state at READY (integrators at their reset levels, the latch's held bit 0) at the input measured at the pins. The fit stays as a diagnostic (``fit_diff_pct``). Sign-off run: 0 % at tt and 0.39 % (one count) at ss and ff, met; the same count in 15 of the 21 dc runs. On the ff block runs, halved gains move the count by one at each of the three inputs and a doubled 15 mV offset by one at x = 0 (design notes, model agreement from the block runs).
    * - W2
      - serious
      - The opamp half is a PMOS pair with an I x R reference on its second input, a plain NMOS mirror and a common-source output stage, where the specification names a low-voltage mirror input and a folded output branch. Its second input, mirror half and reference add noise and current without signal gm, and its summing node follows the bias.
@@ -146,7 +146,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
      - dc runs at x = +-0.75 at ss and at ff with 1.08 V, outside CI
-     - ``make wide-dc`` (transistors, extracted first integrator, other blocks schematic): all four runs complete. At ss the first integrator's outputs fall to 0.123 V at the end of p2 (below 0.15 V in 83 of the 256 cycles at x = -0.75) and the second's to 0.129 V (12 cycles), and the first integrator's reset start overshoots to 0.964 V against reset levels of 0.864 to 0.880 V. At ff with 1.08 V the lowest outputs are 0.244 V and 0.297 V, and the second integrator's reset start reaches 1.016 V, 64 mV below VDD, against the plan's 0.12 V of headroom. Ones 36 and 222 at ss and 37 and 220 at ff with 1.08 V (ideal 32 and 224), the model agreeing on each count. Listed in signoff/pending (wide_dc); the fix belongs to the new opamp half of W2, and the model's gain over this range is not done yet.
+     - ``make wide-dc`` (transistors, extracted first integrator, other blocks schematic): all four runs complete. At ss the first integrator's outputs fall to 0.123 V at the end of p2 (below 0.15 V in 83 of the 256 cycles at x = -0.75) and the second's to 0.129 V (12 cycles), and the first integrator's reset start overshoots to 0.964 V against reset levels of 0.864 to 0.880 V. At ff with 1.08 V the lowest outputs are 0.244 V and 0.297 V, and the second integrator's reset start reaches 1.016 V, 64 mV below VDD, against the plan's 0.12 V of headroom. Ones 36 and 222 at ss and 37 and 220 at ff with 1.08 V (ideal 32 and 224), the loop fitted to each run agreeing on each count (these runs predate the block-run model of W1). Listed in signoff/pending (wide_dc); the fix belongs to the new opamp half of W2. The model's opamp gain is now the least over each integrator's output common mode at the corner (from the settle run, 0.46 V for the first at ss and 0.61 V at ff) and 0.3 V either side: A1 275, 301 and 259 at tt, ss and ff in the sign-off run, against 362, 424 and 250 at the fixed levels, and sndr_model 69.5, 70.8 and 68.8 dB.
    * - W4
      - serious
      - The settle, stability, comparator, comparator_offset, phases and model benches feed ideal bias currents at every corner, while the bias block gives about 6.5 uA at ss and 15 uA at ff, so rows 3 and 4, stability and the model's block runs at ss and ff are not the macro's. Every block bench is to take its currents from the bias block.
@@ -177,3 +177,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - The guide's windows were set from event times read off single runs, with no margin stated and no check when the circuit moves them. The dc bench now measures the decision, the end of p1 and the start of p2 after each CLK fall and the time-out under hold, and the rows step_guide_margin, step_guide_margin_tt and step_guide_margin_mismatch hold each inside its window's end by 1 ns in every dc run. The hold window opens at 12 ns, and the half-nanosecond corners reach 17.5 ns after the CLK fall and 9 ns after the CLK rise.
      - every dc run of the sign-off run; ``make timestep-case``; the guide's tests
      - Every dc run of the clean-clone ``.ci/run`` completed. The least margin is 1.91 ns at ss (x = 0, the start of p2 against 17.5 ns), 3.36 ns at tt and 3.40 ns at ff, 3.58 ns over the other inputs at tt and 3.26 ns over the mismatch samples; the latest decision is 3.99 ns after the CLK fall at ss. Under hold p1 ends by the time-out from 15.40, 24.51 and 40.27 ns at ff, tt and ss. ``make timestep-case`` reaches 3 us in 57 CPU-seconds.
+   * - W minor
+     - minor
+     - The ``bit`` port of ``dac_branch`` was unused, since both first devices take ``bitb``. The port is removed from the subcircuit, both integrators and the stability and phases benches, and the pin table says which level of ``bitb`` selects which reference. The stability bench now prints each loop's ``fu_mhz`` in megahertz. The other minor points stand as follows: the phase bounds are corrected under W4; the summing nodes below VSS at each reset start and the opamp currents belong to the new opamp half (W2); the DAC1 current drawn from the references in p2 is not addressed.
+     - ``signoff run signoff/integrator1.toml`` (LVS of the drawn first integrator against the new netlist); stability, phases and settle at tt
+     - LVS matched and the configuration gave SIGNOFF PASS in the sign-off run; stability 68.03 deg and int1_settling 59.23 ns at tt, as before, with unity frequencies printed as 14.6 to 58.5 MHz.

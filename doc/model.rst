@@ -139,21 +139,25 @@ extracted), in the sign-off run ``signoff run signoff/modulator.toml`` of a clea
      - ss
      - ff
    * - sndr_db (sndr_model, at least 68 dB)
-     - 69.90
-     - 70.86
-     - 68.65
+     - 69.53
+     - 70.77
+     - 68.81
    * - noise_uvrms (noise_stretch, at most 35 uV)
      - 56.4
      - 47.2
-     - 65.2
-   * - A1, least over the output range
-     - 362 (51.2 dB)
-     - 424 (52.6 dB)
-     - 250 (48.0 dB)
-   * - A2, least over the output range
-     - 444 (52.9 dB)
-     - 514 (54.2 dB)
-     - 381 (51.6 dB)
+     - 65.3
+   * - output common mode of the first and second integrator (settle run)
+     - 0.524 V, 0.528 V
+     - 0.461 V, 0.453 V
+     - 0.606 V, 0.626 V
+   * - A1, least over its common mode and 0.3 V either side
+     - 275 (48.8 dB)
+     - 301 (49.6 dB)
+     - 259 (48.3 dB)
+   * - A2, least over its common mode and 0.3 V either side
+     - 394 (51.9 dB)
+     - 411 (52.3 dB)
+     - 402 (52.1 dB)
    * - one 1 pF cap_cmim unit
      - 1.003 pF
      - 1.102 pF
@@ -187,38 +191,62 @@ The opamp noise dominates, and the common-mode capacitors triple its weight at t
 With each half's own reference the opamps left about 68 uV in band at tt, against the 15 uV
 that the plan's budget assumed, and sndr_model was missed at ff (67.5 dB). With the two halves
 of each integrator joined at their reference, the reference's noise is common mode, and the
-figures above meet sndr_model at every corner, by 0.65 dB at ff, where the bias block's larger
-current lowers the first opamp's gain to 250. noise_stretch and
-sndr_model_stretch are missed at every corner.
+figures above meet sndr_model at every corner, by 0.81 dB at ff, where the bias block's larger
+current lowers the first opamp's gain to 259. At every corner each opamp's least gain lies at
+the bottom of its range, 0.22, 0.16 and 0.31 V for the first at tt, ss and ff. With the gain
+taken at fixed levels of 0.3, 0.55 and 0.8 V instead, A1 was 362, 424 and 250 and the model
+gave 69.90, 70.86 and 68.65 dB. noise_stretch and sndr_model_stretch are missed at every
+corner.
 
 Model agreement
 ---------------
 
-The dc bench's post-processing (``benches/dc_post.py``) compares the model with the transistors
-of the same run. The deck writes the integrator outputs and phases with DOUT, and
-``model/agreement.py`` samples v1 at the end of each p2 and v2 at each CLK fall for the 256 cycles
-that follow READY and the cycle in which READY rises. A least-squares fit of the two updates
-gives the DAC gain a1, a constant, b2, a2, the Cf term c and a second constant. The comparator
-threshold t is the middle of the gap between the v2 samples of either bit. The input gain is
-taken equal to a1 because Cs1 serves both, and with one DC input the input term and the offset
-cannot be told apart, so the applied input vin_x only splits each constant into b1 x and an
-offset. The reset levels that the deck prints enter r1, whose share the constant then leaves
-out. The model starts from the states sampled in the cycle in which READY rises, with the bit
-held under hold, and runs 256 steps with noise off. ``model_diff_pct`` is
-``100 |d_model - d_transistor|``.
+model_agreement compares the transistors with the model of sndr_model. The dc bench
+(``benches/dc_bench.py``) runs the whole modulator in the background and, beside it, the block
+runs of the model bench at the same corner (comparator offset, phases, settle and opamp, with
+the same header and netlist), and ``benches/dc_post.py`` then runs the model from those
+parameters with noise off. Nothing is taken from the whole-modulator run but the input, which
+is the differential voltage at the macro's pins averaged over the converted cycles (``vin_x``).
+The source's 1 kohm per side is in both the dc deck and the settle run, so the part of the
+divider k that comes from it is counted once in the pins' average and once in k, about 0.25 %
+of x, which moves the count by less than a tenth of one.
 
-In the sign-off run the model gave the transistors' count in 19 of the 21 dc runs, and one
-count more or less (0.39 %) at tt with x = 0 and in one of the eight mismatch samples at tt,
-against the 1 % of model_agreement. Before that, a single run at tt and x = 0.25 gave 160 ones
-on both sides, with a fit of a1 = 0.2438 (0.25 less the 2.2 % divider), b2 = 0.488,
-a2 = 0.499 and c = 0.0627, where the capacitor sizes give 0.0628. Its bits follow the
-transistors' for the first 54 cycles and then differ in 22 places, which leaves the count
-unchanged. Because the loop is fitted to the run's own states, the agreement shows that the
-model's equations hold for the circuit, with parameters of the circuit as it ran, more than
-that the block runs predict the transistors.
+The model starts where the dc run starts at READY. Under hold both integrators sit at their
+reset levels (v1 = r1, v2 = 0) and the latch holds bit 0. Hold ends at the CLK rise of the cycle
+in which READY rises, so that cycle's updates still take the held bit (y = -1):
+
+.. code-block:: text
+
+   v1[0] = p1 r1 + g1 (1 - k) (b1 x + a1) + o1
+   v2[0] = g2 (b2 r1 + a2) - b2 r1 + c (x + 1) + o2
+
+and its decision is the first of the 256 bits counted. ``model_diff_pct`` is
+``100 |d_model - d_transistor|`` over those 256 cycles.
+
+The bench also fits the two updates to the run's own states by least squares, as a diagnostic
+of the realised coefficients (``fit_a1``, ``fit_a2``, ``fit_b2``, ``fit_cf_term`` and the
+offsets) and prints the fitted loop's own difference as ``fit_diff_pct``. ``model/agreement.py``
+samples v1 at the end of each p2 and v2 at each CLK fall for the cycle in which READY rises and
+the 256 that follow. The input gain is taken equal to a1 because Cs1 serves both, and with one
+DC input the input term and the offset cannot be told apart, so the applied input only splits
+each constant into b1 x and an offset. At x = 0.25 in the sign-off run the fit gives
+a1 = 0.242 to 0.245, a2 = 0.497 to 0.499, b2 = 0.487 to 0.489 and c = 0.0627 to 0.0631 over
+tt, ss and ff, where the capacitor sizes give 0.25, 0.5, 0.503 and 0.0628, and a1 less the
+divider k gives 0.242 to 0.245.
+
+In the sign-off run the block-run model gave the transistors' count in 15 of the 21 dc runs and
+one count more or less (0.39 %) in the other six: x = -0.25 at ss and at ff, x = 0.25 at ff and
+the fourth, fifth and eighth mismatch samples at tt, against the 1 % of model_agreement. The
+fitted loop gave the count in 19 of the 21. The block runs add 0.6 CPU-minutes to each dc run.
+
+The count moves little with the block-run parameters, since the loop shapes its own errors. On
+the ff block runs of ``tests/cases/model_ff``, halving both opamp gains moves the count by one
+at x = -0.25, 0 and +0.25, and doubling a comparator offset of 15 mV (about one sigma of the
+offset runs) moves it by one at x = 0. The tests hold the model to both.
 
 A test case made by the model itself (``tests/cases/dc_model``, written by
-``tests/cases/make_dc_model_case.py``) holds the post-processing to a known answer.
+``tests/cases/make_dc_model_case.py``), with the ff block runs taken as its own, holds the
+post-processing to a known answer.
 
 Planted fault
 -------------

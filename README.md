@@ -53,7 +53,7 @@ model of the loop (`doc/model.rst`) with its parameters from block runs at the c
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.9 dB | 70.9 dB | 68.7 dB | met |
+| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.8 dB | 68.8 dB | met |
 | dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.75 % | 0.75 % | met |
 | int1_settling (settle bench, extracted) | 80 ns | 59.2 ns | 77.9 ns | 69.0 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 5.69 ns | 3.11 ns | met |
@@ -61,14 +61,14 @@ model of the loop (`doc/model.rst`) with its parameters from block runs at the c
 | sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.22 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
 | dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
-| model_agreement (dc bench, model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0.39 % | 0 % | 0 % | met |
+| model_agreement (dc bench, block-run model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0 % | 0.39 % | 0.39 % | met |
 | dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 0.75 % (worst of 8) | | | met |
 | stability (stability bench, 8 loops) | 45 deg | 68.0 deg | 71.1 deg | 64.2 deg | met |
 | bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.12 ns, 0.12 ns | | | met |
-| sndr_model_stretch (stretch, model) | 74 dB | 69.9 dB | 70.9 dB | 68.7 dB | missed |
-| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.4 uV | 47.2 uV | 65.2 uV | missed |
+| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.8 dB | 68.8 dB | missed |
+| noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.4 uV | 47.2 uV | 65.3 uV | missed |
 | comparator_offset (stretch, 30 samples at tt) | none | -39.0 to +37.1 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 118,312 um2 | | | reported |
 | step_guide_margin (project row, dc bench, x = -0.25, 0, +0.25) | 1 ns | 3.36 ns | 1.91 ns | 3.40 ns | met |
@@ -81,8 +81,10 @@ after READY: at tt 82, 98, 113, 128, 144, 160 and 175 ones for x = -0.375, -0.25
 eight mismatch samples at x = 0 gave 127 to 130 ones. At x = -0.25, 0 and +0.25 the runs at ss
 gave 98, 129 and 160 ones and those at ff 98, 129 and 159. At the end of the last converted p1 the reset
 levels lie between 0.832 V (ss) and 0.988 V (ff). The power at ff is at 1.32 V, where
-the row does not apply. The model agrees with the transistors on the count in 19 of the 21 dc
-runs and is one count off in the other two.
+the row does not apply. Each dc run also makes the model's block runs at its corner and runs the model of
+sndr_model from READY at the input measured at the pins (`doc/model.rst`, model agreement).
+It gives the transistors' count in 15 of the 21 dc runs and is one count off in the other six
+(x = -0.25 at ss and ff, x = 0.25 at ff, and three of the mismatch samples).
 
 The model's in-band noise is an estimate from .noise, since ngspice has no periodic noise
 analysis. The opamp halves' noise dominates it, and the reference of each half's second input
@@ -92,9 +94,9 @@ made 43 % of that noise until the two halves of each integrator were joined at t
 The least phase margin is that of the first integrator's integrating loop at every corner.
 The extraction of the first integrator puts 228 fF of wiring on each opamp output and 113.5 fF
 on each summing node, where the schematic's estimates are 80 fF and 40 fF. The phase
-generator, which gates no row, gave a latest end of p1 of 24.4, 27.1 and 22.9 ns after CLK
-fall in its time-out cycles and a shortest p2 of 71.3, 68.1 and 72.8 ns at tt, ss and ff
-(phases bench, `signoff sim`, schematic). The crossings of
+generator, which gates no row, gave a latest end of p1 of 24.4, 40.4 and 15.3 ns after CLK
+fall in its time-out cycles and a shortest p2 of 71.2, 53.4 and 81.1 ns at tt, ss and ff
+(phases bench on the bias block, `signoff sim`, schematic). The crossings of
 the specification's ranges outside the sign-off corners are in `doc/crossings.rst`.
 
 ## Layout
@@ -136,7 +138,8 @@ that the kit's MOS model covers (design notes, fingers of the first integrator).
 ## Running it
 
 The modulator at typical, converting a DC input of 0.25 of full scale, with its bitstream and
-ones-density (17 to 19 CPU-minutes for each dc run in the sign-off run):
+ones-density (18 to 20 CPU-minutes for each dc run in the sign-off run, with the model's block
+runs at the corner beside it):
 
     make demo VIN=0.25
 
@@ -358,46 +361,37 @@ Measured on the 8-core machine that runs CI, one ngspice thread per run. A dc ru
 the whole modulator for 63.6 us: 0.3 us before EN, 66 cycles of wake and 258 cycles of
 conversion.
 
-The whole `.ci/run` of these sources on a clean clone, with an empty HOME, took 440.1
-CPU-minutes (437.2 user and 2.9 system, from `time`) in 60.7 minutes of wall time, and both
+The whole `.ci/run` of these sources on a clean clone, with an empty HOME, took 486.8
+CPU-minutes (483.4 user and 3.4 system, from `time`) in 68.1 minutes of wall time, and both
 configurations gave SIGNOFF PASS. `scripts/cpu_by_bench.py watch` sampled every ngspice
-process of that run from /proc:
+process of that run from /proc and read each run's folder:
 
 | Part of that run | Runs | CPU-minutes |
 |---|---|---|
-| dc bench: 13 inputs and corners and 8 mismatch samples | 21 | 378.7, 17.3 to 19.0 each (16.3 to 17.9 CPU-seconds per simulated microsecond) |
-| wake bench: two starting charges at tt, ss and ff | 6 | 39.4, 6.4 to 6.8 each |
-| sleep bench at ff | 1 | 2.0 |
-| model bench at tt, ss and ff: block runs and the 2^16-cycle model sine | 3 | 1.3 |
-| the first integrator's configuration: DRC, LVS, extraction, settle bench at three corners, layout fault | 1 | 1.4 |
-| the rest: packages, layout, co-simulation image, pytest, the other block benches, both flows and the logic and decimator benches, the modulator's four faults | | 17.3 |
+| dc bench: the whole modulator at 13 inputs and corners and 8 mismatch samples | 21 | 404.9, 17.9 to 19.9 each |
+| dc bench: the model's block runs beside each (comparator offset, phases, settle, opamp) | 84 | 13.5, 0.64 for each dc run |
+| wake bench: two starting charges at tt, ss and ff | 6 | 40.0 |
+| comparator_offset bench, 30 samples | 30 | 5.0 |
+| comparator bench | 3 | 4.1 |
+| model bench at tt, ss and ff, and under its fault | 30 | 2.2 and 1.7 |
+| sleep bench at ff | 1 | 2.2 |
+| settle bench in both configurations, startup and stability benches (with its fault) | 15 | 4.4 |
+| the rest: packages, layout, co-simulation image, pytest, both flows, the logic and decimator benches, DRC, LVS and extraction | | 8.8 |
 
-The watcher of that run read each run's deck path. The wake bench starts ngspice on a relative
-deck in its own folder, so its six runs were taken as the six that started between the sleep
-run and the stability runs. The model bench and the first integrator's configuration were
-timed with `time` in separate runs of the same sources (`signoff sim signoff/modulator.toml
-model`, `signoff run signoff/integrator1.toml`), and the rest is the difference. The watcher
-now reads each run's folder as well, and a second clean-clone `.ci/run` of the same
-simulations, with these records added, took 421.3 CPU-minutes (418.7 user and 2.7 system) in
-58.6 minutes, with the same counts and margins: 362.6 in the dc runs, 37.5 in the six wake runs
-read by their folders, 2.1 in the sleep run and 1.3 in the model bench with 0.9 more under its
-fault. A third clean-clone run, of the last sources with `make wide-dc` and its tests added,
-took 414.8 CPU-minutes (412.1 user and 2.7 system) in 58.0 minutes, again with the same counts.
-The three runs differ by 6 % on the same simulations. A fourth clean-clone `.ci/run`, of the
-sources whose block benches take their currents from the bias block, took 429.5 CPU-minutes
-(426.6 user and 2.9 system) in 59.7 minutes, with the same counts in every dc run: 367.5 in the 21
-dc runs, 35.3 in the six wake runs, 5.5 in the 30 comparator_offset samples, 3.7 in the
-comparator bench, 2.0 in the sleep run, 1.7 in the model bench under its fault, 1.2 in the
-startup bench, 1.1 in the settle bench and 0.2 in the stability bench, as the watcher read them.
+Four earlier clean-clone runs of the same dc and wake simulations, without the block runs,
+took 440.1, 421.3, 414.8 and 429.5 CPU-minutes in 58.0 to 60.7 minutes, with 362.6 to 378.7 in
+the 21 dc runs (17.3 to 19.0 each) and 35.3 to 39.4 in the six wake runs. The runs differ by
+6 % and more on the same simulations: the wake runs, unchanged, took 13 % more in this run than
+in the one before, and the dc runs 10 % more.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
-the end of that sign-off run (the dc deck at tt and x = 0.25 for 20 us):
+the end of the first of the earlier sign-off runs (the dc deck at tt and x = 0.25 for 20 us):
 
 | Sources | Wake, CPU-s per us | Conversion, CPU-s per us | Timepoints per converted cycle | Newton iterations per converted cycle | Whole `.ci/run` on a clean clone |
 |---|---|---|---|---|---|
 | before: the guide of attempt 5, a relative tolerance of 1e-3, the first integrator extracted in 179 MOS instances | 21.92 | 17.37 | 386.2 | 1491 | 478 and 540 CPU-minutes |
 | the guide of attempts 9 to 11, 2e-3, 145 MOS instances | 12.93 | 13.33 | 328.4 | 1218 | 398 CPU-minutes |
-| these sources: the same with 0.5 ns corners through the start of p2 and after the CLK rise | 14.34 | 15.24 | 382.2 | 1350 | 440 CPU-minutes |
+| these sources: the same with 0.5 ns corners through the start of p2 and after the CLK rise | 14.34 | 15.24 | 382.2 | 1350 | 440 CPU-minutes, 486.8 with the model's block runs beside each dc run |
 
 What made each difference (design notes, CPU of the whole-modulator runs and timestep guide
 windows):
@@ -428,6 +422,6 @@ than here, so only the side-by-side probes compare the sources.
 
 The plan's budgets of 4 CPU-minutes for each dc run and 120 for the whole sign-off run, and
 the 200 CPU-minutes within which a 2-core machine would finish CI's two hours, are not met: a
-dc run costs four to five times its budget, and the dc runs are 86 % of the whole. The item is
-in `signoff/pending` with its new target. On a 2-core machine the run would take about 3.7
-hours of wall time. On the 8-core machine it left 59 minutes of CI's limit.
+dc run costs four to five times its budget, and the dc runs with their block runs are 86 % of
+the whole. The item is in `signoff/pending` with its new target. On a 2-core machine the run
+would take about 4 hours of wall time. On the 8-core machine it left 52 minutes of CI's limit.
