@@ -382,7 +382,10 @@ Four earlier clean-clone runs of the same dc and wake simulations, without the b
 took 440.1, 421.3, 414.8 and 429.5 CPU-minutes in 58.0 to 60.7 minutes, with 362.6 to 378.7 in
 the 21 dc runs (17.3 to 19.0 each) and 35.3 to 39.4 in the six wake runs. The runs differ by
 6 % and more on the same simulations: the wake runs, unchanged, took 13 % more in this run than
-in the one before, and the dc runs 10 % more.
+in the one before, and the dc runs 10 % more. A second clean-clone `.ci/run`, an hour later, of
+the same simulations with the datasheet and these tables updated took 445.4 CPU-minutes (442.3
+user and 3.1 system) in 61.5 minutes, with the same figures in every row: 366.8 in the 21 dc
+runs (16.8 to 18.5 each), 12.7 in their block runs and 38.6 in the six wake runs.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of the first of the earlier sign-off runs (the dc deck at tt and x = 0.25 for 20 us):
