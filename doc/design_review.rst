@@ -161,7 +161,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The whole of ``make test`` cost 478 to 540 CPU-minutes, so a 2-core machine would need four hours against CI's two. The fix is to be in the circuit, the decks and the simulator settings, never in fewer or shorter runs, for the whole sign-off within 200 CPU-minutes.
      - CPU table in the README, from a clean-clone ``.ci/run``; ``make cpu-probe``
-     - Not met. A clean-clone ``.ci/run`` of these sources took 440 CPU-minutes and 60.7 minutes on 8 cores, 378.7 of them in the 21 dc runs (17.3 to 19.0 each) and 39.4 in the six wake runs, and a second clean-clone run of the same simulations 421.3; every run completed and both configurations gave SIGNOFF PASS. ``make cpu-probe`` side by side: 21.9 and 17.4 CPU-seconds per microsecond in wake and conversion before, 12.9 and 13.3 with the guide of attempts 9 to 11, the tolerance of 2e-3 and 145 fingers, and 14.3 and 15.2 with the finer corners that keep every run complete (README, CPU). Twelve attempts are recorded (design notes, CPU of the whole-modulator runs); signoff/pending holds dc_cpu_budget with a new target of 330 CPU-minutes.
+     - Not met. Two clean-clone ``.ci/run`` runs of these sources took 486.8 and 445.4 CPU-minutes in 68.1 and 61.5 minutes on 8 cores, 12.7 to 13.5 of them in the block runs that the dc bench now makes for W1. Earlier clean-clone runs of the same dc and wake simulations took 414.8 to 440 CPU-minutes, 362.6 to 378.7 of them in the 21 dc runs (17.3 to 19.0 each); every run completed and both configurations gave SIGNOFF PASS. ``make cpu-probe`` side by side: 21.9 and 17.4 CPU-seconds per microsecond in wake and conversion before, 12.9 and 13.3 with the guide of attempts 9 to 11, the tolerance of 2e-3 and 145 fingers, and 14.3 and 15.2 with the finer corners that keep every run complete (README, CPU). Twelve attempts are recorded (design notes, CPU of the whole-modulator runs); signoff/pending holds dc_cpu_budget with a new target of 330 CPU-minutes.
    * - X1
      - serious
      - The README's results, the datasheet, the CPU table and the pending list gave figures of the run before the first integrator was redrawn, while saying they came from the sign-off run of the sources. Every figure is now taken from one sign-off run of these sources, which each table names.
