@@ -117,6 +117,19 @@ class Capacitors:
     cf2: float
     ccm2: float
 
+    @property
+    def c_sum1(self):
+        """Summing-node capacitance of the first integrator besides Ci1."""
+        return self.cs1 + 2 * self.ccm1
+
+    @property
+    def c_sum2(self):
+        return self.cs2 + self.cdac2 + self.cdc2 + 2 * self.ccm2
+
+    @property
+    def beta1(self):
+        return self.ci1 / (self.ci1 + self.c_sum1)
+
 
 def capacitors(circuits, unit_f):
     """Loop capacitors of both integrators, from the sizes in their netlists and the unit's value.
@@ -175,9 +188,6 @@ def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log
 
     gain1 = 10 ** (min(figures(opamp_log, "a1_gain_db")) / 20)
     gain2 = 10 ** (min(figures(opamp_log, "a2_gain_db")) / 20)
-    c_sum1 = caps.cs1 + 2 * caps.ccm1
-    c_sum2 = caps.cs2 + caps.cdac2 + caps.cdc2 + 2 * caps.ccm2
-    beta1 = caps.ci1 / (caps.ci1 + c_sum1)
 
     reset_p = figure(settle_log, "reset_level_p")
     reset_n = figure(settle_log, "reset_level_n")
@@ -193,8 +203,8 @@ def parameters(opamp_log, gain_table, noise_a1, noise_a2, settle_log, offset_log
 
     quiet = loop.Parameters(
         a1=a1, b1=b1, a2=a2, b2=b2,
-        divider=divider, gain1=gain1, c_sum1_ratio=c_sum1 / caps.ci1, settling1=settling, beta1=beta1,
-        gain2=gain2, c_sum2_ratio=c_sum2 / caps.ci2,
+        divider=divider, gain1=gain1, c_sum1_ratio=caps.c_sum1 / caps.ci1, settling1=settling,
+        beta1=caps.beta1, gain2=gain2, c_sum2_ratio=caps.c_sum2 / caps.ci2,
         cf_term=b2 * caps.cs1 / caps.cf1,
         reset_level1=(reset_p - reset_n) / full_scale_v,
         comparator_offset=offset,
@@ -213,9 +223,8 @@ def _noise(caps, gain_table, noise_a1, noise_a2, temperature_c, full_scale_v):
     kt = loop.BOLTZMANN * (temperature_c + 273.15)
     gain_frequency, response1, response2 = read_gains(gain_table)
     b2 = caps.cs2 / caps.ci2
-    c_sum1 = caps.cs1 + 2 * caps.ccm1
-    c_sum2 = caps.cs2 + caps.cdac2 + caps.cdc2 + 2 * caps.ccm2
-    beta1 = caps.ci1 / (caps.ci1 + c_sum1)
+    c_sum1, c_sum2 = caps.c_sum1, caps.c_sum2
+    beta1 = caps.beta1
     beta1_reset = caps.cf1 / (caps.cf1 + caps.cs1)
     beta2 = caps.ci2 / (caps.ci2 + c_sum2)
     beta2_reset = caps.cf2 / (caps.cf2 + caps.cs2 + caps.cdac2 + caps.cdc2)
