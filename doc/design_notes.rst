@@ -1173,8 +1173,8 @@ corner (comparator offset, phases, settle, opamp, without the noise run, since t
 noise off), then runs the model of sndr_model from those parameters. The fit stays as a
 diagnostic, printed as ``fit_diff_pct``.
 
-The start state is the one that the circuit holds at READY. Reading the tt runs at x = 0 and
-0.25 cycle by cycle showed that hold ends 0.75 ns after the CLK rise of the cycle in which READY
+The start state is the one that the circuit holds at READY. Reading the tt dc runs at x = 0 and
+0.25 of the previous sign-off run (transistors, first integrator extracted) cycle by cycle showed that hold ends 0.75 ns after the CLK rise of the cycle in which READY
 rises, and that in that cycle the first integrator integrates the held bit (v1 at the end of p2
 is 0.303 at x = 0, where the model's first update gives 0.239) and the second integrator takes
 its first charge. The model therefore starts from both integrators at their reset levels and
@@ -1189,7 +1189,8 @@ of those runs (0.018 mV) moves nothing, since the loop suppresses an offset at i
 so the test sets a 15 mV offset, about one sigma of the offset runs, and doubles it, which
 moves the count at x = 0.
 
-In the sign-off run the model gave the transistors' count in 15 of the 21 dc runs and was one
+In the sign-off run (model from schematic block runs with the first integrator extracted,
+against the transistor dc runs) the model gave the transistors' count in 15 of the 21 dc runs and was one
 count off in six, so model_agreement reads 0 % at tt and 0.39 % at ss and ff. Each dc run's
 block runs took 0.64 CPU-minutes, 13.5 in all.
 
@@ -1198,7 +1199,8 @@ Opamp gain over each integrator's range
 The model's opamp run placed both opamp halves at 0.3, 0.55 and 0.8 V at every corner. The
 settle run now prints each integrator's output common mode at the end of its integrating phase,
 0.524 and 0.528 V at tt, 0.461 and 0.453 V at ss and 0.606 and 0.626 V at ff, and the opamp run
-places each half at its own common mode and 0.3 V either side. The least gain of the first half
+places each half at its own common mode and 0.3 V either side (sign-off run, model bench,
+schematic block runs with the first integrator extracted). The least gain of the first half
 is at the bottom of that range at every corner: 275, 301 and 259 at tt, ss and ff (362, 424 and
 250 at the fixed levels). sndr_model moved from 69.90, 70.86 and 68.65 dB to 69.53, 70.77 and
 68.81 dB in the sign-off run. The noise run takes the same common modes.
