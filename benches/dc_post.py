@@ -58,18 +58,29 @@ def report(run_dir):
     parameters = block_runs.parameters(logs, blocks_dir, full_scale)
     model_bits, _ = loop.run_from_ready(parameters, x, bitstream.CYCLES)
     model_density = loop.ones_density(model_bits)
+    ideal = loop.ideal(parameters)
+    ideal_bits, _ = loop.run_from_ready(ideal, x, bitstream.CYCLES)
     for name in ("gain1", "gain2", "divider", "settling1", "reset_level1", "comparator_offset"):
         print(f"model_{name} = {getattr(parameters, name):.6g}")
     print(f"model_ones = {int(np.count_nonzero(model_bits > 0))}")
+    print(f"ideal_ones = {int(np.count_nonzero(ideal_bits > 0))}")
     print(f"model_density = {model_density:.6f}")
     print(f"model_diff_pct = {100 * abs(model_density - density):.4f}")
+
+    # sampled states of the run
+    record = agreement.sample(wave, vdd, full_scale, bitstream.CYCLES)
+    if not np.array_equal(record.y > 0, bits):
+        raise bitstream.WaveformError("the sampled cycles do not give the bits of DOUT")
+
+    # v1 and v2 apart, since the larger v2 difference would hide a divider error in v1
+    for name, loop_parameters in (("model", parameters), ("ideal", ideal)):
+        diff = agreement.state_diff(loop_parameters, record, x)
+        print(f"state_diff_{name}_v1_fs = {diff[0]:.6f}")
+        print(f"state_diff_{name}_v2_fs = {diff[1]:.6f}")
 
     # diagnostic: the loop fitted to this run's own states, from its own start state
     reset_level1 = (bitstream.read_figure(log_text, "reset_level_1p")
                     - bitstream.read_figure(log_text, "reset_level_1n")) / full_scale
-    record = agreement.sample(wave, vdd, full_scale, bitstream.CYCLES)
-    if not np.array_equal(record.y > 0, bits):
-        raise bitstream.WaveformError("the sampled cycles do not give the bits of DOUT")
     fitted, start = agreement.fit(record, x, reset_level1)
     fit_bits, _ = loop.run_dc(fitted, x, bitstream.CYCLES, start)
     for name in ("a1", "a2", "b2", "cf_term", "offset1", "offset2", "comparator_offset"):

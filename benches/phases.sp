@@ -88,6 +88,8 @@ let lo = 0.1 * supply
 let hi = 0.9 * supply
 let end_worst = 0
 let width_least = 1e9
+let decided_least = 1e9
+let timeout_least = 1e9
 let gap_least = 1e9
 let move_worst = 0
 let latch_flips = 0
@@ -138,8 +140,14 @@ repeat 9
     if delay < after_done
       let after_done = delay
     end
+    if p2width < decided_least
+      let decided_least = p2width
+    end
   else
     let timeouts = timeouts + 1
+    if p2width < timeout_least
+      let timeout_least = p2width
+    end
   end
   if p2width < width_least
     let width_least = p2width
@@ -233,6 +241,13 @@ echo "timeout_cycles = $&timeouts"
 if missing = 0
   echo "p1_end_ns = $&end_worst"
   echo "p2_width_ns = $&width_least"
+  * conversion runs on the decided p2, the time-out p2 only with the comparator powered down
+  if timeouts < 9
+    echo "p2_decided_min_ns = $&decided_least"
+  end
+  if timeouts > 0
+    echo "p2_timeout_ns = $&timeout_least"
+  end
   echo "gap_ns = $&gap_least"
   echo "dac2_plate_move_mv = $&move_worst"
 end

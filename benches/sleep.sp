@@ -27,13 +27,12 @@ xlrdy readyl ready vdd 0 sg13g2_buf_1
 
 .include circuits/modulator.spice
 .include circuits/integrator2.spice
-.include circuits/sequencer.spice
+* the routed sequencer, so that its clock tree and buffers draw their current too
+.include circuits/sequencer_routed.spice
 .include benches/step_guide.spice
-* the whole-modulator runs converge to 0.2 %, which saves a tenth of their CPU. Against 1e-3 and
-* 5e-4 the bits come in another order after some tens of cycles, as they do between those two, with
-* the running count within one and the power within 0.01 % (design notes, tolerance of the
-* whole-modulator runs)
-.option reltol=2e-3
+* this deck keeps the 1e-3 of the block benches, where the other whole-modulator runs converge to
+* 0.2 %. At 2e-3 the run at tt with the routed sequencer stopped with 'timestep too small' at
+* 879 ns, on the third CLK rise after EN, which raises bias_en. At 1e-3 it runs to the end.
 
 .control
 set num_threads=1

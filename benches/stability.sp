@@ -22,10 +22,10 @@ xbn11 nb1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68
 xbn21 line1 nb1 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xl1 line1 line1 vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xdb2 ia2 ia2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbm2 nb2 ia2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbm2 nb2 ia2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xbn12 nb2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbn22 line2 nb2 0 0 sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xl2 line2 line2 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 vsa2 sa2 0 0.1
 
 * first integrator, integrating (p2): Ci, Cs1 on dac1, common-mode capacitors, Cs2 into the
@@ -70,12 +70,12 @@ rdn dln sn 10meg
 .subckt a1rst sp sn gp gn line sa2 vrefp vrefn vcm on off pd vdd vss
 xap gp op ref line pd vdd vss opamp_half
 xan gn on2 ref line pd vdd vss opamp_half
-xtp op off ftp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xtn on2 off ftn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xtp op off ftp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xtn on2 off ftn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xfp ftp fbp cap_cmim w=73u l=73u
 xfn ftn fbn cap_cmim w=73u l=73u
-xbp sp on fbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xbn sn on fbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
+xbp sp on fbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xbn sn on fbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcsp ap sp cap_cmim w=25.8u l=25.8u
 xcsn an sn cap_cmim w=25.8u l=25.8u
 xrip ap ip vss rppd w=2u l=38.5u b=0
@@ -144,12 +144,12 @@ rdn dln sn 10meg
 .subckt a2rst sp sn gp gn line vrefp vrefn on off pd ibc vdd vss
 xap gp op ref line pd vdd vss opamp_half rl=38.5u
 xan gn on2 ref line pd vdd vss opamp_half rl=38.5u
-xtp op off ftp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xtn on2 off ftn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xtp op off ftp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
+xtn on2 off ftn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xfp ftp fbp cap_cmim w=57.7u l=57.7u
 xfn ftn fbn cap_cmim w=57.7u l=57.7u
-xbp sp on fbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xbn sn on fbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
+xbp sp on fbp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xbn sn on fbn vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 xcsp vrefp sp cap_cmim w=18.3u l=18.3u
 xcsn vrefp sn cap_cmim w=18.3u l=18.3u
 xcdp dp sp cap_cmim w=12.9u l=12.9u

@@ -12,8 +12,8 @@ xrp inp ap vss rppd w=0.5u l=192u b=0 $ 100 kohm, keeps the diode current positi
 xrn inn an vss rppd w=0.5u l=192u b=0
 
 * low-impedance input nodes
-xnbp ap vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 8 uA, long because its error adds to the input current
-xnbn an vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+xnbp ap vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u $ 8 uA, long because its error adds to the input current
+xnbn an vbn vss vss sg13_lv_nmos w=2u l=8u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xpsp sp pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpsn sn pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpdp ap ap sp vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um for matching, node above 0.35 V at ss
@@ -39,8 +39,8 @@ xndr rstl rstd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * The mirrors are cut at the drain, so their channels stay formed in reset. A cut in
 * the source would let the channel collapse and draw its charge from the latch nodes
 * at release, below VSS.
-xpmp mp ap vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-xpmn mn an vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+xpmp mp ap vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+xpmn mn an vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
 xpcp kp rst mp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpcn kn rst mn vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

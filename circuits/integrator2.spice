@@ -2,11 +2,11 @@
 * bias line, 10 uA in, 40 uA in the line diode
 * the 4x line current keeps the line within a few mV when the outputs step, at a 2.5 ns recovery
 xdb ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xbm nb ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbm nb ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 xbn1 nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbn2 bline nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * line diode at the density of the input diode, so each opamp half draws about 150 uA
-xbd bline bline vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xbd bline bline vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * Cs2 0.5 pF from the first integrator's output, charge moved when A1 resets
 xcsp inp sp cap_cmim w=18.3u l=18.3u

@@ -84,27 +84,27 @@ xnr3 u2 cenb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u
 xpa1 a1 u1 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xna1 a1 u1 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 * 200 fF of switch gates with sub-nanosecond edges at ss
-xpa2 p1 a1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xna2 p1 a1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
+xpa2 p1 a1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xna2 p1 a1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xpb1 b1 u1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnb1 b1 u1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpb2 b2 b1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnb2 b2 b1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xpb3 p1b b2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xnb3 p1b b2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
+xpb3 p1b b2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnb3 p1b b2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
 * p2 and p2b drivers
 xpc1 c1 u2 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
 xnc1 c1 u2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u
 * 200 fF of switch gates with sub-nanosecond edges at ss
-xpc2 p2 c1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xnc2 p2 c1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
+xpc2 p2 c1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnc2 p2 c1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 xpd1 d1 u2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnd1 d1 u2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpd2 d2 d1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xnd2 d2 d1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xpd3 p2b d2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=11.36u pd=11.36u
-xnd3 p2b d2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
+xpd3 p2b d2 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xnd3 p2b d2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
 
 * non-overlap delays, taken from the driven outputs so the gap holds at the switches
 * 4 uA, two fifths of the port diode
@@ -132,7 +132,7 @@ xplt2 ltb p1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xnlt1 ltb low ltm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnlt2 ltm p1d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 60 fF of comparator gates and wire
-xplt latch ltb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+xplt latch ltb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xnlt latch ltb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads on the internal nodes, 2 fF each

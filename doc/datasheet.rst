@@ -124,8 +124,8 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - 10 uA max, ff
      -
      -
-     - 3.22 uA
-     - schematic, sequencer netlist
+     - 4.56 uA
+     - schematic, routed sequencer netlist
    * - Wake time (wake_time)
      - 10 us max
      - 1.95 us
@@ -317,7 +317,12 @@ latest 24.4, 40.4 and 15.3 ns after CLK fall, at the time-out, and the shortest 
 53.4 and 81.1 ns at tt, ss and ff, with the phase generator and the comparator fed from the
 macro's bias block at the corner. The time-out is timed by a ramp on the bias block's current,
 so it comes latest at ss, where that current is lowest. p1 ends 3.6, 6.4 and 2.4 ns after the
-comparator's done.
+comparator's done. In conversion the comparator decides within a few nanoseconds of the CLK fall,
+and cycles with a decided bit leave a p2 of at least 88.5, 83.1 and 90.9 ns (``p2_decided_min_ns``
+of the same runs). The bound of 62 ns on p2 holds for these decided cycles only. A time-out cycle,
+which takes a hold cycle or an input far below a microvolt, leaves the 53.5 ns of ss
+(``p2_timeout_ns``), less than the first integrator needs to settle, so such a cycle leaves the
+first integrator unsettled.
 
 Sequencer
 ~~~~~~~~~
@@ -369,17 +374,21 @@ repair buffers, 1029 um2 in all. The flow times the slow (1.08 V, 125 C) and fas
 clock on the gate's output and one on each ripple register (``flow/sequencer.sdc``). The kit's
 DRC deck runs without its global density rules, which apply to the finished chip after fill,
 and the flow's own lvs target is not run because it fails as installed. The transistor
-netlist that the sleep bench simulates, ``circuits/sequencer.spice``, is the same RTL
-synthesised by Yosys onto the kit's cells (``make synth``), 380 transistors. The dc and wake
-benches take the RTL itself in co-simulation behind kit cells.
+netlist that the sleep bench simulates, ``circuits/sequencer_routed.spice``, is the flow's final
+routed netlist converted to the kit's cell subcircuits (``make routed``), 69 cells and 576
+transistors with the clock tree and hold buffers. The synthesised view, ``circuits/sequencer.spice``
+(``make synth``, 380 transistors), is kept for comparison, and the dc and wake benches take the
+RTL itself in co-simulation behind kit cells.
 
 Sleep and wake
 --------------
 
 EN low turns the bias off, forces p1 high and p2 and the comparator's latch low at once, and
 holds both integrators in reset. The supply current in sleep at ff, 1.32 V and 85 C is
-3.22 uA with CLK running at the pin and 2.60 uA with CLK held low (sleep bench, sign-off run,
-schematic with the sequencer's transistor netlist), against 10 uA.
+4.56 uA with CLK running at the pin and 3.22 uA with CLK held low (sleep bench,
+``signoff sim signoff/modulator.toml sleep --corner ff --schematic`` on these sources, schematic
+with the routed sequencer), against 10 uA. The synthesised sequencer gave 3.44 uA on the same
+deck.
 
 After EN rises, the bias starts, the phases run and the integrators stay in reset under hold,
 so the floating sources are refreshed while the reset levels settle. The wake figure is the

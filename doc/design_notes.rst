@@ -1211,3 +1211,50 @@ The ``bit`` port of ``dac_branch`` drove no device, since both series pairs swit
 It is removed from the subcircuit and from its instances in both integrators and in the
 stability and phases benches. The drawn first integrator never connected it, so its layout is
 unchanged and LVS still matches.
+
+Opamp half with a low-voltage mirror and a folded branch
+--------------------------------------------------------
+The opamp half named by the specification was built and run in the integrators, and it is not
+in the macro yet, because its sampled thermal noise moves sndr_model below 68 dB. The half
+that was tried has a PMOS pair whose second gate sits on VSS, with 0.4 of the input device's
+aspect ratio, so that the summing node balances 45 to 110 mV above VSS from ss to ff by the
+gate-source difference of two like devices, and no I x R reference. Its load is a flipped
+follower mirror (a common-gate NMOS holds both pair drains 0.13 to 0.23 V above VSS), the
+second drain's current is folded through a second common-gate device into the output
+device's gate, and the output PMOS source and line diode are drawn at a quarter of the old
+density so that the source stays saturated up to the reset level. The cross capacitors of the
+common-mode feedback are refreshed to VSS, which centres the outputs, and the drawn first
+integrator was redrawn with the new halves (DRC clean, LVS matched). Figures are schematic
+``signoff sim signoff/modulator.toml BENCH --corner C --schematic`` runs.
+
+.. list-table:: Attempts with the low-voltage mirror and folded branch
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - 10 uA in each common-gate branch, Miller capacitor at the output device's gate
+     - Open-loop gain 47 to 71 dB from 0.12 to 0.96 V at tt and ss, 38 to 62 dB at ff with 1.08 V. Output common mode 0.51 V at ss, reset level 0.88 V. int1_settling 108.8 ns at ss, a linear ramp of 5.5 V/us, because the folded branch lifts the output device's gate with its 10 uA only.
+   * - 2
+     - Compensation capacitor at the cascode's source instead
+     - Rings for the whole integrating phase, 108.6 ns at ss.
+   * - 3
+     - 40 uA in each branch, output source 160 uA
+     - 101.9 ns at ss. The second integrator's reset slews at about 10 V/us from below its range, and its summing node stays near -0.28 V for 60 ns, which disturbs the first through Cs2. Stability 71.1 deg at ss.
+   * - 4
+     - 30 uA branches, output source back to 200 uA, the output source's gate coupled to the output device's gate through 0.5 pF and 50 kohm
+     - int1_settling 74.9, 74.7 and 54.9 ns at ss, tt and ff, stability 79.1, 78.0 and 75.5 deg. sndr_model 66.86 dB at tt and 65.73 dB at ff with 82.7 and 96.5 uV of noise, against 69.53 and 68.81 dB with the landed half.
+   * - 5
+     - Longer pair, mirror and branch sources for their flicker noise, mirror 2 um long
+     - Noise 83.9 uV at tt, unchanged, since the model's sampled noise is thermal. The mirror's gate pole fell into the reset loops: 13.8 deg at ss.
+   * - 6
+     - Mirror 1 um long, 20 uA branches, wider input device
+     - Stability 73.1, 75.1 and 69.6 deg, int1_settling 75.4 ns at ss, sndr_model 66.14, 67.61 and 65.59 dB with 87.9, 72.1 and 98.4 uV of noise at tt, ss and ff.
+
+The noise stays 1.5 times that of the landed half in every attempt. The mirror devices, carrying
+half the tail and the branch current, and the two branch sources add their current noise to
+that of the pair, so about six devices of similar transconductance set the input-referred
+density where the landed half has four. The next attempt is a mirror and branch sources in
+strong inversion at lower current with the output device's gate driven by the folded branch
+alone, and the settling margin of 68 ns at ss on the extraction is open with it.

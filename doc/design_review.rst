@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work started, by reviewers
 who worked concrete cases through it. The first whole transistor circuit was reviewed again
 (cases V1 to V7), then the signed-off circuit (W1 to W6) and the landing that cut its CPU (X1
-to X3). The table keeps each fault they found, its fix, and the bench or test that answers it
+to X3), and the landing that put the block benches on the bias block (Y1 to Y5). The table keeps each fault they found, its fix, and the bench or test that answers it
 here, with its result. Case S1 comes from a second reading of the plan and the
 specification.
 
@@ -31,17 +31,17 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - A bias-referenced hold time spreads 2:1 over corners and shortens p2. p1 ends at the comparator's done plus 3 ns, with a 30 ns time-out.
      - phases bench at tt, ss and ff
-     - Latest end of p1 after CLK fall 24.4, 27.1 and 22.9 ns in the time-out cycles, shortest p2 71.3, 68.1 and 72.8 ns (tt, ss, ff; ``signoff sim signoff/modulator.toml phases --corner C``, schematic, present comparator).
+     - Phases bench on the bias block (``signoff sim signoff/modulator.toml phases --corner C --schematic``, these sources): the time-out ends p1 24.4, 40.4 and 15.3 ns after the CLK fall at tt, ss and ff and leaves a p2 of 71.2, 53.5 and 81.1 ns, and the decided cycles leave at least 88.5, 83.1 and 90.9 ns. The fix holds for decided cycles only. At ss a time-out cycle leaves less than the 77.9 ns that the first integrator needs (Y2).
    * - R3
      - serious
      - Ci switches on the mid-rail output would not conduct at ss, 1.08 V, -40 C. Every Ci switch sits on the summing node.
      - settle bench at tt, ss and ff, outputs stepped from the reset level to about 0.21, 0.47 and 0.73 V
-     - Extracted first integrator: 60.9, 57.1 and 59.7 ns at tt, ss and ff against 80 ns (``signoff run signoff/integrator1.toml``). The Ci switches conduct at every corner.
+     - Extracted first integrator on the bias block, sign-off run of the clean-clone ``.ci/run`` of fe9810f: int1_settling 59.2 / 77.9 / 69.0 ns at tt / ss / ff against 80 ns. The Ci switches conduct at every corner. The fix holds, with 2.1 ns of margin left at ss (Y1).
    * - R4
      - moderate
      - The current through Rc reverses with the A2 output and can starve a comparator input node. Bias currents keep the net current into each node positive.
      - comparator bench through Rc from both ends of the A2 range, either sign, tt, ss and ff
-     - Resolves 1 mV of either sign at both ends of the range in 3.65, 4.11 and 3.61 ns (tt, ss, ff) in the sign-off run, no wrong decision. The lowest input-node current is 2.74 uA at ss (``signoff sim``, design notes, comparator latch reset), so it stays positive.
+     - Sign-off run of the clean-clone ``.ci/run`` of fe9810f: comparator_resolve 3.65 / 5.69 / 3.11 ns at tt / ss / ff for 1 mV of either sign at both ends of the range, no wrong decision. The lowest input-node current is 1.10 uA at ss (``signoff sim signoff/modulator.toml comparator --corner ss --schematic`` on the bias block, these sources), so it stays positive.
    * - R5
      - moderate
      - FF1 changing DAC2 on the edge that ends A2's integration is a race. DAC2 is driven from a latch open only in p2.
@@ -101,7 +101,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - The first integrator settled in 85.6 ns at ss. The opamp's 0.1 V reference followed the bias line, which dips by several mV when both outputs step, through a 20 ns filter, and the integrating loop crossed unity near 25 MHz. The reference source now takes its gate through a filter of about 200 ns, the reference capacitor is 1 pF (5 ns), and the Miller capacitor is 1 pF with a 2 kohm nulling resistor.
      - settle bench at tt, ss and ff; stability bench at tt, ss and ff
-     - Schematic with estimated wire loads 51.0, 55.8 and 56.4 ns, extraction 60.9, 57.1 and 59.7 ns (tt, ss, ff). Least phase margin 67.4, 74.7 and 60.7 deg.
+     - Sign-off run of the clean-clone ``.ci/run`` of fe9810f, on the bias block: int1_settling 59.2 / 77.9 / 69.0 ns on the extraction and stability 68.0 / 71.1 / 64.2 deg at tt / ss / ff. The fix holds at every corner, with 2.1 ns of settling margin at ss (Y1, W2).
    * - V1
      - serious
      - The dc benches redefined vin_dc = 0 after the header that signoff writes, so every dc run simulated x = 0. The benches give the swept input no default, print the input applied at the macro's pins, and the post-processing takes x from it.
@@ -140,8 +140,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - W2
      - serious
      - The opamp half is a PMOS pair with an I x R reference on its second input, a plain NMOS mirror and a common-source output stage, where the specification names a low-voltage mirror input and a folded output branch. Its second input, mirror half and reference add noise and current without signal gm, and its summing node follows the bias.
-     - not run yet
-     - Not built (signoff/pending, opamp_half_topology).
+     - six recorded attempts with the settle, stability and model benches at tt, ss and ff (design notes, opamp half with a low-voltage mirror and a folded branch)
+     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices met stability (69.6 deg or more) and int1_settling (75.4 ns at ss on the schematic) and centred the outputs near 0.55 V, but its sampled noise of 72 to 98 uV left sndr_model at 65.6 to 67.6 dB, so the landed half stays (signoff/pending, opamp_half_topology).
    * - W3
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
@@ -151,7 +151,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The settle, stability, comparator, comparator_offset, phases and model benches feed ideal bias currents at every corner, while the bias block gives about 6.5 uA at ss and 15 uA at ff, so rows 3 and 4, stability and the model's block runs at ss and ff are not the macro's. Every block bench is to take its currents from the bias block.
      - settle (also in the first integrator's configuration), stability, comparator, comparator_offset, phases and model benches at tt, ss and ff on the bias block, ``signoff sim`` of each, then the sign-off run
-     - Every block bench instantiates the bias block at the corner, with the integrators' lines built as in the integrators. All rows met: int1_settling 59.2 / 77.9 / 69.0 ns, comparator_resolve 3.65 / 5.69 / 3.11 ns, stability 68.0 / 71.1 / 64.2 deg, sndr_model 69.9 / 70.9 / 68.7 dB at tt / ss / ff (design notes, block benches on the bias block). The phases bench at ss puts the time-out 40.4 ns after CLK fall and the shortest p2 at 53.4 ns; the datasheet's phase bounds now give these. The opamp run's dc loop had a second solution at ss on the bias block, mended in the bench.
+     - Every block bench instantiates the bias block at the corner, with the integrators' lines built as in the integrators. All rows met: int1_settling 59.2 / 77.9 / 69.0 ns, comparator_resolve 3.65 / 5.69 / 3.11 ns, stability 68.0 / 71.1 / 64.2 deg, sndr_model 69.5 / 70.8 / 68.8 dB at tt / ss / ff (design notes, block benches on the bias block). The phases bench at ss puts the time-out 40.4 ns after CLK fall and the shortest p2 at 53.4 ns; the datasheet's phase bounds now give these. The opamp run's dc loop had a second solution at ss on the bias block, mended in the bench.
    * - W5
      - serious
      - A sequencer state with run = 1 and the wake flag 0, entered at power-up without RST_N low or through a runt on EN or RST_N, held READY high with the bias off, and the clock gate, closed by run, never set the wake flag. READY, hold and the clock gate are decoded from run and the wake flag together, and RST_N must be held low until VDD is within 1.08 to 1.32 V.
@@ -182,3 +182,28 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - The ``bit`` port of ``dac_branch`` was unused, since both first devices take ``bitb``. The port is removed from the subcircuit, both integrators and the stability and phases benches, and the pin table says which level of ``bitb`` selects which reference. The stability bench now prints each loop's ``fu_mhz`` in megahertz. The other minor points stand as follows: the phase bounds are corrected under W4; the summing nodes below VSS at each reset start and the opamp currents belong to the new opamp half (W2); the DAC1 current drawn from the references in p2 is not addressed.
      - ``signoff run signoff/integrator1.toml`` (LVS of the drawn first integrator against the new netlist); stability, phases and settle at tt
      - LVS matched and the configuration gave SIGNOFF PASS in the sign-off run; stability 68.03 deg and int1_settling 59.23 ns at tt, as before, with unity frequencies printed as 14.6 to 58.5 MHz.
+   * - Y1
+     - serious
+     - The table gave figures of the runs on ideal bias currents as the sign-off's (R2, R3, R4 and V5). Every figure now names its run, the rows that share a figure with the README's results table give the sign-off run's, and a row whose fix holds only in part says so.
+     - ``tests/test_review_figures.py``: every figure that this table gives for a row of the README's results table, as tt / ss / ff, agrees with it
+     - The test passes. It found sndr_model given as 69.9 / 70.9 / 68.7 dB in X3 against 69.5 / 70.8 / 68.8 dB in the sign-off run, now corrected.
+   * - Y2
+     - moderate
+     - The time-out is a ramp on the bias current, so at ss it ends p1 40.4 ns after the CLK fall and leaves a p2 of 53.4 ns. The phases bench prints the decided and the time-out p2 apart (``p2_decided_min_ns``, ``p2_timeout_ns``), the dc runs print the latest decision after the CLK fall, and the datasheet states that the bound of 62 ns holds for decided cycles only and that a time-out cycle leaves the first integrator unsettled.
+     - phases bench at tt, ss and ff; every dc run
+     - Decided p2 at least 88.5, 83.1 and 90.9 ns, time-out p2 71.2, 53.5 and 81.1 ns at tt, ss and ff (R2). In conversion the latest decision came 3.99 ns after the CLK fall at ss in the sign-off run (W4).
+   * - Y3
+     - moderate
+     - model_agreement compares densities over 256 cycles, which an ideal loop also meets. Every dc run now prints the largest cycle-by-cycle difference between the transistors' sampled integrator states and those of the block-run model driven with the transistors' own bits, in units of full scale, for v1 and v2 apart, with the same figure and the ones count of the ideal loop beside them. The specification's row is unchanged.
+     - every dc run; tests on a recorded dc run at ss (``tests/cases/dc_states_ss``) that halve the gains, drop the Cf term or drop the divider
+     - Each of the three changes moves the figure past its stated bound on the recorded run, where the block-run parameters stay inside it (``tests/test_agreement.py``).
+   * - Y4
+     - moderate
+     - Junction areas did not follow the kit's formula in 19 devices outside the first integrator and in the bench decks that copy the integrators' lines. Every hand-written netlist now takes as, ad, ps and pd from the formula, and the junction test covers all of them.
+     - ``tests/test_fingers.py`` over every circuit and bench deck; comparator, phases and stability at ss
+     - The test passes. At ss on the bias block comparator_resolve moved from 5.6913 to 5.6915 ns, the time-out p2 from 53.448 to 53.463 ns and the stability margin stays 71.07 deg.
+   * - Y5
+     - moderate
+     - The sleep bench simulated the 22 cells of the synthesised sequencer, where the routed block holds 69 with its clock tree and hold buffers. It now includes ``circuits/sequencer_routed.spice``, converted from the flow's final netlist by the same generator (``make routed``), and runs at the configuration's tolerance, since the routed view stopped at 2e-3.
+     - sleep bench at tt, ss and ff; ``tests/test_verilog_to_spice.py``
+     - sleep_current 4.56 uA at ff with the clock running (3.44 uA with the synthesised view on the same deck), against 10 uA.

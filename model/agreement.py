@@ -8,6 +8,9 @@ CYCLES = 256
 DOUT_LEAD = 5e-9
 STATE_LEAD = 1e-9
 
+# largest v1 and v2 differences of state_diff that the block-run model may leave on a dc run
+STATE_DIFF_LIMIT = (0.002, 0.0125)
+
 
 class AgreementError(ValueError):
     pass
@@ -122,3 +125,24 @@ def fit(record, x, reset_level1=0.0):
     )
     start = loop.State(v1=float(v1[0]), v2=float(v2[0]), y=record.y_before)
     return parameters, start
+
+
+def state_diff(parameters, record, x):
+    """Largest difference of v1 and of v2, in units of the reference, between each sampled state
+    and the loop stepped once from the state sampled a cycle before, with the run's own bits.
+
+    Every step starts from the run's own state, so a constant error is seen once and does not
+    build up over the record as it would in a free run of the loop."""
+    v1, v2, y = (np.asarray(values, dtype=float) for values in (record.v1, record.v2, record.y))
+    if v1.ndim != 1 or v1.shape != v2.shape or v1.shape != y.shape:
+        raise AgreementError(f"states and bits of unequal lengths {v1.shape}, {v2.shape}, {y.shape}")
+    if v1.size < 2:
+        raise AgreementError("a state difference needs two sampled cycles or more")
+    if not (np.all(np.isfinite(v1)) and np.all(np.isfinite(v2)) and np.isfinite(x)):
+        raise AgreementError("a sampled state or the input is not a number")
+    if not np.all(np.abs(y) == 1) or abs(record.y_before) != 1:
+        raise AgreementError("a bit is not +1 or -1")
+
+    y_last = np.concatenate([[record.y_before], y[:-2]])
+    v1_next, v2_next = loop.step(parameters, x, v1[:-1], v2[:-1], y[:-1], y_last)
+    return float(np.max(np.abs(v1_next - v1[1:]))), float(np.max(np.abs(v2_next - v2[1:])))

@@ -118,6 +118,18 @@ def _update(p, first, second, v1, v2, x, y, y_last, n1=0.0, n2=0.0):
     return v1_next, v2_next
 
 
+def step(parameters, x, v1, v2, y, y_last):
+    """States one cycle on from (v1, v2), each a number or an array, with the bits y and y_last
+    given rather than decided."""
+    return _update(parameters, parameters.first_stage(), parameters.second_stage(), v1, v2, x, y, y_last)
+
+
+def ideal(parameters):
+    """The loop of the same capacitor ratios with every departure off."""
+    p = parameters
+    return Parameters(a1=p.a1, b1=p.b1, a2=p.a2, b2=p.b2)
+
+
 def ready_state(parameters, x, held_bit=-1.0):
     """State of the cycle in which READY rises, noise off.
 

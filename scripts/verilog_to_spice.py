@@ -39,15 +39,29 @@ def read_kit_outputs(verilog_text):
     return outputs
 
 
-def net_name(token):
+def unescape(token):
     token = token.strip()
     if token.startswith("\\"):
         token = token[1:].strip()
+    return token
+
+
+def net_name(token):
+    token = unescape(token)
     if re.fullmatch(r"\d+'[bhdo][0-9a-fA-FxXzZ]+", token):
         raise NetlistError(f"constant {token} on a cell pin, use a tie cell")
     if not re.fullmatch(r"[A-Za-z_][\w$]*(\[\d+\]\w*)?", token):
         raise NetlistError(f"unsupported net expression {token!r}")
     return re.sub(r"\[(\d+)\]", r"_\1", token).lower()
+
+
+def instance_name(token):
+    # the flow's synthesis names a flop after its output and its Yosys cell type
+    # (count[0]$_DFF_PN0_). It takes the name that make synth gives it (count[0]_reg),
+    # so that both views name their flops alike.
+    token = unescape(token)
+    token = re.sub(r"\$_[A-Z]+_[A-Z0-9]*_$", "_reg", token)
+    return net_name(token)
 
 
 def parse_module(text):
@@ -56,7 +70,18 @@ def parse_module(text):
     if len(modules) != 1:
         raise NetlistError(f"expected one flat module, found {len(modules)}")
     name, port_list, body = modules[0]
-    ports = [net_name(port) for port in port_list.split(",")]
+
+    # two Verilog names on one SPICE name would short two nets or drop a cell
+    sources = {net_name: {}, instance_name: {}}
+
+    def converted(token, rename):
+        result = rename(token)
+        original = unescape(token)
+        if sources[rename].setdefault(result, original) != original:
+            raise NetlistError(f"{sources[rename][result]!r} and {original!r} both become {result}")
+        return result
+
+    ports = [converted(port, net_name) for port in port_list.split(",")]
 
     statements = [s.strip() for s in body.split(";") if s.strip()]
     instances = []
@@ -74,8 +99,8 @@ def parse_module(text):
         cell, instance, connections = match.groups()
         pins = {}
         for pin, net in re.findall(r"\.(\w+)\s*\(([^()]*)\)", connections):
-            pins[pin] = net_name(net) if net.strip() else None
-        instances.append((cell, net_name(instance), pins))
+            pins[pin] = converted(net, net_name) if net.strip() else None
+        instances.append((cell, converted(instance, instance_name), pins))
     return name, ports, instances
 
 
@@ -89,12 +114,15 @@ def convert(verilog_text, kit_spice_text, kit_verilog_text, port_order):
         raise NetlistError(f"port order {port_order} does not match module ports {sorted(expected)}")
 
     lines = [f".subckt {name} {' '.join(port_order)}"]
+    emitted = set()
     for cell, instance, pins in instances:
         if cell not in kit_pins:
             raise NetlistError(f"cell {cell} is not in the kit netlist")
         nodes = []
         for pin in kit_pins[cell]:
             if pin in SUPPLY_PINS:
+                if pins.get(pin) not in (None, SUPPLY_PINS[pin]):
+                    raise NetlistError(f"supply pin {pin} of {instance} ({cell}) is on {pins[pin]}")
                 nodes.append(SUPPLY_PINS[pin])
             elif pins.get(pin):
                 nodes.append(pins[pin])
@@ -105,14 +133,19 @@ def convert(verilog_text, kit_spice_text, kit_verilog_text, port_order):
         unknown = set(pins) - set(kit_pins[cell])
         if unknown:
             raise NetlistError(f"{instance} ({cell}) has pins {sorted(unknown)} not in the kit subcircuit")
-        lines.append(f"x{instance.strip('_')} {' '.join(nodes)} {cell}")
+        spice_name = f"x{instance.strip('_')}"
+        if spice_name in emitted:
+            raise NetlistError(f"two instances are named {spice_name}")
+        emitted.add(spice_name)
+        lines.append(f"{spice_name} {' '.join(nodes)} {cell}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="flat Yosys netlist on SG13G2 standard cells to a SPICE subcircuit in the kit pin order")
+        description="flat Yosys or OpenROAD netlist on SG13G2 standard cells to a SPICE subcircuit "
+                    "in the kit pin order")
     parser.add_argument("netlist")
     parser.add_argument("--kit-spice", required=True)
     parser.add_argument("--kit-verilog", required=True)

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "dc_model"
 BLOCKS = ROOT / "tests" / "cases" / "model_ff"
 POST = ROOT / "benches" / "dc_post.py"
+
+sys.path.insert(0, str(ROOT / "benches"))
+import block_runs  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import make_dc_model_case as case  # noqa: E402
@@ -54,6 +58,12 @@ def test_post_known_answer(tmp_path):
     assert figures["model_gain1"] == pytest.approx(293.06, abs=0.01)
     assert figures["model_ones"] == 160
     assert figures["model_diff_pct"] == pytest.approx(100 / 256, abs=1e-4)
+    assert figures["ideal_ones"] == 160
+    # against the ideal a1 of 0.25 the case's 0.246 and offset of 0.003 leave 0.006 where y = +1
+    assert figures["state_diff_ideal_v1_fs"] == pytest.approx(0.006, abs=1e-6)
+    assert figures["state_diff_ideal_v2_fs"] == pytest.approx(0.079899, abs=2e-6)
+    assert figures["state_diff_model_v1_fs"] == pytest.approx(0.006302, abs=2e-6)
+    assert figures["state_diff_model_v2_fs"] == pytest.approx(0.019504, abs=2e-6)
     assert figures["fit_diff_pct"] == 0
     assert figures["fit_a1"] == pytest.approx(0.246, abs=1e-6)
     assert figures["fit_a2"] == pytest.approx(0.493, abs=1e-6)
@@ -159,3 +169,93 @@ def test_short_run_fails(tmp_path):
     lines = (folder / "dc_wave.txt").read_text().splitlines()
     (folder / "dc_wave.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
     assert post(folder).returncode != 0
+
+
+# state difference
+
+def hand_record(errors1, errors2, x=0.25, bits=(1.0, -1.0, 1.0)):
+    """States of the ideal loop from zero, each step off by the given errors."""
+    v1, v2 = [0.0], [0.0]
+    for n, y in enumerate(bits[:-1]):
+        v1.append(v1[-1] + 0.25 * (x - y) + errors1[n])
+        v2.append(v2[-1] + 0.5 * v1[-2] - 0.5 * y + errors2[n])
+    return agreement.Record(v1=np.array(v1), v2=np.array(v2), y=np.array(bits), y_before=-1.0)
+
+
+@pytest.mark.parametrize("errors1, errors2", [((0.01, -0.03), (0.02, 0.005)),
+                                              ((-0.03, 0.01), (0.005, 0.02))])
+def test_state_diff_known_answer_in_either_order(errors1, errors2):
+    record = hand_record(errors1, errors2)
+    assert agreement.state_diff(loop.Parameters(), record, 0.25) == pytest.approx((0.03, 0.02), abs=1e-12)
+
+
+def test_state_diff_of_the_model_case_is_its_offsets():
+    wave = bitstream.read_waveform(CASE / "dc_wave.txt")
+    record = agreement.sample(wave, case.VDD, case.FULL_SCALE)
+    assert agreement.state_diff(case.PARAMETERS, record, case.X) == pytest.approx((0, 0), abs=1e-12)
+    no_offsets = replace(case.PARAMETERS, offset1=0.0, offset2=0.0)
+    assert agreement.state_diff(no_offsets, record, case.X) == pytest.approx((0.003, 0.004), abs=1e-9)
+    # the Cf term takes the bit of the cycle before, so a bit one cycle off shows
+    shifted = agreement.Record(v1=record.v1, v2=record.v2, y=record.y, y_before=-record.y_before)
+    assert agreement.state_diff(case.PARAMETERS, shifted, case.X)[1] == pytest.approx(2 * 0.061, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    dict(v1=np.array([0.0, np.nan, 0.1])),
+    dict(v2=np.array([0.0, 0.1])),
+    dict(y=np.array([1.0, 0.0, 1.0])),
+    dict(y_before=0.0),
+    dict(v1=np.array([0.0]), v2=np.array([0.0]), y=np.array([1.0])),
+])
+def test_garbled_record_fails(change):
+    record = replace(hand_record((0.0, 0.0), (0.0, 0.0)), **change)
+    with pytest.raises(agreement.AgreementError):
+        agreement.state_diff(loop.Parameters(), record, 0.25)
+
+
+def test_state_diff_needs_a_numeric_input():
+    with pytest.raises(agreement.AgreementError):
+        agreement.state_diff(loop.Parameters(), hand_record((0.0, 0.0), (0.0, 0.0)), float("nan"))
+
+
+# state difference on a recorded dc run
+
+STATES = ROOT / "tests" / "cases" / "dc_states_ss"
+
+
+def recorded_run():
+    """Sampled record, input and block-run parameters of the recorded ss run."""
+    data = np.loadtxt(STATES / "states.txt", skiprows=1)
+    log = (STATES / "run.log").read_text()
+    record = agreement.Record(v1=data[:, 0], v2=data[:, 1], y=data[:, 2],
+                              y_before=bitstream.read_figure(log, "y_before"))
+    parameters = block_runs.parameters(block_runs.read(STATES / "blocks"), STATES / "blocks", 0.5)
+    return record, bitstream.read_figure(log, "vin_x"), parameters
+
+
+def test_recorded_run_known_answer():
+    record, x, parameters = recorded_run()
+    assert record.v1.size == 256
+    assert np.count_nonzero(record.y > 0) == 160
+    assert agreement.state_diff(parameters, record, x) == pytest.approx((0.001263, 0.004926), abs=2e-6)
+    assert agreement.state_diff(loop.ideal(parameters), record, x) == pytest.approx((0.012625, 0.079819),
+                                                                                    abs=2e-6)
+
+
+def test_recorded_run_keeps_the_model_within_its_limits():
+    record, x, parameters = recorded_run()
+    v1, v2 = agreement.state_diff(parameters, record, x)
+    assert v1 < agreement.STATE_DIFF_LIMIT[0]
+    assert v2 < agreement.STATE_DIFF_LIMIT[1]
+
+
+@pytest.mark.parametrize("departure", [
+    lambda p: replace(p, gain1=p.gain1 / 2, gain2=p.gain2 / 2),
+    lambda p: replace(p, cf_term=0.0),
+    lambda p: replace(p, divider=0.0),
+    loop.ideal,
+], ids=["halved gains", "no Cf term", "no divider", "ideal loop"])
+def test_recorded_run_shows_each_departure(departure):
+    record, x, parameters = recorded_run()
+    v1, v2 = agreement.state_diff(departure(parameters), record, x)
+    assert v1 > agreement.STATE_DIFF_LIMIT[0] or v2 > agreement.STATE_DIFF_LIMIT[1]

@@ -137,6 +137,32 @@ def test_settling_and_divider_scale_the_first_update():
     assert gain == pytest.approx(0.995 * 0.98)
 
 
+def test_step_known_answer():
+    parameters = loop.Parameters(cf_term=0.06, reset_level1=0.02, offset1=0.001, offset2=-0.002)
+    v1, v2 = loop.step(parameters, 0.25, 0.1, -0.2, 1.0, -1.0)
+    assert v1 == pytest.approx(0.1 + 0.25 * (0.25 - 1) + 0.001, abs=1e-12)
+    assert v2 == pytest.approx(-0.2 + 0.5 * 0.1 - 0.5 + 0.06 * (0.25 + 1) - 0.5 * 0.02 - 0.002, abs=1e-12)
+
+
+def test_step_replays_a_run_with_its_own_bits():
+    parameters = loop.Parameters(gain1=300, c_sum1_ratio=0.75, gain2=400, c_sum2_ratio=2.2,
+                                 divider=0.02, cf_term=0.06, reset_level1=-0.01, offset1=0.001)
+    start = loop.State(v1=0.05, v2=-0.1, y=1.0)
+    bits, states = loop.run_dc(parameters, 0.25, 64, start)
+    last = np.concatenate([[start.y], bits[:-2]])
+    v1, v2 = loop.step(parameters, 0.25, states[:-1, 0], states[:-1, 1], bits[:-1], last)
+    assert np.allclose(v1, states[1:, 0], atol=1e-12)
+    assert np.allclose(v2, states[1:, 1], atol=1e-12)
+
+
+def test_ideal_keeps_the_capacitor_ratios_alone():
+    measured = loop.Parameters(a1=0.246, b1=0.246, a2=0.497, b2=0.503, divider=0.02, gain1=300,
+                               c_sum1_ratio=0.75, settling1=1e-4, beta1=0.5, gain2=400,
+                               c_sum2_ratio=2.2, cf_term=0.063, reset_level1=-0.01, offset1=0.001,
+                               offset2=-0.002, comparator_offset=0.01, noise1=1e-4, noise2=1e-4)
+    assert loop.ideal(measured) == loop.Parameters(a1=0.246, b1=0.246, a2=0.497, b2=0.503)
+
+
 # block-run parsers
 
 def test_figures_known_answer():

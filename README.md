@@ -42,9 +42,12 @@ The complete list of unmet rows and unbuilt parts, with their reasons, is `signo
 
 The datasheet, with the operation of the macro and its plots, is `doc/datasheet.rst`.
 
-The figures below are from the sign-off run `signoff run signoff/modulator.toml` of these
-sources, as `make test` runs it within a `.ci/run` on a clean clone, on the 8-core machine that
-runs CI. Both configurations gave SIGNOFF PASS in that run. In it the first integrator is
+The figures below are from the sign-off run `signoff run signoff/modulator.toml`, as `make test`
+runs it within a `.ci/run` on a clean clone of fe9810f, on the 8-core machine that runs CI. The
+circuits have changed since then only in the junction areas of 19 devices (design review, Y4),
+which moved comparator_resolve and stability at ss by less than their last digit here (design review, Y4). The sleep figure is from
+`signoff sim signoff/modulator.toml sleep --corner ff --schematic` on these sources with the
+routed sequencer. Both configurations gave SIGNOFF PASS in that run. In it the first integrator is
 simulated as extracted from its drawn
 layout, and every other block is schematic. Every block bench takes its bias currents from the
 macro's bias block at the corner, through the same mirrors and lines as in the macro. The integrator's own configuration, `signoff run
@@ -58,7 +61,7 @@ model of the loop (`doc/model.rst`) with its parameters from block runs at the c
 | int1_settling (settle bench, extracted) | 80 ns | 59.2 ns | 77.9 ns | 69.0 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 5.69 ns | 3.11 ns | met |
 | active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
-| sleep_current (sleep bench, CLK running and held low) | 10 uA | | | 3.22 uA | met |
+| sleep_current (sleep bench, routed sequencer, CLK running and held low) | 10 uA | | | 4.56 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
 | dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
 | model_agreement (dc bench, block-run model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0 % | 0.39 % | 0.39 % | met |
@@ -159,6 +162,7 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make synth` | synthesises the sequencer onto the kit's standard cells and regenerates `circuits/sequencer.spice` |
+| `make routed` | converts the flow's routed sequencer netlist into `circuits/sequencer_routed.spice`, the view that the sleep bench simulates, running the flow first where its netlist is missing or older than its inputs |
 | `make logic-bench` | the sequencer's self-checking testbench on the RTL and on the synthesised netlist, including a start from each of the 1024 states of its flops |
 | `make decimator-bench` | the decimator's testbench and reset test on the RTL |
 | `make decimator-flow` | the decimator through the kit's OpenROAD flow, then its testbench on the synthesised and routed netlists |
@@ -240,7 +244,7 @@ the wake flag together, and READY is RUN with EN high, so that no state of the f
 READY high while bias_en is low (design notes, sequencer power-up state). RST_N must be held
 low from power-up until VDD is within its range. The wake flag, the 6-stage ripple counter and
 the run flag are clocked through the kit's clock gate (sg13g2_lgcp_1), which is enabled by the
-synchronised EN until RUN, so the gated clock stops in RUN. The netlist has 380 transistors.
+synchronised EN until RUN, so the gated clock stops in RUN. The synthesised netlist has 380 transistors and the routed one 576.
 
 `make flow` (`flow/run.sh`) takes `rtl/sequencer.sv` through the kit's stock OpenROAD flow
 scripts for ihp-sg13g2, with the flow's own synthesis, and routes it into a block of 95.04 um
