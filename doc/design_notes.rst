@@ -1225,7 +1225,8 @@ device's gate, and the output PMOS source and line diode are drawn at a quarter 
 density so that the source stays saturated up to the reset level. The cross capacitors of the
 common-mode feedback are refreshed to VSS, which centres the outputs, and the drawn first
 integrator was redrawn with the new halves (DRC clean, LVS matched). Figures are schematic
-``signoff sim signoff/modulator.toml BENCH --corner C --schematic`` runs.
+``signoff sim signoff/modulator.toml BENCH --corner C --schematic`` runs, the model bench's with
+the first integrator schematic too.
 
 .. list-table:: Attempts with the low-voltage mirror and folded branch
    :header-rows: 1
@@ -1251,10 +1252,70 @@ integrator was redrawn with the new halves (DRC clean, LVS matched). Figures are
    * - 6
      - Mirror 1 um long, 20 uA branches, wider input device
      - Stability 73.1, 75.1 and 69.6 deg, int1_settling 75.4 ns at ss, sndr_model 66.14, 67.61 and 65.59 dB with 87.9, 72.1 and 98.4 uV of noise at tt, ss and ff.
+   * - 7
+     - Input device 96u/0.75u in weak inversion, mirror 20u/2u in strong inversion, 10 uA branches, no coupling to the output source's gate, compensation capacitor 1.5 pF
+     - sndr_model 68.62 and 67.26 dB at tt and ff with 65.7 and 77.0 uV, stability 70.9, 73.3 and 67.1 deg, int1_settling 108.1 ns at ss: the output slews at 4.7 V/us, the 10 uA branch over 1.5 pF.
+   * - 8
+     - Branch sources in strong inversion (6u/4u, 30 uA) from their own long diode, whose noise reaches y through both branches with opposite signs
+     - sndr_model 68.76, 70.22 and 68.02 dB with 62.6, 51.5 and 73.0 uV at tt, ss and ff, stability 72.9, 75.1 and 68.8 deg, int1_settling 86.3 ns at ss. The model's opamp run needed a dc loop of gain 20 to find its operating point at ss.
+   * - 9
+     - Folded branch 50 uA and mirror branch 10 uA, the mirror 9 to 5 fingers
+     - int1_settling 103.0 ns, stability 53.2 deg at ff, sndr_model 66.79 dB at ff: the mirror gate, charged by 10 uA, slows the mirror.
+   * - 10
+     - As attempt 8 with 40 uA branches
+     - int1_settling 73.5 ns at ss and sndr_model 68.06 dB at ff (72.2 uV), but the branches add 210 uA at tt, which puts active_power at the 1.7 mW limit.
 
-The noise stays 1.5 times that of the landed half in every attempt. The mirror devices, carrying
+Up to attempt 6 the noise stays 1.5 times that of the landed half. The model's sampled noise is
+set above the loop's crossover (half of it lies above 100 MHz in the model bench's noise run at tt),
+so it follows the loop's bandwidth and peaking as much as the input-referred density, and it fell
+with a larger compensation capacitor and without the feedforward to the output source's gate
+(attempts 7 and 8). The mirror devices, carrying
 half the tail and the branch current, and the two branch sources add their current noise to
 that of the pair, so about six devices of similar transconductance set the input-referred
-density where the landed half has four. The next attempt is a mirror and branch sources in
-strong inversion at lower current with the output device's gate driven by the folded branch
-alone, and the settling margin of 68 ns at ss on the extraction is open with it.
+density where the landed half has four. Attempt 8 meets every row but int1_settling at ss, and
+attempt 10 meets int1_settling with sndr_model 0.06 dB over its limit at ff and the active power
+at its limit, so neither is in the macro. What is left is the slew of the folded branch: a half
+that slews its output gate with the tail's current rather than a standing branch current (a
+class AB folded branch) would keep the branches at 30 uA within the power row, and the settling
+margin of 68 ns at ss on the extraction is open with it.
+
+State difference against the block-run model
+--------------------------------------------
+A ones count over 256 cycles cannot tell the block-run model from an ideal loop, so every dc run
+also steps the loop once from each of the transistors' sampled states, with their own bit and
+the bit before it, and prints the largest difference from their next state in full-scale units,
+v1 and v2 apart (``state_diff_model_v1_fs`` and ``_v2_fs``), the same for the ideal loop, and the
+ideal loop's ones count. A free run is no use here, since v2 integrates a constant mismatch of
+1e-5 of the reference per cycle to about 0.16 of full scale over 256 cycles. The runs below are
+schematic ``signoff sim signoff/modulator.toml dc --corner C --at vin_dc=X --schematic`` runs.
+
+.. list-table:: State difference, full scale
+   :header-rows: 1
+
+   * - Run
+     - Model v1 / v2
+     - Ideal v1 / v2
+     - Ones, model, ideal
+   * - ss, x = 0.25
+     - 0.0013 / 0.0049
+     - 0.0126 / 0.0798
+     - 160, 160, 160
+   * - ff, x = -0.25
+     - 0.0023 / 0.0221
+     - 0.0089 / 0.0809
+     - 97, 97, 97
+   * - tt, x = 0.25
+     - 0.0015 / 0.0111
+     - 0.0102 / 0.0792
+     - 160, 160, 160
+   * - tt, x = 0
+     - 0.0016 / 0.0147
+     - 0.0073 / 0.0637
+     - 129, 128, 128
+
+The bound is 0.003 on v1 and 0.025 on v2, just above the worst of these runs. Most of the model's
+v2 difference is its reset-level term, b2 times the first reset level taken from the settle run
+(up to 0.032 of full scale at ff): with that term set to zero the mean v2 error of every run is
+within 3e-4, so the term as the settle run measures it does not describe the dc runs. It is not
+changed here, since sndr_model depends on it. Halving the gains moves the figure by less than its
+spread between corners, and those cases stay in the tests as listed misses.

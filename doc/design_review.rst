@@ -140,8 +140,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - W2
      - serious
      - The opamp half is a PMOS pair with an I x R reference on its second input, a plain NMOS mirror and a common-source output stage, where the specification names a low-voltage mirror input and a folded output branch. Its second input, mirror half and reference add noise and current without signal gm, and its summing node follows the bias.
-     - six recorded attempts with the settle, stability and model benches at tt, ss and ff (design notes, opamp half with a low-voltage mirror and a folded branch)
-     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices met stability (69.6 deg or more) and int1_settling (75.4 ns at ss on the schematic) and centred the outputs near 0.55 V, but its sampled noise of 72 to 98 uV left sndr_model at 65.6 to 67.6 dB, so the landed half stays (signoff/pending, opamp_half_topology).
+     - ten recorded attempts with the settle, stability and model benches at tt, ss and ff (design notes, opamp half with a low-voltage mirror and a folded branch)
+     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices centred the outputs near 0.55 V and met stability at every corner. Its best version met sndr_model (68.76, 70.22 and 68.02 dB at tt, ss and ff on the schematic) with int1_settling 86.3 ns at ss against 80, and with more branch current it settled in 73.5 ns at the active power limit, so the landed half stays (signoff/pending, opamp_half_topology).
    * - W3
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
@@ -195,8 +195,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - Y3
      - moderate
      - model_agreement compares densities over 256 cycles, which an ideal loop also meets. Every dc run now prints the largest cycle-by-cycle difference between the transistors' sampled integrator states and those of the block-run model driven with the transistors' own bits, in units of full scale, for v1 and v2 apart, with the same figure and the ones count of the ideal loop beside them. The specification's row is unchanged.
-     - every dc run; tests on a recorded dc run at ss (``tests/cases/dc_states_ss``) that halve the gains, drop the Cf term or drop the divider
-     - Each of the three changes moves the figure past its stated bound on the recorded run, where the block-run parameters stay inside it (``tests/test_agreement.py``).
+     - every dc run; tests on recorded dc runs that halve the gains, drop the Cf term or drop the divider
+     - On recorded dc runs at ss and ff (``tests/cases/dc_states_ss``, ``dc_states_ff``) the block-run model stays inside the bound of 0.003 and 0.025 of full scale on v1 and v2, and dropping the Cf term or the divider moves the figure past it (``tests/test_agreement.py``). Halving the gains does not: it moves v2 by 0.001 to 0.003, less than the model's own spread between corners, so those two cases stay in the tests as listed misses. The ideal loop gives 3 to 16 times the model's figure with the same ones count.
    * - Y4
      - moderate
      - Junction areas did not follow the kit's formula in 19 devices outside the first integrator and in the bench decks that copy the integrators' lines. Every hand-written netlist now takes as, ad, ps and pd from the formula, and the junction test covers all of them.
