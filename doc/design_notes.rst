@@ -1214,9 +1214,9 @@ unchanged and LVS still matches.
 
 Opamp half with a low-voltage mirror and a folded branch
 --------------------------------------------------------
-The opamp half named by the specification was built and run in the integrators, and it is not
-in the macro yet, because its sampled thermal noise moves sndr_model below 68 dB. The half
-that was tried has a PMOS pair whose second gate sits on VSS, with 0.4 of the input device's
+The opamp half named by the specification was built and run in the integrators in thirteen
+recorded attempts, and it is not in the macro yet, because the first integrator misses
+int1_settling in the settle bench's large step. The half that was tried has a PMOS pair whose second gate sits on VSS, with 0.4 of the input device's
 aspect ratio, so that the summing node balances 45 to 110 mV above VSS from ss to ff by the
 gate-source difference of two like devices, and no I x R reference. Its load is a flipped
 follower mirror (a common-gate NMOS holds both pair drains 0.13 to 0.23 V above VSS), the
@@ -1264,6 +1264,15 @@ the first integrator schematic too.
    * - 10
      - As attempt 8 with 40 uA branches
      - int1_settling 73.5 ns at ss and sndr_model 68.06 dB at ff (72.2 uV), but the branches add 210 uA at tt, which puts active_power at the 1.7 mW limit.
+   * - 11
+     - As attempt 8 with a slew boost: an inverter on x turns on a 2u/0.5u pull-up into y while the cascode is cut off
+     - int1_settling 50.5, 84.2 and 61.4 ns at ss, tt and ff, stability 75.1, 72.8 and 68.8 deg, sndr_model 69.00, 70.24 and 67.91 dB.
+   * - 12
+     - Nulling resistor 1 kohm and 1.5 kohm instead of 2 kohm
+     - Noise 49.6, 40.9 and 58.3 uV at tt, ss and ff with 1 kohm (sndr_model 70.72, 71.85 and 69.38 dB) and 54.6, 45.0 and 63.9 uV with 1.5 kohm, stability 61.2 to 69.5 deg. The zero of the 2 kohm resistor sat near 66 MHz and lifted the loop gain above 100 MHz, where half the sampled noise lies. int1_settling 74.3 to 102.8 ns at tt and ss.
+   * - 13
+     - 1.5 kohm, with the output source's gate coupled to y again, or with an NMOS clamp holding y a threshold above a saturated output, or with a boost of the output source from a detector on the tail
+     - int1_settling 57.8 to 106.6 ns at ss and 71.4 to 87.8 ns at tt. In the settle bench's large step the second integrator starts its reset from an output of 15 mV, its summing node sits on the junction at -0.26 V and its output rises at 12 V/us at ss, and the first integrator's output follows that disturbance through Cs2 until it ends.
 
 Up to attempt 6 the noise stays 1.5 times that of the landed half. The model's sampled noise is
 set above the loop's crossover (half of it lies above 100 MHz in the model bench's noise run at tt),
@@ -1272,12 +1281,14 @@ with a larger compensation capacitor and without the feedforward to the output s
 (attempts 7 and 8). The mirror devices, carrying
 half the tail and the branch current, and the two branch sources add their current noise to
 that of the pair, so about six devices of similar transconductance set the input-referred
-density where the landed half has four. Attempt 8 meets every row but int1_settling at ss, and
-attempt 10 meets int1_settling with sndr_model 0.06 dB over its limit at ff and the active power
-at its limit, so neither is in the macro. What is left is the slew of the folded branch: a half
-that slews its output gate with the tail's current rather than a standing branch current (a
-class AB folded branch) would keep the branches at 30 uA within the power row, and the settling
-margin of 68 ns at ss on the extraction is open with it.
+density where the landed half has four. From attempt 12 on the half meets sndr_model with more
+margin than the landed half, and stability at every corner. What keeps it out of the macro is
+int1_settling: with the first integrator itself settled in about 30 ns, the settle bench's large
+step drives the second integrator to its rail, and its reset from there, at the output source's
+standing current into a floating capacitor whose far plate sits on a junction, outlasts 80 ns at
+tt or ss. The next attempt is a class AB output source for the second integrator's reset start,
+which the design review asks for in any case (W minor, the summing nodes below VSS), and the
+settling margin of 68 ns at ss on the extraction is open with it.
 
 State difference against the block-run model
 --------------------------------------------

@@ -140,8 +140,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - W2
      - serious
      - The opamp half is a PMOS pair with an I x R reference on its second input, a plain NMOS mirror and a common-source output stage, where the specification names a low-voltage mirror input and a folded output branch. Its second input, mirror half and reference add noise and current without signal gm, and its summing node follows the bias.
-     - ten recorded attempts with the settle, stability and model benches at tt, ss and ff (design notes, opamp half with a low-voltage mirror and a folded branch)
-     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices centred the outputs near 0.55 V and met stability at every corner. Its best version met sndr_model (68.76, 70.22 and 68.02 dB at tt, ss and ff on the schematic) with int1_settling 86.3 ns at ss against 80, and with more branch current it settled in 73.5 ns at the active power limit, so the landed half stays (signoff/pending, opamp_half_topology).
+     - thirteen recorded attempts with the settle, stability and model benches at tt, ss and ff (design notes, opamp half with a low-voltage mirror and a folded branch)
+     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices centred the outputs near 0.55 V and met stability at every corner, and from the twelfth attempt sndr_model with more margin than the landed half (70.72, 71.85 and 69.38 dB at tt, ss and ff on the schematic). int1_settling stays at 71 to 107 ns at tt and ss, set by the second integrator's reset from its rail in the settle bench's large step, so the landed half stays (signoff/pending, opamp_half_topology).
    * - W3
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
