@@ -7,9 +7,10 @@ whole modulator from reset through wake, then 256 converted cycles at a dc input
 
 vdd vdd 0 {vdd}
 
-* references through 50 ohm onto the macro's own decoupling
-vrp vrps 0 {vrefp}
-vrn vrns 0 {vrefn}
+* references through 50 ohm onto the macro's own decoupling, ramped over the first 10 ns
+* because a step at the start of the uic run stopped two dc runs within 4 ns
+vrp vrps 0 pwl(0 0 10n {vrefp})
+vrn vrns 0 pwl(0 0 10n {vrefn})
 rrp vrps vrefp 50
 rrn vrns vrefn 50
 

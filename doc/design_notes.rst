@@ -956,6 +956,18 @@ and ss.
      - the 11 cycles from two cycles after EN
      - 1 ns
 
+References at the start of the dc runs
+--------------------------------------
+A clean-clone ``.ci/run`` of the sources with the kit's junction areas on every device (design
+review, Y4) stopped two of its 21 dc runs with 'timestep too small' at node vrefp, 3.3 ns after
+the start at ss and x = -0.25 and 1.7 ns after it at tt and x = 0.125. The dc deck starts with
+uic, so the reference sources stepped from 0 to their values at t = 0 into the macro's
+decoupling through 50 ohm, while every node of the macro still sat at 0 V. A copy of the ss run
+stopped at 3.3 ns with ``stop when time > 20n`` in 6 CPU-seconds. Both references now ramp over
+the first 10 ns, long before CLK (98 ns), the reset (100 ns) and EN (300 ns), and with the ramp
+both copies ran past 20 ns. The wake, sleep and after-sleep decks keep the step, since every run
+of theirs completed in that ``.ci/run``.
+
 Output range at x = +-0.75
 --------------------------
 No bench looked at the integrators' outputs beyond a quarter of full scale. ``make wide-dc``
