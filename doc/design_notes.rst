@@ -1302,6 +1302,104 @@ tt or ss. The next attempt is a class AB output source for the second integrator
 which the design review asks for in any case (W minor, the summing nodes below VSS), and the
 settling margin of 68 ns at ss on the extraction is open with it.
 
+Opamp half candidate with a class AB second half
+------------------------------------------------
+Attempts 14 to 25 went on from the half of attempt 12 (1 kohm nulling resistor), rebuilt from its
+description above, which gave the same int1_settling on the schematic (74.3 ns at ss and
+102.8 ns at tt). Figures are schematic ``signoff sim signoff/modulator.toml BENCH --corner C
+--schematic`` runs unless marked, in the order ss, tt and ff. Scratch copies of the settle run
+that saved the second integrator's nodes showed where the time goes in the large step. At the
+end of its integrating phase the second integrator's output sits at 5 to 15 mV, and y, with the
+folded branch cut off, has been pulled to VDD by its branch source and the slew boost. At the
+reset y takes 25 to 45 ns to fall back to the output device's threshold. The output then rises
+at the Miller slew rate, the tail current less the branch current over Cc, 12 V/us at ss, and
+the second integrator's summing node, held near -0.27 V until the output has risen by about
+0.5 V, swings back through Cs2 into the first integrator's output.
+
+.. list-table:: Attempts 14 to 25, int1_settling at ss, tt and ff
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 14
+     - NMOS clamp from y to the output (1u/0.5u)
+     - 106.0, 82.6 and 59.2 ns. The slew boost overrides the clamp, and with it the stability bench's operating point needed ngspice's transient fallback and gave 9.2 deg at ss.
+   * - 15
+     - Second integrator's output source 240u/0.5u (1.5 times)
+     - 106.1, 75.8 and 55.8 ns. The source is not the limit: y stays at the output device's threshold and the slew is set by the first stage.
+   * - 16
+     - Second integrator's Miller capacitor 0.75 pF or 1 pF with the weak-inversion pair
+     - 106.9, 100.4 and 86.3 ns, and 104.9, 81.9 and 71.0 ns. The second integrator rings, and the quiet case alone takes 76.4 ns at ss.
+   * - 17
+     - Second integrator's pair in strong inversion (24u/0.75u and 19.5u/1.5u, 3 fingers) with 0.75 pF
+     - Stability 57.3 deg at ss without the clamp of attempt 14 and 9.2 deg with it. The reset slews at 20 V/us, but y still starts at VDD (107.0, 94.8 and 70.6 ns).
+   * - 18
+     - NMOS cascode with its gate on VDD between the branch source and boost and y
+     - y is held 0.45 V below VDD at ss, which also slows the first integrator's own fall from 46 to 14 V/us (105.1, 83.2 and 68.8 ns), and the stability bench's operating point again needed the transient fallback (7.1 deg at ss).
+   * - 19
+     - NMOS clamp from y to the pair's first drain (1u/0.5u), whose current the mirror returns through the folded branch
+     - 101.6, 79.1 and 60.3 ns, stability 57.3, 54.8 and 51.1 deg. y starts at 0.65 V at ss instead of VDD.
+   * - 20
+     - As 19 with the second integrator's source at 240u/0.5u
+     - 87.1, 63.9 and 47.6 ns. The settle bench's supply current rose by 205 uA at tt over the landed half, about 1.71 mW of active power.
+   * - 21
+     - Second integrator's branches at 5 uA, or the first integrator's source at 128u/0.5u (160 uA)
+     - 98.7 ns at ss with 35 uA saved, or 92.2, 65.5 and 56.3 ns with 127 uA added.
+   * - 22
+     - Second integrator's floating capacitors 2.5 pF instead of 5 pF
+     - 89.9, 65.7 and 46.2 ns. Not kept, since it changes the model's reset-level term.
+   * - 23
+     - Class AB source in the second integrator: the 240u/0.5u source's gate coupled to y through 0.5 pF and returned to the line through 50 kohm
+     - 77.3, 63.6 and 44.1 ns, stability 63.0, 60.8 and 57.0 deg.
+   * - 24
+     - As 23 with a 160u/0.5u source and 1 pF or 1.5 pF, or 25 kohm, or the first integrator's Cc at 1.2 pF
+     - 90.5, 89.3, 88.9 and 90.2 ns at ss.
+   * - 25
+     - The first integrator drawn with the half of attempt 23
+     - ``signoff run signoff/integrator1.toml``: DRC clean, LVS matched, 120,257 um2, int1_settling on the extraction 91.8, 53.9 and 68.6 ns. With every wiring capacitor removed from the extraction ss gave 91.1 ns, and with the kit's pre-layout device setting as well 79.0 ns.
+
+The half of attempt 23 is the candidate. Its first-integrator version has the devices below, and
+the second integrator's version differs in the rows marked.
+
+.. list-table:: Candidate opamp half, first integrator
+   :header-rows: 1
+
+   * - Devices
+     - Size
+   * - tail source
+     - 64u/0.5u, 8 fingers (80 uA, 40 uA in the second integrator)
+   * - input device, second input on VSS
+     - 96u/0.75u and 78u/1.5u, 12 fingers (second integrator: 24u/0.75u and 19.5u/1.5u, 3 fingers)
+   * - mirror, flipped-follower cascode, folded-branch cascode
+     - 20u/2u, 20u/0.5u and 20u/0.5u, 2 fingers each
+   * - branch sources and their diode
+     - 6u/4u each from a 1u/4u diode fed by 0.5u/1u on the cascode gate
+   * - cascode gate
+     - 4u/0.5u from the line into a 0.5u/1u diode
+   * - slew boost and y clamp
+     - inverter 0.5u/0.13u on the folded-branch drain, 2u/0.5u pull-up on y, 1u/0.5u NMOS diode from y to the first drain
+   * - output device and source
+     - 40u/1u, 4 fingers, and 128u/0.5u, 16 fingers (second integrator: 240u/0.5u, 24 fingers, its gate through 0.5 pF to y and 50 kohm to the line)
+   * - compensation
+     - 1 kohm and 1.5 pF (second integrator: 1 kohm and 0.75 pF)
+   * - lines, common-mode feedback
+     - line diodes 32u/0.5u and 64u/0.5u, cross capacitors refreshed to VSS
+
+With the candidate the whole modulator at tt and x = 0 (schematic dc run) counted 129 ones, drew
+1.606 mW and agreed with the block-run model within 0.39 %. The sleep bench at ff gave 4.84 uA,
+and the model bench gave sndr_model 70.78, 71.56 and 69.23 dB with 48.9, 41.4 and 59.2 uV of
+noise. In a servo run at ss the output device sits at 0.118 V against a saturation voltage of
+0.133 V at the bottom of the range (0.12 V) and the source at 0.122 V against 0.115 V at 0.96 V.
+At ff with 1.08 V they sit at 0.124 V against 0.255 V and at 0.117 V against 0.190 V.
+
+int1_settling is the row that keeps the candidate out of the macro. The bench's band is 0.1 % of
+each output's own step from its reset level. With the outputs centred, the step of the output
+that moves towards the middle is small, 0.112 V at ss in the large step, and its band is
+0.11 mV, while a differential wobble of about 1 mV with a period near 35 ns decays to 0.1 mV only
+after 80 ns on the extraction at ss. A 20u/1u mirror did not move it (77.9 ns on the schematic at
+ss), and the kit's post-layout device setting adds about 12 ns at ss against the schematic.
+
 State difference against the block-run model
 --------------------------------------------
 A ones count over 256 cycles cannot tell the block-run model from an ideal loop, so every dc run

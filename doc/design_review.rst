@@ -140,8 +140,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
    * - W2
      - serious
      - The opamp half is a PMOS pair with an I x R reference on its second input, a plain NMOS mirror and a common-source output stage, where the specification names a low-voltage mirror input and a folded output branch. Its second input, mirror half and reference add noise and current without signal gm, and its summing node follows the bias.
-     - thirteen recorded attempts with the settle, stability and model benches at tt, ss and ff (design notes, opamp half with a low-voltage mirror and a folded branch)
-     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices centred the outputs near 0.55 V and met stability at every corner, and from the twelfth attempt sndr_model with more margin than the landed half (70.72, 71.85 and 69.38 dB at tt, ss and ff on the schematic). int1_settling stays at 71 to 107 ns at tt and ss, set by the second integrator's reset from its rail in the settle bench's large step, so the landed half stays (signoff/pending, opamp_half_topology).
+     - 25 recorded attempts with the settle, stability and model benches at tt, ss and ff, and the first integrator drawn and extracted with the candidate (design notes, opamp half with a low-voltage mirror and a folded branch, and opamp half candidate with a class AB second half)
+     - Not fixed. A half with a flipped-follower mirror, a folded branch and its summing node set by the pair's own devices centred the outputs near 0.55 V and met stability at every corner, and from the twelfth attempt sndr_model with more margin than the landed half (70.72, 71.85 and 69.38 dB at tt, ss and ff on the schematic). With a class AB source and a strong-inversion pair in the second integrator's half, the candidate of attempt 23 also meets int1_settling on the schematic (77.3, 63.6 and 44.1 ns at ss, tt and ff), but on the extraction of the drawn first integrator it takes 91.8 ns at ss, so the landed half stays (signoff/pending, opamp_half_topology).
    * - W3
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
