@@ -1400,6 +1400,15 @@ that moves towards the middle is small, 0.112 V at ss in the large step, and its
 after 80 ns on the extraction at ss. A 20u/1u mirror did not move it (77.9 ns on the schematic at
 ss), and the kit's post-layout device setting adds about 12 ns at ss against the schematic.
 
+The model bench needed two changes for the candidate. At ss the half found no operating point by
+iteration inside the opamp run's servo (gain 2000 onto 1 F through 1 Gohm), and ngspice's
+transient fallback left both outputs at VDD, so each half was put in a unity loop whose source
+holds its gate at a centre plus the output less the level, with the gain read as output over
+gate. At tt and ff, where the servo had converged, the two agree within 0.003 dB. The planted
+fault of the second stage at minimum length, applied to the first integrator's half alone,
+leaves sndr_model at 70.25 dB at tt (the first half's gain falls to 79), so with separate
+halves the fault must be planted in both.
+
 State difference against the block-run model
 --------------------------------------------
 A ones count over 256 cycles cannot tell the block-run model from an ideal loop, so every dc run
