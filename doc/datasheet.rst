@@ -94,7 +94,7 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - 68 dB min
      - 69.5 dB
      - 70.8 dB
-     - 68.8 dB
+     - 68.7 dB
      - model
    * - DC ones-density error, x = 0, +-0.25 (dc_density)
      - 2 % FS max
@@ -124,7 +124,7 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - 10 uA max, ff
      -
      -
-     - 4.56 uA
+     - 4.34 uA
      - schematic, routed sequencer netlist
    * - Wake time (wake_time)
      - 10 us max
@@ -178,7 +178,7 @@ wcs passives) and ff (1.32 V, 85 C, bcs passives).
      - 74 dB min
      - 69.5 dB
      - 70.8 dB
-     - 68.8 dB
+     - 68.7 dB
      - model, missed
    * - In-band input noise (noise_stretch, stretch)
      - 35 uV max
@@ -257,7 +257,7 @@ closed loop. The model bench runs these blocks and then a -6 dBFS sine over 2^16
    * - SNDR at -6 dBFS
      - 69.5 dB
      - 70.8 dB
-     - 68.8 dB
+     - 68.7 dB
 
 .. image:: spectrum.png
 
@@ -385,9 +385,8 @@ Sleep and wake
 
 EN low turns the bias off, forces p1 high and p2 and the comparator's latch low at once, and
 holds both integrators in reset. The supply current in sleep at ff, 1.32 V and 85 C is
-4.56 uA with CLK running at the pin and 3.22 uA with CLK held low (sleep bench,
-``signoff sim signoff/modulator.toml sleep --corner ff --schematic`` on these sources, schematic
-with the routed sequencer), against 10 uA. The synthesised sequencer gave 3.44 uA on the same
+4.34 uA with CLK running at the pin and 3.00 uA with CLK held low (sleep bench in the sign-off
+run, schematic with the routed sequencer), against 10 uA. The synthesised sequencer gave 3.44 uA on the same
 deck.
 
 After EN rises, the bias starts, the phases run and the integrators stay in reset under hold,
@@ -559,7 +558,7 @@ met or not built, ``signoff/pending``, holds no row of the specification. Its it
   are 36 and 222 at ss and 37 and 220 at ff with 1.08 V, where the ideal is 32 and 224.
 
 The two stretch rows of the model are missed. The in-band input noise is 47 to 65 uV against
-35 uV, and the model SNDR 68.8 to 70.8 dB against 74 dB. What is left of the noise comes from
+35 uV, and the model SNDR 68.7 to 70.8 dB against 74 dB. What is left of the noise comes from
 the input pair and the mirror of the first integrator's opamp halves, weighed three times by
 the common-mode capacitors on each summing node. Only the first integrator is drawn.
 

@@ -36,12 +36,12 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - Ci switches on the mid-rail output would not conduct at ss, 1.08 V, -40 C. Every Ci switch sits on the summing node.
      - settle bench at tt, ss and ff, outputs stepped from the reset level to about 0.21, 0.47 and 0.73 V
-     - Extracted first integrator on the bias block, sign-off run of the clean-clone ``.ci/run`` of fe9810f: int1_settling 59.2 / 77.9 / 69.0 ns at tt / ss / ff against 80 ns. The Ci switches conduct at every corner. The fix holds, with 2.1 ns of margin left at ss (Y1).
+     - Extracted first integrator on the bias block, sign-off run of the clean-clone ``.ci/run`` of f898348: int1_settling 59.2 / 77.9 / 69.0 ns at tt / ss / ff against 80 ns. The Ci switches conduct at every corner. The fix holds, with 2.1 ns of margin left at ss (Y1).
    * - R4
      - moderate
      - The current through Rc reverses with the A2 output and can starve a comparator input node. Bias currents keep the net current into each node positive.
      - comparator bench through Rc from both ends of the A2 range, either sign, tt, ss and ff
-     - Sign-off run of the clean-clone ``.ci/run`` of fe9810f: comparator_resolve 3.65 / 5.69 / 3.11 ns at tt / ss / ff for 1 mV of either sign at both ends of the range, no wrong decision. The lowest input-node current is 1.10 uA at ss (``signoff sim signoff/modulator.toml comparator --corner ss --schematic`` on the bias block, these sources), so it stays positive.
+     - Sign-off run of the clean-clone ``.ci/run`` of f898348: comparator_resolve 3.65 / 5.69 / 3.11 ns at tt / ss / ff for 1 mV of either sign at both ends of the range, no wrong decision. The lowest input-node current is 1.10 uA at ss (``signoff sim signoff/modulator.toml comparator --corner ss --schematic`` on the bias block, these sources), so it stays positive.
    * - R5
      - moderate
      - FF1 changing DAC2 on the edge that ends A2's integration is a race. DAC2 is driven from a latch open only in p2.
@@ -91,7 +91,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - One count of divergence is 0.39 %, so an ideal model cannot hold 1 %. The model takes its parameters from block runs.
      - model_agreement
-     - The dc bench runs the model of sndr_model from block runs at its corner (W1). Sign-off run: the same count in 15 of the 21 dc runs and one count apart (0.39 %) in six, met at every corner and input.
+     - The dc bench runs the model of sndr_model from block runs at its corner (W1). Sign-off run of f898348: the same count in 14 of the 21 dc runs and one count apart (0.39 %) in seven, met at every corner and input.
    * - S1
      - moderate
      - Row 7 (wake_time) must hold on the extracted first integrator, but the plan runs it only in the configuration of kind models, where the first integrator stays schematic. The configuration of kind analog for the drawn first integrator must run wake_time and its whole-macro bench at every corner.
@@ -101,7 +101,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - The first integrator settled in 85.6 ns at ss. The opamp's 0.1 V reference followed the bias line, which dips by several mV when both outputs step, through a 20 ns filter, and the integrating loop crossed unity near 25 MHz. The reference source now takes its gate through a filter of about 200 ns, the reference capacitor is 1 pF (5 ns), and the Miller capacitor is 1 pF with a 2 kohm nulling resistor.
      - settle bench at tt, ss and ff; stability bench at tt, ss and ff
-     - Sign-off run of the clean-clone ``.ci/run`` of fe9810f, on the bias block: int1_settling 59.2 / 77.9 / 69.0 ns on the extraction and stability 68.0 / 71.1 / 64.2 deg at tt / ss / ff. The fix holds at every corner, with 2.1 ns of settling margin at ss (Y1, W2).
+     - Sign-off run of the clean-clone ``.ci/run`` of f898348, on the bias block: int1_settling 59.2 / 77.9 / 69.0 ns on the extraction and stability 68.0 / 71.1 / 64.2 deg at tt / ss / ff. The fix holds at every corner, with 2.1 ns of settling margin at ss (Y1, W2).
    * - V1
      - serious
      - The dc benches redefined vin_dc = 0 after the header that signoff writes, so every dc run simulated x = 0. The benches give the swept input no default, print the input applied at the macro's pins, and the post-processing takes x from it.
@@ -146,12 +146,12 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The output common mode follows the summing node, about 0.40 V at ss, so the first integrator's range reaches below the plan's 0.15 V floor at ss and the reset level leaves 0.09 V across the output source at ff with 1.08 V. No bench looks at x = +-0.75.
      - dc runs at x = +-0.75 at ss and at ff with 1.08 V, outside CI
-     - ``make wide-dc`` (transistors, extracted first integrator, other blocks schematic): all four runs complete. At ss the first integrator's outputs fall to 0.123 V at the end of p2 (below 0.15 V in 83 of the 256 cycles at x = -0.75) and the second's to 0.129 V (12 cycles), and the first integrator's reset start overshoots to 0.964 V against reset levels of 0.864 to 0.880 V. At ff with 1.08 V the lowest outputs are 0.244 V and 0.297 V, and the second integrator's reset start reaches 1.016 V, 64 mV below VDD, against the plan's 0.12 V of headroom. Ones 36 and 222 at ss and 37 and 220 at ff with 1.08 V (ideal 32 and 224), the loop fitted to each run agreeing on each count (these runs predate the block-run model of W1). Listed in signoff/pending (wide_dc); the fix belongs to the new opamp half of W2. The model's opamp gain is now the least over each integrator's output common mode at the corner (from the settle run, 0.46 V for the first at ss and 0.61 V at ff) and 0.3 V either side: A1 275, 301 and 259 at tt, ss and ff in the sign-off run, against 362, 424 and 250 at the fixed levels, and sndr_model 69.5, 70.8 and 68.8 dB.
+     - ``make wide-dc`` (transistors, extracted first integrator, other blocks schematic): all four runs complete. At ss the first integrator's outputs fall to 0.123 V at the end of p2 (below 0.15 V in 83 of the 256 cycles at x = -0.75) and the second's to 0.129 V (12 cycles), and the first integrator's reset start overshoots to 0.964 V against reset levels of 0.864 to 0.880 V. At ff with 1.08 V the lowest outputs are 0.244 V and 0.297 V, and the second integrator's reset start reaches 1.016 V, 64 mV below VDD, against the plan's 0.12 V of headroom. Ones 36 and 222 at ss and 37 and 220 at ff with 1.08 V (ideal 32 and 224), the loop fitted to each run agreeing on each count (these runs predate the block-run model of W1). Listed in signoff/pending (wide_dc); the fix belongs to the new opamp half of W2. The model's opamp gain is now the least over each integrator's output common mode at the corner (from the settle run, 0.46 V for the first at ss and 0.61 V at ff) and 0.3 V either side: A1 275, 301 and 259 at tt, ss and ff in the sign-off run of f898348, against 362, 424 and 250 at the fixed levels, and sndr_model 69.5, 70.8 and 68.7 dB.
    * - W4
      - serious
      - The settle, stability, comparator, comparator_offset, phases and model benches feed ideal bias currents at every corner, while the bias block gives about 6.5 uA at ss and 15 uA at ff, so rows 3 and 4, stability and the model's block runs at ss and ff are not the macro's. Every block bench is to take its currents from the bias block.
      - settle (also in the first integrator's configuration), stability, comparator, comparator_offset, phases and model benches at tt, ss and ff on the bias block, ``signoff sim`` of each, then the sign-off run
-     - Every block bench instantiates the bias block at the corner, with the integrators' lines built as in the integrators. All rows met: int1_settling 59.2 / 77.9 / 69.0 ns, comparator_resolve 3.65 / 5.69 / 3.11 ns, stability 68.0 / 71.1 / 64.2 deg, sndr_model 69.5 / 70.8 / 68.8 dB at tt / ss / ff (design notes, block benches on the bias block). The phases bench at ss puts the time-out 40.4 ns after CLK fall and the shortest p2 at 53.4 ns; the datasheet's phase bounds now give these. The opamp run's dc loop had a second solution at ss on the bias block, mended in the bench.
+     - Every block bench instantiates the bias block at the corner, with the integrators' lines built as in the integrators. All rows met: int1_settling 59.2 / 77.9 / 69.0 ns, comparator_resolve 3.65 / 5.69 / 3.11 ns, stability 68.0 / 71.1 / 64.2 deg, sndr_model 69.5 / 70.8 / 68.7 dB at tt / ss / ff (sign-off run of f898348). The phases bench at ss puts the time-out 40.4 ns after CLK fall and the shortest p2 at 53.4 ns; the datasheet's phase bounds now give these. The opamp run's dc loop had a second solution at ss on the bias block, mended in the bench.
    * - W5
      - serious
      - A sequencer state with run = 1 and the wake flag 0, entered at power-up without RST_N low or through a runt on EN or RST_N, held READY high with the bias off, and the clock gate, closed by run, never set the wake flag. READY, hold and the clock gate are decoded from run and the wake flag together, and RST_N must be held low until VDD is within 1.08 to 1.32 V.
@@ -176,7 +176,7 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The guide's windows were set from event times read off single runs, with no margin stated and no check when the circuit moves them. The dc bench now measures the decision, the end of p1 and the start of p2 after each CLK fall and the time-out under hold, and the rows step_guide_margin, step_guide_margin_tt and step_guide_margin_mismatch hold each inside its window's end by 1 ns in every dc run. The hold window opens at 12 ns, and the half-nanosecond corners reach 17.5 ns after the CLK fall and 9 ns after the CLK rise.
      - every dc run of the sign-off run; ``make timestep-case``; the guide's tests
-     - Every dc run of the clean-clone ``.ci/run`` completed. The least margin is 1.91 ns at ss (x = 0, the start of p2 against 17.5 ns), 3.36 ns at tt and 3.40 ns at ff, 3.58 ns over the other inputs at tt and 3.26 ns over the mismatch samples; the latest decision is 3.99 ns after the CLK fall at ss. Under hold p1 ends by the time-out from 15.40, 24.51 and 40.27 ns at ff, tt and ss. ``make timestep-case`` reaches 3 us in 57 CPU-seconds.
+     - Every dc run of the sign-off run of f898348 completed. The least margin is 1.98 ns at ss (x = 0), 3.37 ns at tt and 3.40 ns at ff, 3.41 ns over the other inputs at tt and 3.10 ns over the mismatch samples, and the latest decision is 3.90 ns after the CLK fall (tt). Under hold p1 ends by the time-out from 15.40, 24.51 and 40.27 ns at ff, tt and ss (x = 0). ``make timestep-case`` reaches 3 us in 57 CPU-seconds.
    * - W minor
      - minor
      - The ``bit`` port of ``dac_branch`` was unused, since both first devices take ``bitb``. The port is removed from the subcircuit, both integrators and the stability and phases benches, and the pin table says which level of ``bitb`` selects which reference. The stability bench now prints each loop's ``fu_mhz`` in megahertz. The other minor points stand as follows: the phase bounds are corrected under W4; the summing nodes below VSS at each reset start and the opamp currents belong to the new opamp half (W2); the DAC1 current drawn from the references in p2 is not addressed.
@@ -186,12 +186,12 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - serious
      - The table gave figures of the runs on ideal bias currents as the sign-off's (R2, R3, R4 and V5). Every figure now names its run, the rows that share a figure with the README's results table give the sign-off run's, and a row whose fix holds only in part says so.
      - ``tests/test_review_figures.py``: every figure that this table gives for a row of the README's results table, as tt / ss / ff, agrees with it
-     - The test passes. It found sndr_model given as 69.9 / 70.9 / 68.7 dB in X3 against 69.5 / 70.8 / 68.8 dB in the sign-off run, now corrected.
+     - The test passes. It found sndr_model given as 69.9 / 70.9 / 68.7 dB in X3 against 69.5 / 70.8 / 68.8 dB in the sign-off run of fe9810f, since corrected. The shared figures now come from the sign-off run of f898348.
    * - Y2
      - moderate
      - The time-out is a ramp on the bias current, so at ss it ends p1 40.4 ns after the CLK fall and leaves a p2 of 53.4 ns. The phases bench prints the decided and the time-out p2 apart (``p2_decided_min_ns``, ``p2_timeout_ns``), the dc runs print the latest decision after the CLK fall, and the datasheet states that the bound of 62 ns holds for decided cycles only and that a time-out cycle leaves the first integrator unsettled.
      - phases bench at tt, ss and ff; every dc run
-     - Decided p2 at least 88.5, 83.1 and 90.9 ns, time-out p2 71.2, 53.5 and 81.1 ns at tt, ss and ff (R2). In conversion the latest decision came 3.99 ns after the CLK fall at ss in the sign-off run (W4).
+     - Decided p2 at least 88.5, 83.1 and 90.9 ns, time-out p2 71.2, 53.5 and 81.1 ns at tt, ss and ff (R2). In conversion the latest decision came 3.86 ns after the CLK fall at ss and 3.90 ns at tt in the sign-off run of f898348 (W4).
    * - Y3
      - moderate
      - model_agreement compares densities over 256 cycles, which an ideal loop also meets. Every dc run now prints the largest cycle-by-cycle difference between the transistors' sampled integrator states and those of the block-run model driven with the transistors' own bits, in units of full scale, for v1 and v2 apart, with the same figure and the ones count of the ideal loop beside them. The specification's row is unchanged.
@@ -206,4 +206,4 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - moderate
      - The sleep bench simulated the 22 cells of the synthesised sequencer, where the routed block holds 69 with its clock tree and hold buffers. It now includes ``circuits/sequencer_routed.spice``, converted from the flow's final netlist by the same generator (``make routed``), and runs at the configuration's tolerance, since the routed view stopped at 2e-3.
      - sleep bench at tt, ss and ff; ``tests/test_verilog_to_spice.py``
-     - sleep_current 4.56 uA at ff with the clock running (3.44 uA with the synthesised view on the same deck), against 10 uA.
+     - sleep_current 4.34 uA at ff with the clock running in the sign-off run of f898348 (3.44 uA with the synthesised view on the same deck in an earlier run), against 10 uA.

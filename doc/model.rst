@@ -234,8 +234,8 @@ a1 = 0.242 to 0.245, a2 = 0.497 to 0.499, b2 = 0.487 to 0.489 and c = 0.0627 to 
 tt, ss and ff, where the capacitor sizes give 0.25, 0.5, 0.503 and 0.0628, and a1 less the
 divider k gives 0.242 to 0.245.
 
-In the sign-off run the block-run model gave the transistors' count in 15 of the 21 dc runs and
-one count more or less (0.39 %) in the other six: x = -0.25 at ss and at ff, x = 0.25 at ff and
+In the sign-off run the block-run model gave the transistors' count in 14 of the 21 dc runs and
+one count more or less (0.39 %) in the other seven: x = -0.25 at tt, ss and ff, x = 0.25 at ff and
 the fourth, fifth and eighth mismatch samples at tt, against the 1 % of model_agreement. The
 fitted loop gave the count in 19 of the 21. The block runs add 0.6 CPU-minutes to each dc run.
 

@@ -43,11 +43,8 @@ The complete list of unmet rows and unbuilt parts, with their reasons, is `signo
 The datasheet, with the operation of the macro and its plots, is `doc/datasheet.rst`.
 
 The figures below are from the sign-off run `signoff run signoff/modulator.toml`, as `make test`
-runs it within a `.ci/run` on a clean clone of fe9810f, on the 8-core machine that runs CI. The
-circuits have changed since then only in the junction areas of 19 devices (design review, Y4),
-which moved comparator_resolve and stability at ss by less than their last digit here (design review, Y4). The sleep figure is from
-`signoff sim signoff/modulator.toml sleep --corner ff --schematic` on these sources with the
-routed sequencer. Both configurations gave SIGNOFF PASS in that run. In it the first integrator is
+runs it within a `.ci/run` on a clean clone of f898348, on the 8-core machine that runs CI. Both
+configurations gave SIGNOFF PASS in that run. In it the first integrator is
 simulated as extracted from its drawn
 layout, and every other block is schematic. Every block bench takes its bias currents from the
 macro's bias block at the corner, through the same mirrors and lines as in the macro. The integrator's own configuration, `signoff run
@@ -56,26 +53,26 @@ model of the loop (`doc/model.rst`) with its parameters from block runs at the c
 
 | Specification row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.8 dB | 68.8 dB | met |
+| sndr_model (model bench, model, -6 dBFS) | 68 dB | 69.5 dB | 70.8 dB | 68.7 dB | met |
 | dc_density (dc bench, x = -0.25, 0, +0.25) | 2 % FS | 0.75 % | 0.75 % | 0.75 % | met |
 | int1_settling (settle bench, extracted) | 80 ns | 59.2 ns | 77.9 ns | 69.0 ns | met |
 | comparator_resolve (comparator bench) | 20 ns | 3.65 ns | 5.69 ns | 3.11 ns | met |
 | active_power (dc bench, x = 0) | 1.7 mW | 1.46 mW | 0.84 mW | 2.46 mW | met at tt, where it is stated |
-| sleep_current (sleep bench, routed sequencer, CLK running and held low) | 10 uA | | | 4.56 uA | met |
+| sleep_current (sleep bench, routed sequencer, CLK running and held low) | 10 uA | | | 4.34 uA | met |
 | wake_time (wake bench, extracted first integrator) | 10 us | 1.95 us | 2.14 us | 2.14 us | met |
 | dc_transfer_tt (dc bench, x = +-0.125, +-0.375) | 2 % FS | 0.72 % | | | met |
-| model_agreement (dc bench, block-run model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0 % | 0.39 % | 0.39 % | met |
+| model_agreement (dc bench, block-run model against transistors, x = -0.25, 0, +0.25) | 1 % FS | 0.39 % | 0.39 % | 0.39 % | met |
 | dc_density_mismatch (dc bench, 8 fixed seeds, x = 0) | 2 % FS | 0.75 % (worst of 8) | | | met |
 | stability (stability bench, 8 loops) | 45 deg | 68.0 deg | 71.1 deg | 64.2 deg | met |
 | bias_startup (startup bench) | 5 us | 0.80 us | 1.12 us | 0.77 us | met |
 | logic_bench, logic_reset (logic bench) | 0 | 0, 0 | | | met |
 | flow_violations, flow_setup_slack, flow_hold_slack (flow bench, worst of the slow and fast libraries) | 0, 0 ns, 0 ns | 0, 58.12 ns, 0.12 ns | | | met |
-| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.8 dB | 68.8 dB | missed |
+| sndr_model_stretch (stretch, model) | 74 dB | 69.5 dB | 70.8 dB | 68.7 dB | missed |
 | noise_stretch (stretch, model, estimated from .noise) | 35 uV | 56.4 uV | 47.2 uV | 65.3 uV | missed |
 | comparator_offset (stretch, 30 samples at tt) | none | -39.0 to +37.1 mV, 3 sigma | | | reported |
 | int1_area (stretch, drawn first integrator) | none | 118,312 um2 | | | reported |
-| step_guide_margin (project row, dc bench, x = -0.25, 0, +0.25) | 1 ns | 3.36 ns | 1.91 ns | 3.40 ns | met |
-| step_guide_margin_tt, step_guide_margin_mismatch (project rows, the other dc runs) | 1 ns | 3.58 ns, 3.26 ns | | | met |
+| step_guide_margin (project row, dc bench, x = -0.25, 0, +0.25) | 1 ns | 3.37 ns | 1.98 ns | 3.40 ns | met |
+| step_guide_margin_tt, step_guide_margin_mismatch (project rows, the other dc runs) | 1 ns | 3.41 ns, 3.10 ns | | | met |
 
 Each dc figure is the worst over the inputs of its row. The dc benches measure the input they
 applied at the pins, -0.1247 V differential at x = -0.25, and count the ones in 256 cycles
@@ -86,8 +83,8 @@ gave 98, 129 and 160 ones and those at ff 98, 129 and 159. At the end of the las
 levels lie between 0.832 V (ss) and 0.988 V (ff). The power at ff is at 1.32 V, where
 the row does not apply. Each dc run also makes the model's block runs at its corner and runs the model of
 sndr_model from READY at the input measured at the pins (`doc/model.rst`, model agreement).
-It gives the transistors' count in 15 of the 21 dc runs and is one count off in the other six
-(x = -0.25 at ss and ff, x = 0.25 at ff, and three of the mismatch samples).
+It gives the transistors' count in 14 of the 21 dc runs and is one count off in the other seven
+(x = -0.25 at tt, ss and ff, x = 0.25 at ff, and three of the mismatch samples).
 
 The model's in-band noise is an estimate from .noise, since ngspice has no periodic noise
 analysis. The opamp halves' noise dominates it, and the reference of each half's second input
@@ -389,7 +386,10 @@ the 21 dc runs (17.3 to 19.0 each) and 35.3 to 39.4 in the six wake runs. The ru
 in the one before, and the dc runs 10 % more. A second clean-clone `.ci/run`, an hour later, of
 the same simulations with the datasheet and these tables updated took 445.4 CPU-minutes (442.3
 user and 3.1 system) in 61.5 minutes, with the same figures in every row: 366.8 in the 21 dc
-runs (16.8 to 18.5 each), 12.7 in their block runs and 38.6 in the six wake runs.
+runs (16.8 to 18.5 each), 12.7 in their block runs and 38.6 in the six wake runs. The clean-clone
+run of f898348 that gives the results table took 535.5 CPU-minutes (532.7 user and 2.9 system)
+in 85.9 minutes, with other simulation work running beside it on the machine for most of that
+time, so its CPU is not comparable with the runs above.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of the first of the earlier sign-off runs (the dc deck at tt and x = 0.25 for 20 us):
