@@ -389,7 +389,14 @@ user and 3.1 system) in 61.5 minutes, with the same figures in every row: 366.8 
 runs (16.8 to 18.5 each), 12.7 in their block runs and 38.6 in the six wake runs. The clean-clone
 run of f898348 that gives the results table took 535.5 CPU-minutes (532.7 user and 2.9 system)
 in 85.9 minutes, with other simulation work running beside it on the machine for most of that
-time, so its CPU is not comparable with the runs above.
+time, so its CPU is not comparable with the runs above. A clean-clone `.ci/run` of 7887934
+(the same circuits and benches, documents only after f898348), with nothing else on the
+machine, took 495.5 CPU-minutes (493.0 user and 2.5 system) in 68.6 minutes, both configurations
+at SIGNOFF PASS with the same figures. `make cpu-probe` on 3f38a5d and on 7887934, run side by
+side, gave 16.59 and 15.56 CPU-seconds per microsecond in the wake, 17.95 and 17.96 in the
+converted cycles, 382.2 and 383.0 accepted timepoints and 1353 and 1350 Newton iterations a
+converted cycle, so the ramped references at the start of the dc deck leave the cost of a
+converted cycle as it was.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of the first of the earlier sign-off runs (the dc deck at tt and x = 0.25 for 20 us):
