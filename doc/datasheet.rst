@@ -289,7 +289,10 @@ share it, so its noise and the kicks of their tails are common mode.
 The settling waveform above is the extracted first integrator in the settle bench at tt
 (``signoff run signoff/integrator1.toml``), stepped by the input from its reset level, with
 the second integrator as load. The figure is the last time either side leaves 0.1 % of its
-step, 59.2 ns at tt against 80 ns.
+step, 59.2 ns at tt against 80 ns. Each side's final value is its level 1 ns before the end
+of the settle bench's p2, which is stretched to 110 ns. At ff and 85 C both sides keep
+drifting together after that, so a final value taken later gives a longer figure for each
+side.
 
 Phases
 ~~~~~~

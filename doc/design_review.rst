@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work started, by reviewers
 who worked concrete cases through it. The first whole transistor circuit was reviewed again
 (cases V1 to V7), then the signed-off circuit (W1 to W6) and the landing that cut its CPU (X1
-to X3), and the landing that put the block benches on the bias block (Y1 to Y5). The table keeps each fault they found, its fix, and the bench or test that answers it
+to X3), and the landing that put the block benches on the bias block (Y1 to Y6). The table keeps each fault they found, its fix, and the bench or test that answers it
 here, with its result. Case S1 comes from a second reading of the plan and the
 specification.
 
@@ -207,3 +207,8 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - The sleep bench simulated the 22 cells of the synthesised sequencer, where the routed block holds 69 with its clock tree and hold buffers. It now includes ``circuits/sequencer_routed.spice``, converted from the flow's final netlist by the same generator (``make routed``), and runs at the configuration's tolerance, since the routed view stopped at 2e-3.
      - sleep bench at tt, ss and ff; ``tests/test_verilog_to_spice.py``
      - sleep_current 4.34 uA at ff with the clock running in the sign-off run of f898348 (3.44 uA with the synthesised view on the same deck in an earlier run), against 10 uA.
+   * - Y6
+     - minor
+     - The datasheet did not say where the settle figure takes each side's final value; both sides drift together at ff, so a later one reads longer.
+     - settle bench deck, read
+     - The datasheet now says: 1 ns before p2 ends.
