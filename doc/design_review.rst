@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the specification before design work started, by reviewers
 who worked concrete cases through it. The first whole transistor circuit was reviewed again
 (cases V1 to V7), then the signed-off circuit (W1 to W6) and the landing that cut its CPU (X1
-to X3), and the landing that put the block benches on the bias block (Y1 to Y6). The table keeps each fault they found, its fix, and the bench or test that answers it
+to X3), and the landing that put the block benches on the bias block (Y1 to Y5). The table keeps each fault they found, its fix, and the bench or test that answers it
 here, with its result. Case S1 comes from a second reading of the plan and the
 specification.
 
@@ -209,6 +209,6 @@ schematic. Other figures name their ``signoff sim`` or ``signoff run`` command.
      - sleep_current 4.34 uA at ff with the clock running in the sign-off run of f898348 (3.44 uA with the synthesised view on the same deck in an earlier run), against 10 uA.
    * - Y6
      - minor
-     - The datasheet did not say where the settle figure takes each side's final value; both sides drift together at ff, so a later one reads longer.
-     - settle bench deck, read
-     - The datasheet now says: 1 ns before p2 ends.
+     - Read against the settle bench, the datasheet omitted where the figure takes each side's final value; both sides drift together at ff, so a later one reads longer.
+     - settle bench, read
+     - Datasheet now says: 1 ns before p2 ends.
