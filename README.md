@@ -397,6 +397,12 @@ side, gave 16.59 and 15.56 CPU-seconds per microsecond in the wake, 17.95 and 17
 converted cycles, 382.2 and 383.0 accepted timepoints and 1353 and 1350 Newton iterations a
 converted cycle, so the ramped references at the start of the dc deck leave the cost of a
 converted cycle as it was.
+A clean-clone `.ci/run` of de4f7ec (documents only after 7887934, so the same circuits,
+benches and settings), with nothing else on the machine, took 462.4 CPU-minutes (460.0 user
+and 2.4 system) in 64.0 minutes, both configurations at SIGNOFF PASS, with the worst, least
+and greatest figure of every row in its report as the results table gives them. `make
+cpu-probe` was not run on de4f7ec: the probe runs the dc deck, which is the one of 7887934
+above, so before and after that change are one probe.
 
 `make cpu-probe` at three states of the sources, run side by side on the same machine beside
 the end of the first of the earlier sign-off runs (the dc deck at tt and x = 0.25 for 20 us):
